@@ -1,0 +1,108 @@
+"""Figures of the decode bench from its waveform file: bit errors, eye and supply power."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+SLOT = 10e-9
+COLUMNS = ("time", "v(dout)", "v(clk)", "v(sym)", "v(xdut.xcmp.inp)", "v(xdut.xcmp.inn)", "power")
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waves(path):
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            rows = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    if rows.shape[0] < 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: {rows.shape[0]} rows of {rows.shape[1]} columns under {len(names)} names")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: a value is not a number")
+    waves = {name: rows[:, names.index(name)] for name in COLUMNS}
+    if np.any(np.diff(waves["time"]) <= 0):
+        raise MeasureError(f"{path}: time does not rise")
+    return waves
+
+
+def rising_edges(time, wave, level):
+    above = wave >= level
+    starts = np.flatnonzero(~above[:-1] & above[1:])
+    fraction = (level - wave[starts]) / (wave[starts + 1] - wave[starts])
+    return time[starts] + fraction * (time[starts + 1] - time[starts])
+
+
+def sample(time, wave, instants):
+    if len(instants) and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasureError("a sampling instant lies outside the run")
+    return np.interp(instants, time, wave)
+
+
+def expected_bits(time, symbol, first_slot, count):
+    centres = (first_slot + np.arange(count) + 0.5) * SLOT
+    return np.abs(sample(time, symbol, centres)) > 0.5
+
+
+def decide(waves, first_slot, count, supply):
+    time = waves["time"]
+    edges = rising_edges(time, waves["v(clk)"], supply / 2)
+    slots = np.floor(edges / SLOT).astype(int)
+    chosen = [index for index, slot in enumerate(slots) if first_slot <= slot < first_slot + count]
+    if len(chosen) != count or not np.array_equal(slots[chosen], np.arange(first_slot, first_slot + count)):
+        raise MeasureError(f"expected one clock edge in each of slots {first_slot} to {first_slot + count - 1}, found {len(chosen)}")
+    if chosen[-1] + 1 >= len(edges):
+        raise MeasureError("no clock edge after the last bit, so its output can't be read")
+    sampled = edges[chosen]
+    reads = edges[np.array(chosen) + 1] - 1e-9
+    bits = expected_bits(time, waves["v(sym)"], first_slot, count)
+    decided = sample(time, waves["v(dout)"], reads) > supply / 2
+    difference = sample(time, waves["v(xdut.xcmp.inp)"] - waves["v(xdut.xcmp.inn)"], sampled)
+    margins = np.where(bits, difference, -difference)
+    return bits, decided, margins, sampled
+
+
+def mean_power(time, power, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the power window {start:g} to {stop:g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(times, time, power)
+    return np.trapezoid(values, times) / (stop - start)
+
+
+def figures(waves, first_slot, count, supply):
+    bits, decided, margins, _ = decide(waves, first_slot, count, supply)
+    power = mean_power(waves["time"], waves["power"], first_slot * SLOT, (first_slot + count) * SLOT)
+    return {"bit_errors": int(np.count_nonzero(bits != decided)), "eye_mv": 1e3 * margins.min(), "power_mw": 1e3 * power}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "decode.dat"))
+    parser.add_argument("--first-slot", type=int, required=True)
+    parser.add_argument("--bits", type=int, required=True)
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    args = parser.parse_args(argv)
+    try:
+        if not args.vdd > 0:
+            raise MeasureError("no supply voltage given")
+        values = figures(read_waves(args.file), args.first_slot, args.bits, args.vdd)
+    except MeasureError as error:
+        print(f"decode: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
