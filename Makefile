@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all decode detector-noise corners test clean
+.PHONY: all decode detector-noise corners crossings plots datasheet test clean
 
 all: decode detector-noise
 
@@ -18,11 +18,25 @@ detector-noise: $(VENV)/ready
 	signoff sim signoff/tsumi.toml detector_noise --corner tt
 
 corners: $(VENV)/ready
-	for corner in tt ss_hot ss_cold ff_cold; do \
-	  for bench in lna_gain lna_s11 lna_noise lna_stability startup detector_noise; do \
-	    signoff sim signoff/tsumi.toml $$bench --corner $$corner || exit 1; \
-	  done; \
-	done
+	signoff sim signoff/tsumi.toml lna_gain lna_s11 lna_noise lna_stability startup detector_noise --corner tt,ss_hot,ss_cold,ff_cold --out build/corners
+
+# rows that hold only at tt (decode_5mv, power) report misses here, so the exit status is not used, and
+# doc/results.py fails instead where a run printed no figures
+crossings: $(VENV)/ready
+	-signoff sim bench/crossings.toml lna_gain lna_s11 lna_noise lna_stability startup --corner ss_cold,ff_hot_low,ff_passives_high,ss_passives_low --out build/crossings
+	-signoff sim bench/crossings.toml decode --corner ss_cold,ff_hot_low,ff_passives_high,ss_passives_low --samples 0 --out build/crossings_decode
+
+datasheet: crossings
+	signoff run signoff/tsumi.toml
+	signoff sim signoff/tsumi.toml detector_noise --corner tt,ss_hot,ss_cold,ff_cold --out build/noise
+	$(VENV)/bin/python doc/results.py build/signoff/tsumi build/noise > doc/results.rst
+	$(VENV)/bin/python doc/results.py build/crossings build/crossings_decode --benches lna_gain,lna_s11,lna_noise,lna_stability,startup,decode > doc/crossings.rst
+
+plots: $(VENV)/ready
+	signoff sim signoff/tsumi.toml lna_gain lna_s11 lna_noise --corner tt,ss_hot,ss_cold,ff_cold --out build/plots
+	signoff sim signoff/tsumi.toml decode --corner tt --samples 0 --out build/plots_decode
+	cp -r build/plots_decode/spec/decode build/plots/spec/
+	$(VENV)/bin/python doc/plots.py build/plots
 
 test: $(VENV)/ready
 	$(VENV)/bin/python -m pytest -q tests

@@ -48,7 +48,7 @@ repeat 9
   let middle = (low + high)/2
   alter vvth dc = $&middle
   tran 10p 32n 0 50p
-  meas tran held find v(dout) at=31n
+  let held = v(dout)[length(v(dout)) - 1]
   set decided = "$&held"
   setplot const
   if $decided > 0.8

@@ -17,16 +17,19 @@ xbias iblna ibbal ibsq ibbb vdd 0 bias
 .control
 set num_threads=1
 save sqp sqn
-ac lin 101 3.5g 4.5g
+ac lin 201 2g 6g
 * the matched port carries half the emf
 let gain_db = db((v(sqp) - v(sqn)) / 0.5)
-let gain_min_db = vecmin(gain_db)
-let gain_4g_db = gain_db[50]
-if length(gain_db) = 101
+let band = gain_db[75,125]
+let gain_min_db = vecmin(band)
+let gain_4g_db = gain_db[100]
+if length(gain_db) = 201
   echo "gain_min_db = $&gain_min_db"
   echo "gain_4g_db = $&gain_4g_db"
 else
   echo "gain bench: ac sweep incomplete"
 end
+set wr_singlescale
+wrdata lna_gain.dat gain_db
 .endc
 .end

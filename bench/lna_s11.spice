@@ -17,15 +17,18 @@ xbias iblna ibbal ibsq ibbb vdd 0 bias
 .control
 set num_threads=1
 save rfin
-ac lin 101 3.5g 4.5g
+ac lin 201 2g 6g
 let s11_db = db(2 * v(rfin) - 1)
-let s11_max_db = vecmax(s11_db)
-let s11_4g_db = s11_db[50]
-if length(s11_db) = 101
+let band = s11_db[75,125]
+let s11_max_db = vecmax(band)
+let s11_4g_db = s11_db[100]
+if length(s11_db) = 201
   echo "s11_max_db = $&s11_max_db"
   echo "s11_4g_db = $&s11_4g_db"
 else
   echo "s11 bench: ac sweep incomplete"
 end
+set wr_singlescale
+wrdata lna_s11.dat s11_db
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was given to reviewers who had no part in it, with the specification and the locked limits. Each finding below was shown with a failing case worked by hand, and the plan was changed before any circuit was drawn. No limit was eased. A second reading of the plan added D1.
+Before any circuit was drawn, the plan was checked against the specification and the locked limits by working concrete cases through it by hand, independently of its writing. Each finding below was shown with a failing case, and the plan was changed to carry its fix. No limit was eased. A second reading of the plan added D1, which was then simulated.
 
 .. list-table::
    :header-rows: 1

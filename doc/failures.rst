@@ -37,3 +37,58 @@ Detector noise over budget
 --------------------------
 
 detector_noise at tt gives 1.95 mV rms at the comparator input. Referred back through the baseband the squarer's share is 88 uV and the baseband's 79 uV, against 60 uV each in the budget, so VTH sits 7.7 sigma above the noise instead of 9. The squarer's white floor is about 5.6 nV/rtHz at DET-REF, from the pairs' shot noise and the tails, and the baseband's share is mostly its load resistors. Moving the tails to strong inversion gained only 7%. The noise sets the model's sensitivity, which is not built yet.
+
+Squarer input capacitance
+-------------------------
+
+With the squarer as its real load the gain to SQP-SQN fell from 28.2 dB to 24.1 dB at 4 GHz (lna_gain, tt), because the balun's in-band gain is gm over its load capacitance and the squarer's inputs were 164 fF a side where 80 fF had been assumed. The four squarer devices went from 200 um to 100 um, which keeps them in weak inversion at 50 uA and brings the gain back to 27.1 dB.
+
+Clock phase read from the kickback
+----------------------------------
+
+The first clock phase was taken from the largest excursion of INP-INN in each slot. That excursion is the comparator's kick after its decision, and it moved with the clock. The phase was set again from a run with CLK held low: the filtered pulse peaks 1.155 ns after the pulse centre at the comparator input, with a 510 ps window above 90%, so the rising edge is placed 6.1 ns into each slot.
+
+Balun tail noise in the detector
+--------------------------------
+
+With the real bias the detector noise at the comparator input rose from 2.0 mV to 5.7 mV rms (detector_noise, tt). The balun tail mirror multiplied the noise of its one-finger diode and of the bias core by 25, and that noise is common mode at SQP and SQN. The signal pair of the squarer follows the common mode into DET, while the replica pair does not see it. A 200 kOhm and 1.7 pF filter on the tail gate brought it to 2.6 mV. What remains is mostly the tail device itself and the squarer tails.
+
+LNA bias mismatch
+-----------------
+
+With a one-finger diode setting the 2 mA LNA, the receive power of 16 mismatch samples spread from 5.7 to 7.9 mW (decode, tt), close to the 8 mW limit. The diode now has four fingers fed with 80 uA, and the spread is 5.6 to 6.8 mW.
+
+Start-up that never turned off
+------------------------------
+
+The first start-up branch had a single long pull-up that was stronger than its detector, so the start-up node stayed at 1.73 V and its injector, connected between the loop's gates, held the currents a third low. A weaker stacked pull-up and a strong detector fixed that. At ss_cold the injector then conducted backwards, because the detector's gates sat in weak inversion, and the loop current fell 3.5 times at -20 C. Each loop now has its own start-up, whose injector pulls the PMOS gate to VSS and whose detector is a wide mirror of the loop's NMOS.
+
+Bias core headroom
+------------------
+
+The first constant-gm core ran in moderate inversion (W/L = 2 with 10 kOhm), so its current moved strongly with corner and temperature. It now uses W/L = 0.5 and 19 kOhm for about 0.38 V of overdrive. With regular PMOS mirrors the core NMOS had only 0.2 V across it at ss_cold, so the mirrors are wide low-Vt devices. A 40 um PMOS has no model bin, so two 20 um devices are placed in series.
+
+Comparator offset
+-----------------
+
+A 24 um2 input pair at L = 0.5 um gave 2.8 mV of offset sigma in the comparator's own bench, because the pair's effective AVT is 8 to 10 mV um here rather than the 5 to 6 mV um assumed, and the pair went to 40 um2. Longer cross-coupled devices made the offset worse (4.4 mV) and stayed at minimum length. In the receiver the trip point of 16 mismatch samples still spreads with a sigma of 3.2 mV (decode, tt, offset_mv), against a budget of VTH/6 = 2.5 mV. About 2.1 mV of it is the comparator alone and 2.6 mV appears with the real baseband in front, so part of the excess comes from the way the baseband answers the comparator's common-mode kick. Four times the latch area changed nothing, and a 48 um2 pair gave 2.7 mV at the cost of speed. The miss stays open, because closing it needs a lower pair overdrive with its speed cost, or a trim. Every mismatch sample decodes without error.
+
+Comparator too slow at the slow corners
+---------------------------------------
+
+DOUT settled 1.07 ns after the rising edge at ss_hot and 1.13 ns at ss_cold with 10 mV pulses (decode, dout_delay_ns), later than the 1 ns that the port table promises. The L = 1 um pair charged its drains slowly, and each decision's kick lifts the pair's gates by 0.3 to 0.4 V, which cuts its current. A short, wide pair (120 um at L = 0.25 um, 30 um2), a 40 um tail and a larger NOR latch and output inverter give 0.69 ns at ss_hot and 0.71 ns at ss_cold. A larger latch alone gave nothing, because the delay is set by how fast the pair charges its drains.
+
+Comparator kick
+---------------
+
+After each decision the comparator's inputs move by about +0.5 and -0.8 V in common mode, and the BBP pin by as much (tt, a bench of the comparator alone). Capacitors from the inverted clock to INP and INN, meant to cancel the kick, drove the inputs 0.3 V below VSS during the decision, because the inverted clock falls before the tail turns on, and they raised the offset to 3.8 to 6.2 mV. Matched 100 fF capacitors from INP and INN to VSS raised the receiver's offset sigma from 3.2 to 3.7 mV, since the kick lowers the pair's overdrive and so adds gain ahead of the latch. Both were taken out. The differential part of the kick has settled to 0.02 mV by 5 ns after the edge, and the decode rows hold.
+
+Gain spread over the corners
+----------------------------
+
+The gain at 4 GHz moves from 27.1 dB at tt to 24.0 dB at ss_cold and 29.2 dB at ff_cold (lna_gain), against a budget of 1.5 dB, and the baseband gain is 3.6 dB higher at ss_cold than at tt (detector_noise). The constant-gm currents span 0.69 to 1.5 times typical over the corners, and neither M1 in moderate inversion nor the weak-inversion baseband pairs keep gm times R constant the way the bias core does. The decode rows hold at every corner with this spread. It moves the input-referred threshold that the model's sensitivity row will judge, and it stays open until then.
+
+Input-referred threshold above budget
+-------------------------------------
+
+With VTH held at 15 mV the receiver decodes every bit from 3.5 mV at tt but misses every one at 4 mV at ss_hot (decode with amp_mv 2 to 4, `signoff sim signoff/tsumi.toml decode --corner tt,ss_hot --samples 0 --at amp_mv=2,3,3.5,4`). The budget placed this threshold at 2.0 mV at tt and 2.9 mV at ss_hot. The chain in front of the comparator is about 8 dB short of its budget: the conversion at the comparator is 0.19 per volt against 0.3, the baseband gain with its coupling is 16 against 20, and the LNA gives 27 dB against 28 dB, which counts twice after squaring. VTH cannot simply move down, because the noise at the comparator input is 2.5 mV rms and the comparator's offset sigma is 3.2 mV. The decode rows hold, but the model's sensitivity row at the worst corner will not hold on this chain. More gain in front of the squarer or a quieter detector is needed before the model is fitted.

@@ -1,4 +1,4 @@
-"""Figures of the decode bench from its waveform file: bit errors, eye and supply power."""
+"""Figures of the decode bench from its waveform file: bit errors, eye, output delay and supply power."""
 
 import argparse
 import os
@@ -67,7 +67,18 @@ def decide(waves, first_slot, count, supply):
     decided = sample(time, waves["v(dout)"], reads) > supply / 2
     difference = sample(time, waves["v(xdut.xcmp.inp)"] - waves["v(xdut.xcmp.inn)"], sampled)
     margins = np.where(bits, difference, -difference)
-    return bits, decided, margins, sampled
+    return bits, decided, margins, sampled, reads
+
+
+def output_delay(time, dout, sampled, reads, supply):
+    """The latest crossing of half the supply by DOUT after a sampling edge, before its read; None where DOUT never moves."""
+    crossings = np.concatenate((rising_edges(time, dout, supply / 2), rising_edges(time, -dout, -supply / 2)))
+    delays = []
+    for edge, read in zip(sampled, reads):
+        inside = crossings[(crossings > edge) & (crossings < read)]
+        if len(inside):
+            delays.append(inside.max() - edge)
+    return max(delays) if delays else None
 
 
 def mean_power(time, power, start, stop):
@@ -80,9 +91,13 @@ def mean_power(time, power, start, stop):
 
 
 def figures(waves, first_slot, count, supply):
-    bits, decided, margins, _ = decide(waves, first_slot, count, supply)
+    bits, decided, margins, sampled, reads = decide(waves, first_slot, count, supply)
+    delay = output_delay(waves["time"], waves["v(dout)"], sampled, reads, supply)
     power = mean_power(waves["time"], waves["power"], first_slot * SLOT, (first_slot + count) * SLOT)
-    return {"bit_errors": int(np.count_nonzero(bits != decided)), "eye_mv": 1e3 * margins.min(), "power_mw": 1e3 * power}
+    values = {"bit_errors": int(np.count_nonzero(bits != decided)), "eye_mv": 1e3 * margins.min(), "power_mw": 1e3 * power}
+    if delay is not None:
+        values["dout_delay_ns"] = 1e9 * delay
+    return values
 
 
 def main(argv=None):

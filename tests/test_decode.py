@@ -143,3 +143,40 @@ def test_a_missing_clock_edge_fails():
     data["v(clk)"][(data["time"] > 3.5 * SLOT) & (data["time"] < 4.5 * SLOT)] = 0.0
     with pytest.raises(decode.MeasureError):
         decode.figures(data, FIRST, len(BITS), SUPPLY)
+
+
+def stepped_output(changes, stop=40e-9):
+    """DOUT as straight 50 ps edges at the given (time, level) changes."""
+    time = np.arange(0, stop, 10e-12)
+    dout = np.zeros_like(time)
+    level = 0.0
+    for when, new in changes:
+        ramp = np.clip((time - when) / 50e-12 + 0.5, 0, 1)
+        dout = np.where(time >= when - 25e-12, level + (new - level) * ramp, dout)
+        level = new
+    return time, dout
+
+
+@pytest.mark.parametrize("rise, fall", [(0.8e-9, 1.3e-9), (1.3e-9, 0.8e-9)])
+def test_output_delay_is_the_latest_change_in_either_direction(rise, fall):
+    edges = np.array([5e-9, 15e-9, 25e-9])
+    time, dout = stepped_output([(edges[0] + rise, SUPPLY), (edges[1] + fall, 0.0)])
+    delay = decode.output_delay(time, dout, edges, edges + 9e-9, SUPPLY)
+    assert delay == pytest.approx(1.3e-9, abs=5e-12)
+
+
+def test_output_delay_ignores_a_change_before_the_edge():
+    edges = np.array([5e-9, 15e-9])
+    time, dout = stepped_output([(4e-9, SUPPLY), (15.6e-9, 0.0)])
+    assert decode.output_delay(time, dout, edges, edges + 9e-9, SUPPLY) == pytest.approx(0.6e-9, abs=5e-12)
+
+
+def test_an_output_that_never_changes_has_no_delay_but_counts_its_errors():
+    edges = np.array([5e-9, 15e-9])
+    time, dout = stepped_output([])
+    assert decode.output_delay(time, dout, edges, edges + 9e-9, SUPPLY) is None
+    silent = waves(BITS, [0.03] * len(BITS))
+    silent["v(dout)"] = np.zeros_like(silent["time"])
+    result = decode.figures(silent, FIRST, len(BITS), SUPPLY)
+    assert result["bit_errors"] == sum(BITS)
+    assert "dout_delay_ns" not in result
