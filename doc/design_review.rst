@@ -50,7 +50,7 @@ Before any circuit was drawn, the plan was checked against the specification and
    * - R8
      - The bench supply (1 nH, 0.5 Ohm) rings between 3.6 and 9 GHz, and clock edges couple into LNAOUT comparable to a 5 mV pulse.
      - Moderate
-     - 117 pF on VDD and 25 pF on VDDD inside tsumi_rx, a separate VDDD pin, the balun's reference gate AC-grounded to VDD.
+     - 105 pF on VDD and 24 pF on VDDD inside tsumi_rx, a separate VDDD pin, the balun's reference gate AC-grounded to VDD.
      - Bench decode, which keeps the 1 nH models
    * - R9
      - A 600 ps window above 90% of the peak needs a 130 MHz baseband pole, and the RC corners move the peak by up to 250 ps.

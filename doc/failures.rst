@@ -56,7 +56,7 @@ With the real bias the detector noise at the comparator input rose from 2.0 mV t
 LNA bias mismatch
 -----------------
 
-With a one-finger diode setting the 2 mA LNA, the receive power of 16 mismatch samples spread from 5.7 to 7.9 mW (decode, tt), close to the 8 mW limit. The diode now has four fingers fed with 80 uA, and the spread is 5.6 to 6.8 mW.
+With a one-finger diode setting the 2 mA LNA, the receive power of 16 mismatch samples spread from 5.7 to 7.9 mW (decode, tt), close to the 8 mW limit. The diode now has four fingers fed with 80 uA. With the faster comparator that followed, the spread is 5.8 to 7.2 mW.
 
 Start-up that never turned off
 ------------------------------
@@ -92,3 +92,8 @@ Input-referred threshold above budget
 -------------------------------------
 
 With VTH held at 15 mV the receiver decodes every bit from 3.5 mV at tt but misses every one at 4 mV at ss_hot (decode with amp_mv 2 to 4, `signoff sim signoff/tsumi.toml decode --corner tt,ss_hot --samples 0 --at amp_mv=2,3,3.5,4`). The budget placed this threshold at 2.0 mV at tt and 2.9 mV at ss_hot. The chain in front of the comparator is about 8 dB short of its budget: the conversion at the comparator is 0.19 per volt against 0.3, the baseband gain with its coupling is 16 against 20, and the LNA gives 27 dB against 28 dB, which counts twice after squaring. VTH cannot simply move down, because the noise at the comparator input is 2.5 mV rms and the comparator's offset sigma is 3.2 mV. The decode rows hold, but the model's sensitivity row at the worst corner will not hold on this chain. More gain in front of the squarer or a quieter detector is needed before the model is fitted.
+
+Decoupling short of 100 pF
+--------------------------
+
+The first count of the supply decoupling took 8.5 pF for each 100 um by 10 um MOS capacitor and gave 117 pF on VDD. An AC run of one device at 1.8 V gives 7.9 pF, so the eleven devices and two 5 pF MIM capacitors held only 97 pF. A twelfth device brings VDD to 105 pF, and VDDD has 24 pF.

@@ -11,8 +11,8 @@ xbb det ref bbp bbn ibbb VDD VSS bbamp
 xcmp bbp bbn VTH CLK DOUT VDDD VSS comparator
 xbias iblna ibbal ibsq ibbb VDD VSS bias
 
-* analog decoupling, 117 pf
-xdvdd1 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=29 as=29 pd=120 ps=120 $ 8.5 pf each, l for esr that damps the bond wire
+* analog decoupling, 105 pf
+xdvdd1 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=29 as=29 pd=120 ps=120 $ 7.9 pf each, l for esr that damps the bond wire
 xdvdd2 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=29 as=29 pd=120 ps=120
 xdvdd3 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=29 as=29 pd=120 ps=120
 xdvdd4 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=29 as=29 pd=120 ps=120
@@ -23,10 +23,11 @@ xdvdd8 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=29 as=29 pd=1
 xdvdd9 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=29 as=29 pd=120 ps=120
 xdvdd10 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=29 as=29 pd=120 ps=120
 xdvdd11 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=29 as=29 pd=120 ps=120
-xcvdd1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ low esr above the mos decap corner
+xdvdd12 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=29 as=29 pd=120 ps=120
+xcvdd1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf each, low esr above the mos decap corner
 xcvdd2 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* digital decoupling, 25 pf
+* digital decoupling, 24 pf
 xdvddd1 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=29 as=29 pd=120 ps=120
 xdvddd2 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=29 as=29 pd=120 ps=120
 xdvddd3 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=29 as=29 pd=120 ps=120

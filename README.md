@@ -35,7 +35,7 @@ Every figure below comes from the schematic (transistor level, with junction are
 | Noise figure | 3.5 to 4.5 GHz, 290 K | at most 6 dB | 4.48 dB | ss_hot |
 | S11 | 3.5 to 4.5 GHz | at most -6 dB | -8.67 dB | ss_cold |
 | Stability factor mu | 0.1 to 20 GHz | at least 1 | 1.20 | ss_hot |
-| Bias start-up settling | 1 us ramp, and from zero current | at most 2 us | 1.27 us | ss_hot |
+| Bias start-up settling | 1 us ramp, and from zero current | at most 2 us | 1.26 us | ss_hot |
 | Sensitivity, BER 1e-3 (model) | worst corner | at most 4 mV | not built yet | |
 | Model against transistors | filtered detector peak | within 1.5 dB | not built yet | |
 
@@ -47,8 +47,8 @@ Every figure below comes from the schematic (transistor level, with junction are
 | CLK | input | VDDD | 100 MHz sampling clock, 1.8 V CMOS; the comparator samples on the rising edge |
 | VTH | input | VSS | Decision threshold, 0 to 100 mV; no DC current; 15 mV, set once at tt |
 | DOUT | output | VDDD | Received bit, valid from 1 ns after a rising CLK edge until the next rising edge (0.71 ns at worst, ss_cold, from the decode bench) |
-| VDD | supply | | Analog supply, 1.62 to 1.98 V, 117 pF of decoupling inside |
-| VDDD | supply | | Comparator, latch and clock buffer supply, same voltage as VDD, 25 pF inside |
+| VDD | supply | | Analog supply, 1.62 to 1.98 V, 105 pF of decoupling inside |
+| VDDD | supply | | Comparator, latch and clock buffer supply, same voltage as VDD, 24 pF inside |
 | VSS | ground | | |
 
 ## Use
