@@ -31,12 +31,12 @@ A regular-Vt PMOS input pair needs 0.72 V of source-gate voltage at tt and 0.96 
 Baseband gain and bandwidth in 0.6 mA
 -------------------------------------
 
-The first two-stage baseband gave 16.5 dB at 305 MHz. Stage gain is bounded by gm/Id times the IR drop that the headroom allows and by the output resistance of short PMOS devices. DET was raised to about 0.54 V for more drain room, stage 1 moved to L = 0.5 um, and cross-coupled 30 fF capacitors cancel most of the Miller load of stage 2, which gives a gain of 19.2 with a 257 MHz overall bandwidth at tt. A gain of 20 with both poles above 400 MHz does not fit in 0.6 mA with the comparator load (0.8 mA gave less gain, because gm/Id falls). The filtered pulse therefore peaks about 1.2 ns after the pulse centre with a 680 ps window above 90%, against 0.75 ns and 500 ps in the budget, and the conversion at the comparator is 0.19 per volt against 0.3. The clock phase is set from the simulated peak, so the decode rows are not affected.
+The first two-stage baseband gave 16.5 dB at 305 MHz. Stage gain is bounded by gm/Id times the IR drop that the headroom allows and by the output resistance of short PMOS devices. DET was raised to about 0.54 V for more drain room, stage 1 moved to L = 0.5 um, and cross-coupled 30 fF capacitors cancel most of the Miller load of stage 2, which gives a gain of 19.2 with a 257 MHz overall bandwidth at tt. A gain of 20 with both poles above 400 MHz does not fit in 0.6 mA with the comparator load (0.8 mA gave less gain, because gm/Id falls). In the receiver the filtered pulse therefore peaks 1.155 ns after the pulse centre at the comparator input, against 0.75 ns in the budget, with a 510 ps window above 90%, and the conversion at the comparator is 0.19 per volt against 0.3. The clock phase is set from the simulated peak, so the decode rows are not affected.
 
 Detector noise over budget
 --------------------------
 
-detector_noise at tt gives 1.95 mV rms at the comparator input. Referred back through the baseband the squarer's share is 88 uV and the baseband's 79 uV, against 60 uV each in the budget, so VTH sits 7.7 sigma above the noise instead of 9. The squarer's white floor is about 5.6 nV/rtHz at DET-REF, from the pairs' shot noise and the tails, and the baseband's share is mostly its load resistors. Moving the tails to strong inversion gained only 7%. The noise sets the model's sensitivity, which is not built yet.
+The noise at the comparator input is 2.54 mV rms at tt (detector_noise), so VTH sits 5.9 sigma above it where the budget asked for 9. Referred back through the baseband, the squarer's share is 134 uV and the baseband's own is 90 uV, against 60 uV each in the budget. With ideal bias sources in the squarer's own bench the squarer's share was 88 uV: its white floor is about 5.6 nV/rtHz at DET-REF, from the pairs' shot noise and the tails, and moving the tails to strong inversion gained only 7%. The rest comes from the balun's common-mode noise, which the signal pair passes to DET (see below). The baseband's share is mostly its load resistors. The noise sets the model's sensitivity, which is not built yet.
 
 Squarer input capacitance
 -------------------------
@@ -51,7 +51,7 @@ The first clock phase was taken from the largest excursion of INP-INN in each sl
 Balun tail noise in the detector
 --------------------------------
 
-With the real bias the detector noise at the comparator input rose from 2.0 mV to 5.7 mV rms (detector_noise, tt). The balun tail mirror multiplied the noise of its one-finger diode and of the bias core by 25, and that noise is common mode at SQP and SQN. The signal pair of the squarer follows the common mode into DET, while the replica pair does not see it. A 200 kOhm and 1.7 pF filter on the tail gate brought it to 2.6 mV. What remains is mostly the tail device itself and the squarer tails.
+With the real bias the detector noise at the comparator input rose from 2.0 mV to 5.7 mV rms (detector_noise, tt). The balun tail mirror multiplied the noise of its one-finger diode and of the bias core by 25, and that noise is common mode at SQP and SQN. The signal pair of the squarer follows the common mode into DET, while the replica pair does not see it. A 200 kOhm and 1.7 pF filter on the tail gate brought it to 2.6 mV. What remains is mostly the tail device itself, whose noise is common mode too, and the squarer tails.
 
 LNA bias mismatch
 -----------------
