@@ -86,7 +86,7 @@ After each decision the comparator's inputs move by about +0.5 and -0.8 V in com
 Gain spread over the corners
 ----------------------------
 
-The gain at 4 GHz moves from 27.1 dB at tt to 24.0 dB at ss_cold and 29.2 dB at ff_cold (lna_gain), against a budget of 1.5 dB, and the baseband gain is 3.6 dB higher at ss_cold than at tt (detector_noise). The constant-gm currents span 0.69 to 1.5 times typical over the corners, and neither M1 in moderate inversion nor the weak-inversion baseband pairs keep gm times R constant the way the bias core does. The decode rows hold at every corner with this spread. It moves the input-referred threshold that the model's sensitivity row will judge, and it stays open until then.
+The gain at 4 GHz moves from 27.1 dB at tt to 23.7 dB at ss_cold and 29.5 dB at ff_cold (lna_gain), against a budget of 1.5 dB, and the baseband gain is 3.6 dB higher at ss_cold than at tt (detector_noise). The constant-gm currents span 0.69 to 1.5 times typical over the corners, and neither M1 in moderate inversion nor the weak-inversion baseband pairs keep gm times R constant the way the bias core does. The decode rows hold at every corner with this spread. It moves the input-referred threshold that the model's sensitivity row will judge, and it stays open until then.
 
 Input-referred threshold above budget
 -------------------------------------
