@@ -28,7 +28,7 @@ crossings: $(VENV)/ready
 
 datasheet: crossings
 	signoff run signoff/tsumi.toml
-	signoff sim signoff/tsumi.toml detector_noise --corner tt,ss_hot,ss_cold,ff_cold --out build/noise
+	signoff sim signoff/tsumi.toml detector_noise pulse_peak --corner tt,ss_hot,ss_cold,ff_cold --out build/noise
 	$(VENV)/bin/python doc/results.py build/signoff/tsumi build/noise > doc/results.rst
 	$(VENV)/bin/python doc/results.py build/crossings build/crossings_decode --benches lna_gain,lna_s11,lna_noise,lna_stability,startup,decode > doc/crossings.rst
 

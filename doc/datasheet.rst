@@ -40,7 +40,7 @@ Operating conditions
      -
      - ns
 
-The threshold and the clock phase were set once, at tt, from the simulated peak of the filtered pulse at the comparator input (1.155 ns after the pulse centre, with a 510 ps window above 90%, from a decode run with CLK held low). They are held at every corner and mismatch sample.
+The threshold and the clock phase were set once, at tt, from the simulated peak of the filtered pulse at the comparator input, and they are held at every corner and mismatch sample. The pulse_peak bench gives that peak with CLK held low: 1.20 ns after the pulse centre at tt, with a 533 ps window above 90%. The comparator's tail turns on about 50 ps after the CLK edge, so the sample falls about 1.15 ns after the pulse centre.
 
 Corners
 -------
@@ -79,7 +79,7 @@ Mismatch samples are drawn at tt with fixed seeds, 16 of them.
 Results
 -------
 
-The tables below are generated from the runs of ``make datasheet``: a whole ``signoff run signoff/tsumi.toml`` and the ``detector_noise`` bench at the four corners. The figures are those that the benches print.
+The tables below are generated from the runs of ``make datasheet``: a whole ``signoff run signoff/tsumi.toml`` and the ``detector_noise`` and ``pulse_peak`` benches at the four corners. The figures are those that the benches print.
 
 .. list-table::
    :header-rows: 1
@@ -106,6 +106,8 @@ The tables below are generated from the runs of ``make datasheet``: a whole ``si
      - Latest DOUT transition after a rising CLK edge
    * - power_mw
      - Mean power from VDD and VDDD over the pattern
+   * - peak_ns, window_ps, height_mv
+     - Time of the filtered pulse's peak at INP-INN after the pulse centre, its width above 90% of the peak, and its height, for one 5 mV pulse with CLK held low
    * - sigma_uv, noise_to_threshold
      - RMS noise at the comparator input from .noise, 1 MHz to 20 GHz at zero input, and its ratio to VTH
    * - det_sigma_uv, bb_input_uv, bb_gain_20mhz

@@ -1,17 +1,17 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing, with its cause and the fix that was made. Figures name the bench and corner that showed them.
+Each entry is a failure met while designing, with its cause and the fix that was made. Figures name the bench and corner that showed them. Before the blocks were joined, each was tried in trial benches of its own with ideal bias currents and stand-in loads. Those benches were not kept, and their figures are marked as trial figures.
 
 LNA bias mirror ratio
 ---------------------
 
-The first LNA bias used a 2.8 um diode against M1 in 10 um fingers and gave 171 times the reference at tt and 5.1 mA at ff_cold, where 100 times was meant. The narrow diode sat in another model bin, and M1 sees 0.9 to 1.1 V across it against the diode's 0.74 V. M1's fingers now match the diode's 3.1 um width, and the ratio is 90 so that the drain-induced barrier lowering brings the current to about 2.0 mA (1.87 to 2.40 mA over the corners).
+In a trial bench at tt, the first LNA bias used a 2.8 um diode against M1 in 10 um fingers and gave 171 times the reference at tt and 5.1 mA at ff_cold, where 100 times was meant. The narrow diode sat in another model bin, and M1 sees 0.9 to 1.1 V across it against the diode's 0.74 V. M1's fingers now match the diode's 3.1 um width, and the ratio is 90 so that the drain-induced barrier lowering brings the current to about 2.0 mA (1.87 to 2.40 mA over the corners).
 
 LNA gain short of 28 dB
 -----------------------
 
-The first cut gave 26.3 dB at 4 GHz (lna_gain, tt), because the tank peaked at 3.8 GHz and the balun adds only about 1 dB. The balun's 700 Ohm load and 120 fF have a pole near 1.9 GHz, so in band its gain is gm over the load capacitance and hardly moves with the load resistor. Rdq was raised from 510 to 750 Ohm and the coils retuned (Ld 8.2 nH, Lg 4.3 nH), which gives 28.2 dB.
+The first cut gave 26.3 dB at 4 GHz (lna_gain at tt, with ideal bias currents and an 80 fF stand-in for the squarer), because the tank peaked at 3.8 GHz and the balun adds only about 1 dB. The balun's 700 Ohm load and 120 fF have a pole near 1.9 GHz, so in band its gain is gm over the load capacitance and hardly moves with the load resistor. Rdq was raised from 510 to 750 Ohm and the coils retuned (Ld 8.2 nH, Lg 4.3 nH), which gives 28.2 dB.
 
 Balun gate bias
 ---------------
@@ -21,22 +21,22 @@ LOUT sits about 50 mV below VDD because of the series resistance of Ld, so a bal
 Squarer gate bias from a replica diode
 --------------------------------------
 
-A diode-connected replica stacked on the tail diode set DET at the tail's VGS (0.67 to 0.71 V) and the IBSQ pin near 1.35 V, which left the bias mirror too little room at 1.62 V. A poly resistor above the tail mirror diode now sets VGSQ, and DET sits near 0.54 V.
+A diode-connected replica stacked on the tail diode set DET at the tail's VGS (0.67 to 0.71 V) and the IBSQ pin near 1.35 V, which left the bias mirror too little room at 1.62 V (trial figures). A poly resistor above the tail mirror diode now sets VGSQ, and DET sits near 0.54 V.
 
 Baseband headroom with regular-Vt PMOS
 --------------------------------------
 
-A regular-Vt PMOS input pair needs 0.72 V of source-gate voltage at tt and 0.96 V at ss_cold, which leaves no room for the tail at 1.62 V. Both baseband input pairs use low-Vt PMOS devices.
+A regular-Vt PMOS input pair needs 0.72 V of source-gate voltage at tt and 0.96 V at ss_cold, which leaves no room for the tail at 1.62 V (trial figures). Both baseband input pairs use low-Vt PMOS devices.
 
 Baseband gain and bandwidth in 0.6 mA
 -------------------------------------
 
-The first two-stage baseband gave 16.5 dB at 305 MHz. Stage gain is bounded by gm/Id times the IR drop that the headroom allows and by the output resistance of short PMOS devices. DET was raised to about 0.54 V for more drain room, stage 1 moved to L = 0.5 um, and cross-coupled 30 fF capacitors cancel most of the Miller load of stage 2, which gives a gain of 19.2 with a 257 MHz overall bandwidth at tt. A gain of 20 with both poles above 400 MHz does not fit in 0.6 mA with the comparator load (0.8 mA gave less gain, because gm/Id falls). In the receiver the filtered pulse therefore peaks 1.155 ns after the pulse centre at the comparator input, against 0.75 ns in the budget, with a 510 ps window above 90%, and the conversion at the comparator is 0.19 per volt against 0.3. The clock phase is set from the simulated peak, so the decode rows are not affected.
+The first two-stage baseband gave 16.5 dB at 305 MHz (trial figure, tt). Stage gain is bounded by gm/Id times the IR drop that the headroom allows and by the output resistance of short PMOS devices. DET was raised to about 0.54 V for more drain room, stage 1 moved to L = 0.5 um, and cross-coupled 30 fF capacitors cancel most of the Miller load of stage 2, which gives a gain of 19.2 with a 257 MHz overall bandwidth at tt. A gain of 20 with both poles above 400 MHz does not fit in 0.6 mA with the comparator load (0.8 mA gave less gain, because gm/Id falls). In the receiver the filtered pulse therefore peaks 1.20 ns after the pulse centre at the comparator input (pulse_peak, tt), against 0.75 ns in the budget, with a 533 ps window above 90%, and the conversion at the comparator is 0.19 per volt against 0.3. The clock phase is set from the simulated peak, so the decode rows are not affected.
 
 Detector noise over budget
 --------------------------
 
-The noise at the comparator input is 2.54 mV rms at tt (detector_noise), so VTH sits 5.9 sigma above it where the budget asked for 9. Referred back through the baseband, the squarer's share is 134 uV and the baseband's own is 90 uV, against 60 uV each in the budget. With ideal bias sources in the squarer's own bench the squarer's share was 88 uV: its white floor is about 5.6 nV/rtHz at DET-REF, from the pairs' shot noise and the tails, and moving the tails to strong inversion gained only 7%. The rest comes from the balun's common-mode noise, which the signal pair passes to DET (see below). The baseband's share is mostly its load resistors. The noise sets the model's sensitivity, which is not built yet.
+The noise at the comparator input is 2.54 mV rms at tt (detector_noise), so VTH sits 5.9 sigma above it where the budget asked for 9. Referred back through the baseband, the squarer's share is 134 uV and the baseband's own is 90 uV, against 60 uV each in the budget. With ideal bias currents in the first detector_noise bench the squarer's share was 88 uV: its white floor is about 5.6 nV/rtHz at DET-REF, from the pairs' shot noise and the tails, and moving the tails to strong inversion gained only 7%. The rest comes from the balun's common-mode noise, which the signal pair passes to DET (see below). The baseband's share is mostly its load resistors. The noise sets the model's sensitivity, which is not built yet.
 
 Squarer input capacitance
 -------------------------
@@ -46,7 +46,7 @@ With the squarer as its real load the gain to SQP-SQN fell from 28.2 dB to 24.1 
 Clock phase read from the kickback
 ----------------------------------
 
-The first clock phase was taken from the largest excursion of INP-INN in each slot. That excursion is the comparator's kick after its decision, and it moved with the clock. The phase was set again from a run with CLK held low: the filtered pulse peaks 1.155 ns after the pulse centre at the comparator input, with a 510 ps window above 90%, so the rising edge is placed 6.1 ns into each slot.
+The first clock phase was taken from the largest excursion of INP-INN in each slot. That excursion is the comparator's kick after its decision, and it moved with the clock. The phase was set again from a decode run with CLK held low, in which the filtered pulse peaked 1.155 ns after the pulse centre at the comparator input, so the rising edge is placed 6.1 ns into each slot. That run was a trial copy of the decode deck and was not kept, so the pulse_peak bench now gives the same measurement for one pulse: 1.20 ns and a 533 ps window above 90% at tt.
 
 Balun tail noise in the detector
 --------------------------------
@@ -61,17 +61,17 @@ With a one-finger diode setting the 2 mA LNA, the receive power of 16 mismatch s
 Start-up that never turned off
 ------------------------------
 
-The first start-up branch had a single long pull-up that was stronger than its detector, so the start-up node stayed at 1.73 V and its injector, connected between the loop's gates, held the currents a third low. A weaker stacked pull-up and a strong detector fixed that. At ss_cold the injector then conducted backwards, because the detector's gates sat in weak inversion, and the loop current fell 3.5 times at -20 C. Each loop now has its own start-up, whose injector pulls the PMOS gate to VSS and whose detector is a wide mirror of the loop's NMOS.
+In trial runs of the bias alone, the first start-up branch had a single long pull-up that was stronger than its detector, so the start-up node stayed at 1.73 V and its injector, connected between the loop's gates, held the currents a third low. A weaker stacked pull-up and a strong detector fixed that. At ss_cold the injector then conducted backwards, because the detector's gates sat in weak inversion, and the loop current fell 3.5 times at -20 C. Each loop now has its own start-up, whose injector pulls the PMOS gate to VSS and whose detector is a wide mirror of the loop's NMOS.
 
 Bias core headroom
 ------------------
 
-The first constant-gm core ran in moderate inversion (W/L = 2 with 10 kOhm), so its current moved strongly with corner and temperature. It now uses W/L = 0.5 and 19 kOhm for about 0.38 V of overdrive. With regular PMOS mirrors the core NMOS had only 0.2 V across it at ss_cold, so the mirrors are wide low-Vt devices. A 40 um PMOS has no model bin, so two 20 um devices are placed in series.
+In trial runs, the first constant-gm core ran in moderate inversion (W/L = 2 with 10 kOhm), so its current moved strongly with corner and temperature. It now uses W/L = 0.5 and 19 kOhm for about 0.38 V of overdrive. With regular PMOS mirrors the core NMOS had only 0.2 V across it at ss_cold, so the mirrors are wide low-Vt devices. A 40 um PMOS has no model bin, so two 20 um devices are placed in series.
 
 Comparator offset
 -----------------
 
-A 24 um2 input pair at L = 0.5 um gave 2.8 mV of offset sigma in the comparator's own bench, because the pair's effective AVT is 8 to 10 mV um here rather than the 5 to 6 mV um assumed, and the pair went to 40 um2. Longer cross-coupled devices made the offset worse (4.4 mV) and stayed at minimum length. In the receiver the trip point of 16 mismatch samples still spreads with a sigma of 3.2 mV (decode, tt, offset_mv), against a budget of VTH/6 = 2.5 mV. About 2.1 mV of it is the comparator alone and 2.6 mV appears with the real baseband in front, so part of the excess comes from the way the baseband answers the comparator's common-mode kick. Four times the latch area changed nothing, and a 48 um2 pair gave 2.7 mV at the cost of speed. The miss stays open, because closing it needs a lower pair overdrive with its speed cost, or a trim. Every mismatch sample decodes without error.
+A 24 um2 input pair at L = 0.5 um gave 2.8 mV of offset sigma in a trial bench of the comparator alone (16 samples at tt), because the pair's effective AVT is 8 to 10 mV um here rather than the 5 to 6 mV um assumed, and the pair went to 40 um2. Longer cross-coupled devices made the offset worse (4.4 mV) and stayed at minimum length. In the receiver the trip point of 16 mismatch samples still spreads with a sigma of 3.2 mV (decode, tt, offset_mv), against a budget of VTH/6 = 2.5 mV. In trial benches about 2.1 mV of it is the comparator alone and 2.6 mV appears with the real baseband in front, so part of the excess comes from the way the baseband answers the comparator's common-mode kick. Four times the latch area changed nothing, and a 48 um2 pair gave 2.7 mV at the cost of speed. The miss stays open, because closing it needs a lower pair overdrive with its speed cost, or a trim. Every mismatch sample decodes without error.
 
 Comparator too slow at the slow corners
 ---------------------------------------
@@ -81,7 +81,7 @@ DOUT settled 1.07 ns after the rising edge at ss_hot and 1.13 ns at ss_cold with
 Comparator kick
 ---------------
 
-After each decision the comparator's inputs move by about +0.5 and -0.8 V in common mode, and the BBP pin by as much (tt, a bench of the comparator alone). Capacitors from the inverted clock to INP and INN, meant to cancel the kick, drove the inputs 0.3 V below VSS during the decision, because the inverted clock falls before the tail turns on, and they raised the offset to 3.8 to 6.2 mV. Matched 100 fF capacitors from INP and INN to VSS raised the receiver's offset sigma from 3.2 to 3.7 mV, since the kick lowers the pair's overdrive and so adds gain ahead of the latch. Both were taken out. The differential part of the kick has settled to 0.02 mV by 5 ns after the edge, and the decode rows hold.
+After each decision the comparator's inputs move by about +0.5 and -0.8 V in common mode, and the BBP pin by as much (trial figures at tt, from a bench of the comparator alone). Capacitors from the inverted clock to INP and INN, meant to cancel the kick, drove the inputs 0.3 V below VSS during the decision, because the inverted clock falls before the tail turns on, and they raised the offset to 3.8 to 6.2 mV. Matched 100 fF capacitors from INP and INN to VSS raised the receiver's offset sigma from 3.2 to 3.7 mV, since the kick lowers the pair's overdrive and so adds gain ahead of the latch. Both were taken out. The differential part of the kick has settled to 0.02 mV by 5 ns after the edge, and the decode rows hold.
 
 Gain spread over the corners
 ----------------------------
@@ -97,3 +97,8 @@ Decoupling short of 100 pF
 --------------------------
 
 The first count of the supply decoupling took 8.5 pF for each 100 um by 10 um MOS capacitor and gave 117 pF on VDD. An AC run of one device at 1.8 V gives 7.9 pF, so the eleven devices and two 5 pF MIM capacitors held only 97 pF. A twelfth device brings VDD to 105 pF, and VDDD has 24 pF.
+
+Pulse peak moves with the corner
+--------------------------------
+
+The filtered pulse peaks 1.20 ns after the pulse centre at tt, 1.41 ns at ss_hot, 1.36 ns at ss_cold and 1.03 ns at ff_cold (pulse_peak), so it moves by 210 ps where the budget allowed 150 ps. The clock edge placed for tt samples about 1.15 ns after the centre, which is at the opening of the 90% window at ss_hot (1.12 ns). The 10 mV rows hold at every corner. The 5 mV pattern, which is judged at tt alone, loses bits at ss_hot. The RC node and the baseband poles both slow down at the slow corners, and the PTAT tail holds only the first of them. This stays open with the input-referred threshold above.

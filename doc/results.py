@@ -15,6 +15,7 @@ BENCHES = {
     "lna_noise": ("nf_max_db", "nf_4g_db"),
     "lna_stability": ("mu_min",),
     "startup": ("settle_us",),
+    "pulse_peak": ("peak_ns", "window_ps", "height_mv"),
     "decode": ("bit_errors", "eye_mv", "offset_mv", "dout_delay_ns", "power_mw"),
     "decode_long": ("bit_errors", "eye_mv", "dout_delay_ns", "power_mw"),
     "detector_noise": ("sigma_uv", "noise_to_threshold", "det_sigma_uv", "bb_input_uv", "bb_gain_20mhz"),

@@ -28,7 +28,7 @@ xcvdd1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf each, low esr above t
 xcvdd2 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * digital decoupling, 24 pf
-xdvddd1 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=29 as=29 pd=120 ps=120
+xdvddd1 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=29 as=29 pd=120 ps=120 $ as on vdd, 7.9 pf each
 xdvddd2 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=29 as=29 pd=120 ps=120
 xdvddd3 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=29 as=29 pd=120 ps=120
 .ends tsumi_rx
