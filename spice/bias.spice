@@ -3,14 +3,14 @@
 * constant-gm core
 xmn1 nbg nbg VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong inversion, about 0.35 v overdrive at 10 ua
 xmn2 pbg nbg rtop VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ four times mn1, so gm1 = 1/r
-xr1 rtop VSS VSS sky130_fd_pr__res_high_po w=1 l=58 $ sets 10 ua
+xr1 rtop VSS VSS sky130_fd_pr__res_high_po w=0.69 l=39.65 $ sets 10 ua
 xmp1 nbg pbg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ lvt and wide, keeps mn2 saturated at ss_cold
 xmp2 pbg pbg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ matches mp1
 
 * ptat core
 xmn3 nbgp nbgp VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ weak inversion at 5 ua
 xmn4 pbgp nbgp rptat VSS sky130_fd_pr__nfet_01v8 w=320 l=1 nf=32 ad=92.8 as=92.8 pd=658.56 ps=658.56 $ eight times mn3, n ut ln(8) across r2
-xr2 rptat VSS VSS sky130_fd_pr__res_high_po w=1 l=46 $ sets 5 ua
+xr2 rptat VSS VSS sky130_fd_pr__res_high_po w=0.69 l=31.38 $ sets 5 ua
 xmp3 nbgp pbgp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of mp1 at half the current
 xmp4 pbgp pbgp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches mp3
 
@@ -26,7 +26,7 @@ xms8 pbgp stp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 
 * outputs
 xmp5 IBLNA pbg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28 $ eight times mp2 for 80 ua, so the lna diode can have four fingers
-xmp6 IBBAL pbg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ twice mp2 for 20 ua
+xmp6 IBBAL pbg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ four times mp2 for 40 ua, a 1 ma balun tail for gain at the slow corners
 xmp7 IBSQ pbgp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ twice mp4 for 10 ua
 xmp8 nsink pbg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ twice mp2 for 20 ua
 xmn6 nsink nsink VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ low overdrive so that ibbb can sit near 0.3 v

@@ -3,8 +3,8 @@
 * input coupling
 xcp INP BBP sky130_fd_pr__cap_mim_m3_1 w=39.0 l=39.0 $ about 3 pf against the pair's gate
 xcn INN BBN sky130_fd_pr__cap_mim_m3_1 w=39.0 l=39.0 $ matches xcp
-xrp INP VSS VSS sky130_fd_pr__res_high_po w=1 l=50.0 $ about 16 kohm, 50 ns with xcp
-xrn INN VTH VSS sky130_fd_pr__res_high_po w=1 l=50.0 $ matches xrp
+xrp INP VSS VSS sky130_fd_pr__res_high_po w=0.69 l=34.13 $ about 16 kohm, 50 ns with xcp
+xrn INN VTH VSS sky130_fd_pr__res_high_po w=0.69 l=34.13 $ matches xrp
 
 * clock buffer
 xmc3n clkn CLK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns the tail on within about 60 ps at ss
