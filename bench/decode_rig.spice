@@ -1,6 +1,6 @@
 .include ../spice/tsumi_rx.spice
 
-.param vth_mv=15
+.param vth_mv=18
 .param clk_edge=6.1n
 .param pulse_a=1.2636e19
 .param pulse_f=4e9

@@ -3,7 +3,7 @@ detector and baseband noise at the comparator input
 
 * receiver at zero input, clock held low
 vdd vdd 0 {vdd}
-vth vth 0 15m
+vth vth 0 18m
 vclk clk 0 0
 vsig rfsrc 0 dc 0 ac 1
 rsource rfsrc rfin 50
@@ -38,7 +38,7 @@ let gain = ac1.gain
 
 * the squarer's share and the baseband's, referred to DET-REF
 let sigma_uv = 1e6*total
-let noise_to_threshold = total/15e-3
+let noise_to_threshold = total/18e-3
 let det_sigma_uv = 1e6*detonly
 let det_filtered_uv = 1e6*sqrt(total*total - bbonly*bbonly)/gain
 let bb_input_uv = 1e6*bbonly/gain

@@ -16,7 +16,7 @@ rvdd vddwire vdd 0.5
 vvddd vdddsrc 0 {vdd}
 lvddd vdddsrc vdddwire 1n
 rvddd vdddwire vddd 0.5
-vvth vth 0 15m
+vvth vth 0 18m
 
 xdut rfin clk vth dout vdd vddd 0 tsumi_rx
 cload dout 0 10f $ receiving gate and wire

@@ -23,13 +23,4 @@ xm7 IBBAL IBBAL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 p
 xrtf IBBAL tailgate VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ about 200 kohm
 xctf VSS tailgate VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=5.8 as=5.8 pd=20.6 ps=20.6 $ 1.7 pf, with xrtf a 500 khz corner
 
-* wire estimate
-cw1 gate VSS 15f $ wire estimate
-cw2 drain1 VSS 10f $ wire estimate
-cw3 LOUT VSS 20f $ wire estimate
-cw4 balgate VSS 10f $ wire estimate
-cw5 SQP VSS 15f $ wire estimate
-cw6 SQN VSS 15f $ wire estimate
-cw7 SRC VSS 10f $ wire estimate
-
 .ends lna_core

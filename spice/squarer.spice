@@ -1,7 +1,7 @@
 .subckt squarer SQP SQN DET REF IBSQ VDD VSS
 
 * gate bias
-xrq IBSQ nb VSS sky130_fd_pr__res_high_po w=0.35 l=34 $ 0.35 v above the mirror gate puts det near 0.54 v
+xrq IBSQ nb VSS sky130_fd_pr__res_high_po w=0.35 l=49 $ 0.5 v above the mirror gate puts det near 0.63 v, headroom for the baseband input pair
 xm0 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ one tail unit at 10 ua
 xrf IBSQ vgf VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ filters bias noise before the replica gates
 xcf VSS vgf VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=5.8 as=5.8 pd=20.6 ps=20.6 $ 1.7 pf mos cap, corner near 500 khz
@@ -23,11 +23,5 @@ xm5 DET nb VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=5.8 as=5.8 pd=25.8 
 xm6 REF nb VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=5.8 as=5.8 pd=25.8 ps=25.8 $ ten units, 100 ua ptat, strong inversion for low noise
 xcd DET VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ clp 0.45 pf, the bbamp input pair adds to it
 xcr REF VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ clp 0.45 pf, the bbamp input pair adds to it
-
-cwd DET VSS 20f $ wire estimate
-cwr REF VSS 20f $ wire estimate
-cwp gp VSS 10f $ wire estimate
-cwn gn VSS 10f $ wire estimate
-cwg vgf VSS 10f $ wire estimate
 
 .ends squarer
