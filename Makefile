@@ -23,14 +23,14 @@ corners: $(VENV)/ready
 # rows that hold only at tt (decode_5mv, power) report misses here, so the exit status is not used, and
 # doc/results.py fails instead where a run printed no figures
 crossings: $(VENV)/ready
-	-signoff sim bench/crossings.toml lna_gain lna_s11 lna_noise lna_stability startup --corner ff_passives_high,ss_passives_low,ss_hot_lowres,ss_cold_high --out build/crossings
-	-signoff sim bench/crossings.toml decode --corner ff_passives_high,ss_passives_low,ss_hot_lowres,ss_cold_high --samples 0 --out build/crossings_decode
+	-signoff sim bench/crossings.toml lna_gain lna_s11 lna_noise lna_stability startup detector_noise bb_stability comparator_delay --corner ff_passives_high,ss_passives_low,ss_hot_lowres,ss_cold_high --out build/crossings
+	-signoff sim bench/crossings.toml decode sensitivity_estimate --corner ff_passives_high,ss_passives_low,ss_hot_lowres,ss_cold_high --samples 0 --out build/crossings_decode
 
 datasheet: crossings
 	signoff run signoff/tsumi.toml
 	signoff sim signoff/tsumi.toml detector_noise pulse_peak --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --out build/noise
 	$(VENV)/bin/python doc/results.py build/signoff/tsumi build/noise > doc/results.rst
-	$(VENV)/bin/python doc/results.py build/crossings build/crossings_decode --benches lna_gain,lna_s11,lna_noise,lna_stability,startup,decode > doc/crossings.rst
+	$(VENV)/bin/python doc/results.py build/crossings build/crossings_decode --benches lna_gain,lna_s11,lna_noise,lna_stability,startup,detector_noise,bb_stability,comparator_delay,decode,sensitivity_estimate > doc/crossings.rst
 
 plots: $(VENV)/ready
 	signoff sim signoff/tsumi.toml lna_gain lna_s11 lna_noise --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --out build/plots

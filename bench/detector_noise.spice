@@ -22,6 +22,35 @@ cload2 dout2 0 10f $ receiving gate
 set num_threads=1
 op
 let level = v(xdut.det)
+
+* baseband saturation margin, the least vds - vdsat of its pairs and tails
+let headroom = 1
+let margin = abs(@m.xdut.xbb.xp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbb.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if margin < headroom
+  let headroom = margin
+end
+let margin = abs(@m.xdut.xbb.xp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbb.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if margin < headroom
+  let headroom = margin
+end
+let margin = abs(@m.xdut.xbb.xp3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbb.xp3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if margin < headroom
+  let headroom = margin
+end
+let margin = abs(@m.xdut.xbb.xp4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbb.xp4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if margin < headroom
+  let headroom = margin
+end
+let margin = abs(@m.xdut.xbb.xp5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbb.xp5.msky130_fd_pr__pfet_01v8[vdsat])
+if margin < headroom
+  let headroom = margin
+end
+let margin = abs(@m.xdut.xbb.xp6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbb.xp6.msky130_fd_pr__pfet_01v8[vdsat])
+if margin < headroom
+  let headroom = margin
+end
+let bb_headroom_mv = 1e3*headroom
+echo "bb_headroom_mv = $&bb_headroom_mv"
 alter vdet2 dc = $&level
 alter vref2 dc = $&level
 

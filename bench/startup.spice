@@ -1,7 +1,7 @@
-tsumi start-up of the bias reference, clock held low
+tsumi start-up of both bias loops, clock held low
 .include ../spice/tsumi_rx.spice
 
-vth vth 0 15m
+vth vth 0 18m
 vclk clk 0 0
 
 * case 1, both supplies ramped over 1 us
@@ -19,33 +19,61 @@ cload2 dout2 0 10f $ receiving gate
 
 .control
 set num_threads=1
-save xramp.xbias.rtop xfull.xbias.rtop
+save xramp.xbias.rtop xfull.xbias.rtop xramp.xbias.rptat xfull.xbias.rptat
 tran 5n 5u 0 5n
 
 * the operating point holds the .ic nodes, so case 2 starts from zero current
+let last = length(time) - 1
+
+* constant-gm loop
 let vr1 = v(xramp.xbias.rtop)
 let vr2 = v(xfull.xbias.rtop)
-let last = length(time) - 1
 let end1 = vr1[last]
 let end2 = vr2[last]
 let out1 = abs(vr1 - end1) gt 0.1*end1
 let out2 = abs(vr2 - end2) gt 0.1*end2
 let settle1 = vecmax(time*out1)*1e6
 let settle2 = vecmax(time*out2)*1e6
+
+* ptat loop
+let vp1 = v(xramp.xbias.rptat)
+let vp2 = v(xfull.xbias.rptat)
+let endp1 = vp1[last]
+let endp2 = vp2[last]
+let outp1 = abs(vp1 - endp1) gt 0.1*endp1
+let outp2 = abs(vp2 - endp2) gt 0.1*endp2
+let settlep1 = vecmax(time*outp1)*1e6
+let settlep2 = vecmax(time*outp2)*1e6
+
 let settle = settle1
-if settle2 > settle1
+if settle2 > settle
   let settle = settle2
 end
+if settlep1 > settle
+  let settle = settlep1
+end
+if settlep2 > settle
+  let settle = settlep2
+end
+
 let start2_mv = vr2[0]*1e3
+let startp2_mv = vp2[0]*1e3
 let end1_mv = end1*1e3
 let end2_mv = end2*1e3
-echo "case 2 starts at $&start2_mv mV"
-echo "case 1 ends at $&end1_mv mV after $&settle1 us, case 2 at $&end2_mv mV after $&settle2 us"
+let endp1_mv = endp1*1e3
+let endp2_mv = endp2*1e3
+echo "case 2 starts at $&start2_mv mV on rtop and $&startp2_mv mV on rptat"
+echo "rtop: case 1 ends at $&end1_mv mV after $&settle1 us, case 2 at $&end2_mv mV after $&settle2 us"
+echo "rptat: case 1 ends at $&endp1_mv mV after $&settlep1 us, case 2 at $&endp2_mv mV after $&settlep2 us"
 
-* no figure when either case ends below 95 mV, half the typical 189 mV
+* no figure when any end value is below half its typical one, 95 mV of 189 mV on rtop and 37 mV of 74 mV on rptat
 if end1 > 0.095
   if end2 > 0.095
-    echo "settle_us = $&settle"
+    if endp1 > 0.037
+      if endp2 > 0.037
+        echo "settle_us = $&settle"
+      end
+    end
   end
 end
 .endc

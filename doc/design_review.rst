@@ -87,3 +87,150 @@ Before any circuit was drawn, the plan was checked against the specification and
      - Serious
      - The baseband is direct-coupled from DET/REF through both stages, so the comparator's input coupling is the only high-pass. A single first-order high-pass undershoots after a run of ones and never overshoots.
      - Row decode_long_ones at ff_cold
+
+
+Review of the first receiver
+----------------------------
+
+The first transistor-level receiver was reviewed by simulation at the sign-off corners and at crossings, and the plan that followed was read again against the specification and the locked limits. Each finding was shown with its failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - ss_cold, VTH 15 mV: 4 mV pulses reach 11.8 mV at the comparator, because the gain to the squarer spreads 23.7 to 29.5 dB at 4 GHz and the square law doubles it, so the peak amplitude that clears the threshold is 5.5 mV.
+     - Serious
+     - Balun tail doubled to 1 mA and fed, with the baseband tails, from the PTAT loop; DET raised to 0.63 V; VTH 18 mV. The estimate is 3.42 mV at the worst corner (ff_hot_low). The 3 dB spread budget is still missed (-7.0 and +4.8 dB at the clock edge), see the failures.
+     - Rows sensitivity_estimate at every corner (signoff run); make crossings at the four crossings
+   * - R16
+     - tt: the trip point of 16 samples spreads -5.1 to +6.0 mV, so a part at -3 sigma of offset sees false alarms near 1e-2 at any input.
+     - Serious
+     - VTH raised to 18 mV, where every sample clears its zeros by at least 3.3 sigma. The offset budget (sigma at most a third of the noise) is still missed, see the failures.
+     - Rows sensitivity_estimate_mismatch (tt) and sensitivity_estimate_mismatch_extremes (ss_hot, ff_hot_low), 16 samples each
+   * - R17
+     - tt and ss_cold: with the PTAT start-up removed, startup still prints 1.10 us while the squarer's loop is dead.
+     - Serious
+     - startup prints a figure only when both loops settle in both cases and each ends above half its typical value (95 mV on the constant-gm resistor, 37 mV on the PTAT resistor).
+     - Row startup and the planted fault ptat_start_up_removed
+   * - R18
+     - ff_hot_low: the first baseband pair has 21 mV of Vds - Vdsat and the 5 mV pattern loses its ones; at ss_hot_lowres the second tail is in triode.
+     - Serious
+     - DET raised, baseband tails on the PTAT loop, first-stage loads 4.8 kOhm. The least Vds - Vdsat in the baseband is 124 mV at ff_hot_low.
+     - Rows decode_10mv and sensitivity_estimate at ff_hot_low; detector_noise (bb_headroom_mv) and decode at ss_hot_lowres in make crossings
+   * - R19
+     - ss_hot: the filtered peak comes 210 ps after the tt-placed edge reads it, so a peak-based estimate reads optimistic.
+     - Moderate
+     - The estimate reads INP-INN at the rising CLK edge placed as in decode.
+     - Bench sensitivity_estimate
+   * - R20
+     - ss_cold: the comparator alone gives DOUT 1.17 to 1.20 ns after the edge at 0.07 mV of overdrive.
+     - Moderate
+     - A comparator bench with the baseband as source; a row holds the 1 mV delay to 1 ns, and the port table states 1.15 ns at 0.1 mV.
+     - Row comparator_delay at every corner
+   * - R21
+     - The drawn core used poly resistor widths of 1 and 2 um, which the kit does not draw.
+     - Moderate
+     - Every poly resistor uses 0.35, 0.69 or 1.41 um, with its length set for the same value.
+     - LVS of lna_core and squarer (signoff run of their configurations)
+   * - R22
+     - No bench showed the baseband's stability with its positive-feedback neutralisation.
+     - Moderate
+     - bb_stability steps the baseband from the squarer's own output, loaded by the comparator.
+     - Rows bb_stability (every corner) and bb_stability_mismatch (16 samples)
+   * - R23
+     - A bench with no row never runs in CI, so baseband ringing and comparator delay would go unjudged.
+     - Serious
+     - Locked rows bb_stability and bb_stability_mismatch, and the project row comparator_delay.
+     - signoff run signoff/tsumi.toml
+   * - R24
+     - ss_hot: 1.5 dB low LNA, 1.5 dB of 1/UT and 0.9 dB of clock phase spend 5.4 dB where 3 dB was budgeted.
+     - Serious
+     - The signal at the comparator at the clock edge is the budget that governs. It is still missed, and the estimate at every corner decides.
+     - Rows sensitivity_estimate at every corner
+   * - R25
+     - The crossings that failed were defined nowhere, so the headroom work could not be run.
+     - Serious
+     - bench/crossings.toml defines ff_passives_high, ss_passives_low, ss_hot_lowres and ss_cold_high, and make crossings runs them.
+     - make crossings (doc/crossings.rst)
+   * - R26
+     - A model fault judged on model_match cannot be caught, because the model is fitted again from the faulted circuit.
+     - Moderate
+     - The model fault will be judged on the sensitivity row.
+     - Pending (model not built yet)
+   * - R27
+     - Benches share no results, so the model cannot read the estimate, and the CPU table had grown.
+     - Moderate
+     - A goal will bound the model against the estimate; the CPU time of each configuration is in the README.
+     - Pending for the goal (model not built yet); CI time
+   * - R28
+     - An analog configuration listing only its own drawn cell would load it with the other block bare.
+     - Moderate
+     - signoff/lna_core.toml and signoff/squarer.toml list both drawn cells with their layouts.
+     - signoff run of both configurations
+
+
+Review of the second revision
+-----------------------------
+
+The bias and threshold changes were given, with the specification alone, to a reviewer who had no part in them, who worked them by hand. Each finding below was shown with its numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - tt, VTH 15 mV: the sample with +6.27 mV of offset clears its zeros by 2.75 sigma, so its BER floor is 1.5e-3 at any input; two of 16 samples at ss_hot give no estimate.
+     - Serious
+     - VTH 18 mV, and the 16 samples also run at ss_hot and ff_hot_low. No VTH fits a part at 3 sigma of offset, see the failures.
+     - Rows sensitivity_estimate_mismatch and sensitivity_estimate_mismatch_extremes
+   * - R30
+     - Single pulses leave out the droop of the 50 ns input coupling under a stream, which lowers the ones by 10 to 31% of their peak.
+     - Moderate
+     - Not fixed in the estimate. The model carries the coupling and runs the bit stream, and a goal will bound it against the estimate within 1 dB.
+     - Pending (model not built yet)
+   * - R31
+     - The baseband gain spreads 8.6 to 24.4 over the corners, and at 85 C and 1.62 V the second pair is near triode.
+     - Moderate
+     - detector_noise prints the least Vds - Vdsat of the baseband, 124 mV at ff_hot_low. The gain spread stays inside the open spread budget.
+     - detector_noise at the five corners (make corners) and the crossings
+   * - R32
+     - A sample estimate of 1.86 mV sits below the 2.02 mV floor that tt's noise allows for the typical gain.
+     - Moderate
+     - No change. Each sample carries its own gain, noise and offset, which the bench prints, and the solver has a known-answer test with the threshold halfway up a 6.18 sigma swing.
+     - tests/test_sensitivity.py
+   * - R33
+     - A start-up branch that stays on would still read as settled.
+     - Moderate
+     - Both start-up nodes end below 3 mV at the five corners in both cases (a copy of the startup bench with those nodes saved). No gate was added, because the planted faults remove those nodes.
+     - That trial run; row startup
+   * - R34
+     - A comparator that never decides would let the threshold search end at its bound and read as a 3.1 mV estimate.
+     - Minor
+     - The post script fails when the trip point lies at the end of the search or a slot is decided on the wrong side of the trip level. The one level is read at the clock edge, not found by a search with the pulse present, which reads a few percent high at the fast corners.
+     - tests/test_sensitivity.py; bench sensitivity_estimate
+   * - R35
+     - A dead baseband gives 0% overshoot.
+     - Minor
+     - bb_stability prints no figure unless the output step exceeds 5 mV (61 mV at tt).
+     - Row bb_stability
+   * - R36
+     - A 0.1 mV overdrive set through VTH needs about 350 ns to settle on INN, and a latch that holds its state shows no edge.
+     - Minor
+     - comparator_delay presets each latch to the opposite decision by .ic and finds each chain's own trip point, so no settling run is needed, and a missing edge gives no figure.
+     - Row comparator_delay
+   * - R37
+     - The static sum left little for the comparator's switching power.
+     - Minor
+     - No fault: decode sums VDD and VDDD, 7.27 mW at tt.
+     - Row power

@@ -7,7 +7,8 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^([a-z]\w*) = (-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$")
 POINT = re.compile(r"^(?P<corner>[a-z]\w*?)(?:_amp_mv_(?P<amp>[\d.]+))?(?:_sample_(?P<sample>\d+))?$")
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot_low", "ff_passives_high", "ss_passives_low", "ss_hot_lowres",
+           "ss_cold_high")
 
 BENCHES = {
     "lna_gain": ("gain_min_db", "gain_4g_db"),
@@ -18,7 +19,10 @@ BENCHES = {
     "pulse_peak": ("peak_ns", "window_ps", "height_mv"),
     "decode": ("bit_errors", "eye_mv", "offset_mv", "dout_delay_ns", "power_mw"),
     "decode_long": ("bit_errors", "eye_mv", "dout_delay_ns", "power_mw"),
-    "detector_noise": ("sigma_uv", "noise_to_threshold", "det_sigma_uv", "bb_input_uv", "bb_gain_20mhz"),
+    "detector_noise": ("sigma_uv", "noise_to_threshold", "det_sigma_uv", "bb_input_uv", "bb_gain_20mhz", "bb_headroom_mv"),
+    "sensitivity_estimate": ("sensitivity_mv", "sigma_mv", "comparator_noise_mv", "offset_mv", "zero_margin_sigma"),
+    "bb_stability": ("overshoot_pct", "bw_mhz", "rise_ps"),
+    "comparator_delay": ("delay_1mv_ns", "delay_100uv_ns"),
 }
 
 

@@ -75,6 +75,13 @@ def test_known_answer_for_a_square_law():
     assert answer == pytest.approx(2.4328, abs=2e-4)
 
 
+def test_threshold_halfway_gives_the_target_at_six_sigma():
+    # with the trip level halfway up a swing of 2 x 3.0902 sigma, each side errs at 1e-3
+    halfway = 3.090232 * 2.0
+    answer = sensitivity.sensitivity_mv(AMPLITUDES, swings(AMPLITUDES), halfway, 2.0)
+    assert GAIN * answer ** 2 == pytest.approx(2 * halfway, rel=1e-4)
+
+
 def test_answer_moves_with_the_noise_and_the_gain():
     base = sensitivity.sensitivity_mv(AMPLITUDES, swings(AMPLITUDES), 12.0, 2.0)
     assert sensitivity.sensitivity_mv(AMPLITUDES, swings(AMPLITUDES, 4 * GAIN), 12.0, 2.0) == pytest.approx(base / 2, rel=1e-6)
