@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
 import decode  # noqa: E402
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot_low")
 RUNS = Path(sys.argv[1] if len(sys.argv) > 1 else "build/plots") / "spec"
 OUT = Path(__file__).resolve().parent
 

@@ -14,21 +14,21 @@ class MeasureError(Exception):
     pass
 
 
-def read_waves(path):
+def read_waves(path, columns=COLUMNS):
     try:
         with open(path) as handle:
             names = handle.readline().split()
             rows = np.loadtxt(handle, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"{path}: {error}") from None
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)}")
     if rows.shape[0] < 2 or rows.shape[1] != len(names):
         raise MeasureError(f"{path}: {rows.shape[0]} rows of {rows.shape[1]} columns under {len(names)} names")
     if not np.all(np.isfinite(rows)):
         raise MeasureError(f"{path}: a value is not a number")
-    waves = {name: rows[:, names.index(name)] for name in COLUMNS}
+    waves = {name: rows[:, names.index(name)] for name in columns}
     if np.any(np.diff(waves["time"]) <= 0):
         raise MeasureError(f"{path}: time does not rise")
     return waves

@@ -9,6 +9,7 @@ import numpy as np
 from scipy.optimize import brentq
 from scipy.stats import norm
 
+import decode
 from decode import MeasureError, rising_edges, sample
 
 SLOT = 10e-9
@@ -27,23 +28,7 @@ SCALARS = ("noise_mv", "offset_mv")
 
 
 def read_waves(path):
-    try:
-        with open(path) as handle:
-            names = handle.readline().split()
-            rows = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path}: {error}") from None
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    if rows.shape[0] < 2 or rows.shape[1] != len(names):
-        raise MeasureError(f"{path}: {rows.shape[0]} rows of {rows.shape[1]} columns under {len(names)} names")
-    if not np.all(np.isfinite(rows)):
-        raise MeasureError(f"{path}: a value is not a number")
-    waves = {name: rows[:, names.index(name)] for name in COLUMNS}
-    if np.any(np.diff(waves["time"]) <= 0):
-        raise MeasureError(f"{path}: time does not rise")
-    return waves
+    return decode.read_waves(path, COLUMNS)
 
 
 def read_scalars(path):

@@ -26,7 +26,7 @@ xms8 pbgp stp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 
 * outputs
 xmp5 IBLNA pbg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28 $ eight times mp2 for 80 ua, so the lna diode can have four fingers
-xmp6 IBBAL pbgp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ eight times mp4 for 40 ua ptat, whose 1/r holds the capacitively loaded balun better than constant gm
+xmp6 IBBAL pbgp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ ten times mp4 for 50 ua ptat, whose 1/r holds the capacitively loaded balun better than constant gm
 xmp7 IBSQ pbgp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ twice mp4 for 10 ua
 xmp8 nsink pbgp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ four times mp4 for 20 ua ptat, less load drop in the baseband at low resistance
 xmn6 nsink nsink VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ low overdrive so that ibbb can sit near 0.3 v

@@ -14,11 +14,11 @@ xrdq VDD LOUT VSS sky130_fd_pr__res_high_po w=1.41 l=2.05 $ about 740 ohm, with 
 * the tail mirror is filtered, because its noise is common mode at sqp and sqn and the signal pair of the squarer passes it to det
 xcbal LOUT balgate sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pf against about 30 ff at the balun gate
 xrbal VDD balgate VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ gate dc at vdd, same as the reference gate
-xm4 SQP balgate tail VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=8.7 as=8.7 pd=33.48 ps=33.48 $ moderate inversion at 0.5 ma
-xm5 SQN VDD tail VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=8.7 as=8.7 pd=33.48 ps=33.48 $ matches m4
+xm4 SQP balgate tail VSS sky130_fd_pr__nfet_01v8 w=44.4 l=0.15 nf=6 ad=12.88 as=12.88 pd=47.88 ps=47.88 $ moderate inversion at 0.6 ma, keeps its gm at ff_hot_low
+xm5 SQN VDD tail VSS sky130_fd_pr__nfet_01v8 w=44.4 l=0.15 nf=6 ad=12.88 as=12.88 pd=47.88 ps=47.88 $ matches m4
 xrlp VDD SQP VSS sky130_fd_pr__res_high_po w=1.41 l=1.86 $ about 700 ohm, above the band gm over the load cap sets the gain
 xrln VDD SQN VSS sky130_fd_pr__res_high_po w=1.41 l=1.86 $ matches xrlp
-xm6 tail tailgate VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=25 ad=29 as=29 pd=114.5 ps=114.5 $ 25 times m7 for the 1 ma tail
+xm6 tail tailgate VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=25 ad=29 as=29 pd=114.5 ps=114.5 $ 25 times m7 for the 1.25 ma tail
 xm7 IBBAL IBBAL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ one finger of m6
 xrtf IBBAL tailgate VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ about 200 kohm
 xctf VSS tailgate VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=5.8 as=5.8 pd=20.6 ps=20.6 $ 1.7 pf, with xrtf a 500 khz corner

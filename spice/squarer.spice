@@ -7,16 +7,16 @@ xrf IBSQ vgf VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ filters bias noise bef
 xcf VSS vgf VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=5.8 as=5.8 pd=20.6 ps=20.6 $ 1.7 pf mos cap, corner near 500 khz
 
 * signal pair
-xcp gp SQP sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pf, small against the gate at 4 ghz
-xcn gn SQN sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pf, small against the gate at 4 ghz
+xcp SQP gp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pf, large against the gate; bottom plate on the gate, off the balun load
+xcn SQN gn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ matches xcp
 xrp vgf gp VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k keeps the gate noise below 1 mhz
 xrn vgf gn VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k keeps the gate noise below 1 mhz
-xm1 VDD gp DET VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=105.8 ps=105.8 $ weak inversion at 50 ua
-xm2 VDD gn DET VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=105.8 ps=105.8 $ weak inversion at 50 ua
+xm1 VDD gp DET VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=10 ad=10.44 as=10.44 pd=41.8 ps=41.8 $ near weak inversion at 50 ua, small gate load on the balun
+xm2 VDD gn DET VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=10 ad=10.44 as=10.44 pd=41.8 ps=41.8 $ matches xm1
 
 * replica pair
-xm3 VDD vgf REF VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=105.8 ps=105.8 $ matches xm1
-xm4 VDD vgf REF VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=105.8 ps=105.8 $ matches xm2
+xm3 VDD vgf REF VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=10 ad=10.44 as=10.44 pd=41.8 ps=41.8 $ matches xm1
+xm4 VDD vgf REF VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=10 ad=10.44 as=10.44 pd=41.8 ps=41.8 $ matches xm1
 
 * tails and rc nodes
 xm5 DET nb VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=5.8 as=5.8 pd=25.8 ps=25.8 $ ten units, 100 ua ptat, strong inversion for low noise
