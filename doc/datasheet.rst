@@ -1,7 +1,7 @@
 tsumi datasheet
 ===============
 
-tsumi receives randomly alternated on-off keyed Gaussian pulses at 4 GHz, 1.33 GHz wide, at 100 Mpps from a 50 Ohm antenna and delivers one bit per cycle of a 100 MHz clock. It is built on SKY130 for a 1.8 V supply. Every figure in this document comes from the schematic: transistor-level circuits with junction areas and estimated wire loads, before any layout.
+tsumi receives randomly alternated on-off keyed Gaussian pulses at 4 GHz, 1.33 GHz wide, at 100 Mpps from a 50 Ohm antenna and delivers one bit per cycle of a 100 MHz clock. It is built on SKY130 for a 1.8 V supply. The LNA core and the squarer are drawn, and every figure in this document simulates their extracted layout (capacitance only) with the baseband, comparator and bias as transistor-level schematics with junction areas and estimated wire loads. No figure comes from a model yet.
 
 Operating conditions
 --------------------
@@ -26,7 +26,7 @@ Operating conditions
      - C
    * - VTH, set once at tt and held
      -
-     - 15
+     - 18
      -
      - mV
    * - CLK frequency
@@ -40,7 +40,7 @@ Operating conditions
      -
      - ns
 
-The threshold and the clock phase were set once, at tt, from the simulated peak of the filtered pulse at the comparator input, and they are held at every corner and mismatch sample. The pulse_peak bench gives that peak with CLK held low: 1.20 ns after the pulse centre at tt, with a 533 ps window above 90%. The comparator's tail turns on about 50 ps after the CLK edge, so the sample falls about 1.15 ns after the pulse centre.
+The clock phase was set once, at tt, from the simulated peak of the filtered pulse at the comparator input, and it is held at every corner and mismatch sample. The pulse_peak bench gives that peak with CLK held low, 1.21 ns after the pulse centre at tt. The comparator's tail turns on about 50 ps after the CLK edge, so the sample falls about 1.15 ns after the pulse centre. VTH was set at tt from the noise at the comparator input (3.2 mV rms) and the spread of the comparator's trip point over 16 mismatch samples (-6.4 to +5.1 mV), so that the zeros of every sample clear it by at least 4.2 sigma of noise at tt and 3.6 sigma at ss_hot.
 
 Corners
 -------
@@ -73,13 +73,18 @@ Corners
      - 1.98
      - -20
      - low
+   * - ff_hot_low
+     - fast
+     - 1.62
+     - 85
+     - low
 
-Mismatch samples are drawn at tt with fixed seeds, 16 of them.
+Mismatch samples are drawn with fixed seeds, 16 of them, at tt and, for the sensitivity estimate, also at ss_hot and ff_hot_low.
 
 Results
 -------
 
-The tables below are generated from the runs of ``make datasheet``: a whole ``signoff run signoff/tsumi.toml`` and the ``detector_noise`` and ``pulse_peak`` benches at the four corners. The figures are those that the benches print.
+The tables below are generated from the runs of ``make datasheet``: a whole ``signoff run signoff/tsumi.toml`` and the ``detector_noise`` and ``pulse_peak`` benches at the five corners. The figures are those that the benches print.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +100,7 @@ The tables below are generated from the runs of ``make datasheet``: a whole ``si
    * - mu_min
      - Lowest stability factor of the two-port from RFIN to LOUT, 0.1 to 20 GHz
    * - settle_us
-     - Time for the voltage across the reference resistor to stay within 10% of its final value, the later of a 1 us supply ramp and a start from zero current
+     - Time for the voltage across each loop's reference resistor to stay within 10% of its final value, the latest of both loops after a 1 us supply ramp and after a start from zero current
    * - bit_errors
      - Bits of the pattern read wrong from DOUT, 1 ns before the next rising CLK edge
    * - eye_mv
@@ -112,22 +117,59 @@ The tables below are generated from the runs of ``make datasheet``: a whole ``si
      - RMS noise at the comparator input from .noise, 1 MHz to 20 GHz at zero input, and its ratio to VTH
    * - det_sigma_uv, bb_input_uv, bb_gain_20mhz
      - DET-REF noise alone, the baseband's own noise referred to its input, and the baseband gain including the comparator coupling
+   * - bb_headroom_mv
+     - The least Vds - Vdsat of the baseband's pairs and tails at the operating point
+   * - sensitivity_mv
+     - Peak input for a BER of 1e-3, solved from single pulses read at the clock edge, the noise and the part's own trip point (see below)
+   * - sigma_mv, comparator_noise_mv
+     - Noise at the comparator input from .noise with the comparator's own estimate added, and that estimate alone
+   * - zero_margin_sigma
+     - The trip level above the zero level, VTH less the trip point, in units of sigma_mv
+   * - overshoot_pct, bw_mhz, rise_ps
+     - Step response of the baseband driven from the squarer and loaded by the comparator: overshoot beyond the settled value, -3 dB bandwidth and 10 to 90% rise time
+   * - delay_1mv_ns, delay_100uv_ns
+     - CLK to DOUT delay at 1 mV and 0.1 mV of overdrive, the worse of a rising and a falling DOUT
 
 .. include:: results.rst
+
+Sensitivity estimate
+--------------------
+
+The specification's sensitivity is judged on the receiver's model, which is not built yet. The sensitivity_estimate bench stands beside it as an estimate on the transistors. One run sends single pulses of 1, 2, 3, 4, 6 and 8 mV, each after an empty slot, through the whole receiver with the clock running as in decode, and reads INP-INN at each rising CLK edge. The empty slot before the first pulse gives the zero level. The noise at INP-INN comes from .noise with CLK held low, and the comparator's own input noise is estimated as 4kT over the integral of its input pair's gm from the clock edge until its outputs leave reset. The part's trip point is found in the same run by a threshold search with no input. The BER is then [Q((T - z)/sigma) + Q((s(A) - T)/sigma)]/2, with s(A) interpolated in A squared, and the estimate is the A at which it equals 1e-3.
+
+ngspice's devices are silent in a transient, so the estimate rests on .noise and says nothing of noise that the clock folds. Single pulses leave out the droop of the 50 ns input coupling under a stream of ones. Where the filtered pulse peaks early (ff_hot_low), the edge reads the pulse above the level that the comparator decides on, and one of 16 samples at ff_hot_low was decided a zero 2.9 mV above its trip level, so that sample gives no figure.
+
+Offsets and mismatch
+--------------------
+
+The comparator's trip point over 16 samples at tt spreads from -6.4 to +5.1 mV (decode, offset_mv), a sigma of about 3.2 mV, equal to the noise at its input. Every sample decodes the 10 mV pattern without error, and the sensitivity estimate over the same seeds lies between 2.14 and 2.78 mV. At ss_hot and ff_hot_low it lies between 3.08 and 3.99 mV, with one sample at ff_hot_low giving no figure as above. The offset stays larger than a third of the noise, which the plan asked for.
 
 Crossings
 ---------
 
-The shortest benches were run once more where the specification's ranges cross: slow and cold, fast and hot at the lowest supply (ff_hot_low, 85 C, 1.62 V, low passives), and passives against transistors (ff_passives_high and ss_passives_low, 27 C, 1.8 V). The 5 mV rows hold at tt alone, so their misses at other corners are printed but are no fault. At ss_passives_low the receiver draws 9.0 mW, because the constant-gm currents rise as the resistors fall.
+The shortest benches, the decode and the sensitivity estimate were run once more where the specification's ranges cross (``make crossings``): passives against transistors at 27 C and 1.8 V (ff_passives_high and ss_passives_low), slow and hot at the lowest supply with low resistors (ss_hot_lowres) and slow and cold at the highest supply with high resistors (ss_cold_high). The 5 mV decode and the power rows hold at tt alone, so their figures at the crossings are printed but are no fault. Every row holds at the four crossings. The sensitivity estimate is at most 2.89 mV there (ff_passives_high), the least baseband margin is 132 mV (ss_hot_lowres), and the receiver draws up to 9.84 mW at ss_passives_low, where the low resistors raise every bias current.
 
 .. include:: crossings.rst
+
+Layout
+------
+
+The drawn core is written by ``layout/core.py`` (``make layout``). Each cell is a stack of device rows with vertical metal3 trunks on its left, and every port is labelled on metal3 in the top cell. The squarer's signal and replica pairs share one row in common centroid with dummy fingers at both ends, the tails are interleaved a b b a, and the RC and coupling capacitors sit side by side. The balun pair is interleaved a b b a with dummies, and M1 is drawn as nine groups of ten fingers with substrate ties between the groups and its gate contacted at both ends. Both cells are clean in KLayout's and Magic's DRC and match their schematics in LVS (``signoff run signoff/squarer.toml`` and ``signoff/lna_core.toml``). The squarer covers 9279 um2 and the LNA core 13649 um2 (their bounding boxes).
+
+.. figure:: lna_core_layout.png
+
+   The drawn LNA core, 66 by 206 um (``make plots``). From the bottom: the tail filter capacitor, the balun tail, the tail filter resistor, the balun pair, the loads, the balun coupling capacitor, M2, the two rows of M1, the bias mirror, the gate bias resistor and the input capacitor.
+
+.. figure:: squarer_layout.png
+
+   The drawn squarer, 69 by 135 um (``make plots``). From the bottom: the RC capacitors, the tails, the signal and replica pairs, the coupling capacitors, the bias resistors and the filter capacitor.
 
 Curves
 ------
 
 .. figure:: lna.png
 
-   Gain, S11 and noise figure from the input port to the squarer input at the four corners (``make plots``). The band 3.5 to 4.5 GHz is shaded and the dashed lines are the limits.
+   Gain, S11 and noise figure from the input port to the squarer input at the five corners, on the extracted LNA core and squarer (``make plots``). The band 3.5 to 4.5 GHz is shaded and the dashed lines are the limits.
 
 .. figure:: decode.png
 
@@ -136,4 +178,4 @@ Curves
 What the figures leave out
 --------------------------
 
-ngspice's devices are silent in a transient, so bit_errors, eye_mv and offset_mv carry no noise. The noise at the comparator input comes from ``.noise`` with the comparator held in reset, and it is an estimate for a clocked circuit. The receiver's model, which turns that noise into a sensitivity, is not built yet, and neither is the layout of the LNA core and the squarer. Both stand in ``signoff/pending``.
+ngspice's devices are silent in a transient, so bit_errors, eye_mv and offset_mv carry no noise, and the sensitivity estimate takes its noise from ``.noise``. The receiver's model, which will judge the specification's sensitivity and be compared with the transistors on the filtered detector peak, is not built yet, and its rows stand in ``signoff/pending``. The extraction is capacitance only, so the source and drain strips' resistance in the drawn core is not simulated. The power row holds at tt, where the receiver draws 7.73 mW; it draws 9.73 mW at ff_cold and 8.99 mW at ff_hot_low, where the specification sets no limit.

@@ -106,12 +106,12 @@ The first transistor-level receiver was reviewed by simulation at the sign-off c
    * - R15
      - ss_cold, VTH 15 mV: 4 mV pulses reach 11.8 mV at the comparator, because the gain to the squarer spreads 23.7 to 29.5 dB at 4 GHz and the square law doubles it, so the peak amplitude that clears the threshold is 5.5 mV.
      - Serious
-     - Balun tail doubled to 1 mA and fed, with the baseband tails, from the PTAT loop; DET raised to 0.63 V; VTH 18 mV. The estimate is 3.42 mV at the worst corner (ff_hot_low). The 3 dB spread budget is still missed (-7.0 and +4.8 dB at the clock edge), see the failures.
+     - Balun tail doubled to 1 mA and fed, with the baseband tails, from the PTAT loop; DET raised to 0.63 V; VTH 18 mV. The estimate is 3.46 mV at the worst corner (ss_hot) on the extracted core. The 3 dB spread budget is still missed (-7.0 and +4.8 dB at the clock edge), see the failures.
      - Rows sensitivity_estimate at every corner (signoff run); make crossings at the four crossings
    * - R16
      - tt: the trip point of 16 samples spreads -5.1 to +6.0 mV, so a part at -3 sigma of offset sees false alarms near 1e-2 at any input.
      - Serious
-     - VTH raised to 18 mV, where every sample clears its zeros by at least 3.3 sigma. The offset budget (sigma at most a third of the noise) is still missed, see the failures.
+     - VTH raised to 18 mV, where every sample clears its zeros by at least 4.2 sigma at tt and 3.6 sigma at ss_hot. The offset budget (sigma at most a third of the noise) is still missed, see the failures.
      - Rows sensitivity_estimate_mismatch (tt) and sensitivity_estimate_mismatch_extremes (ss_hot, ff_hot_low), 16 samples each
    * - R17
      - tt and ss_cold: with the PTAT start-up removed, startup still prints 1.10 us while the squarer's loop is dead.
@@ -121,7 +121,7 @@ The first transistor-level receiver was reviewed by simulation at the sign-off c
    * - R18
      - ff_hot_low: the first baseband pair has 21 mV of Vds - Vdsat and the 5 mV pattern loses its ones; at ss_hot_lowres the second tail is in triode.
      - Serious
-     - DET raised, baseband tails on the PTAT loop, first-stage loads 4.8 kOhm. The least Vds - Vdsat in the baseband is 124 mV at ff_hot_low.
+     - DET raised, baseband tails on the PTAT loop, first-stage loads 4.8 kOhm. The least Vds - Vdsat in the baseband is 56 mV at ff_hot_low, after the squarer pairs shrank for the drawn core.
      - Rows decode_10mv and sensitivity_estimate at ff_hot_low; detector_noise (bb_headroom_mv) and decode at ss_hot_lowres in make crossings
    * - R19
      - ss_hot: the filtered peak comes 210 ps after the tt-placed edge reads it, so a peak-based estimate reads optimistic.
@@ -202,7 +202,7 @@ The bias and threshold changes were given, with the specification alone, to a re
    * - R31
      - The baseband gain spreads 8.6 to 24.4 over the corners, and at 85 C and 1.62 V the second pair is near triode.
      - Moderate
-     - detector_noise prints the least Vds - Vdsat of the baseband, 124 mV at ff_hot_low. The gain spread stays inside the open spread budget.
+     - detector_noise prints the least Vds - Vdsat of the baseband, 56 mV at ff_hot_low, which misses the 100 mV asked for. The gain spread stays inside the open spread budget.
      - detector_noise at the five corners (make corners) and the crossings
    * - R32
      - A sample estimate of 1.86 mV sits below the 2.02 mV floor that tt's noise allows for the typical gain.

@@ -116,12 +116,12 @@ The balun's gain is its gm over its load capacitance, so it fell 1.8 dB at ss_co
 Baseband headroom at ff_hot_low
 -------------------------------
 
-At ff_hot_low the first baseband pair had 23 mV of Vds - Vdsat and the baseband gain fell to 8.3 (detector_noise), so a 4 mV pulse gave 11 mV at the comparator against 25 mV at tt. A first pair at L = 0.35 um with 25% lower loads lost gain at every corner (11.2 at tt, 4.4 at ff_hot_low), because the pairs' output resistance is what limits the gain. Three changes were kept. The squarer's gate bias resistor went from 34 to 49 um, so DET sits near 0.63 V instead of 0.50 V. The baseband tails moved to the PTAT loop. The first-stage loads rose to 4.8 kOhm, so that the second pair keeps its Vds. The least Vds - Vdsat in the baseband is now 124 mV at ff_hot_low and 186 mV at ss_hot (detector_noise, bb_headroom_mv). First-stage loads of 5.4 kOhm put the first pair back near triode at ff_hot_low and gave 3.84 mV of sensitivity there against 3.42 mV (sensitivity_estimate, trial copy).
+At ff_hot_low the first baseband pair had 23 mV of Vds - Vdsat and the baseband gain fell to 8.3 (detector_noise), so a 4 mV pulse gave 11 mV at the comparator against 25 mV at tt. A first pair at L = 0.35 um with 25% lower loads lost gain at every corner (11.2 at tt, 4.4 at ff_hot_low), because the pairs' output resistance is what limits the gain. Three changes were kept. The squarer's gate bias resistor went from 34 to 49 um, so DET sits near 0.63 V instead of 0.50 V. The baseband tails moved to the PTAT loop. The first-stage loads rose to 4.8 kOhm, so that the second pair keeps its Vds. The least Vds - Vdsat in the baseband was then 124 mV at ff_hot_low and 186 mV at ss_hot (detector_noise, bb_headroom_mv). The smaller squarer pairs drawn later need more gate-source voltage, so DET sits lower, and the margin is now 56 mV at ff_hot_low and 169 mV at ss_hot (detector_noise in make datasheet), below the 100 mV that the second review asked for. The decode and sensitivity rows hold there. First-stage loads of 5.4 kOhm put the first pair back near triode at ff_hot_low and gave 3.84 mV of sensitivity there against 3.42 mV (sensitivity_estimate, trial copy).
 
 Threshold below the offset window
 ---------------------------------
 
-With VTH at 15 mV, the zeros of the mismatch samples whose trip point sits +5.8 to +6.4 mV above nominal cleared it by only 2.5 to 2.9 sigma of noise. Two of 16 samples at ss_hot gave no sensitivity, because their zeros alone erred at 3.5e-3 (`signoff sim signoff/tsumi.toml sensitivity_estimate --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --at vth_mv=15,18,20`). VTH is now 18 mV. In that run, 18 mV gives 3.42 mV at ff_hot_low as the worst corner and 3.74 mV as the worst of 16 samples at any corner. At 20 mV these rise to 3.56 and 3.87 mV.
+With VTH at 15 mV, the zeros of the mismatch samples whose trip point sits +5.8 to +6.4 mV above nominal cleared it by only 2.5 to 2.9 sigma of noise. Two of 16 samples at ss_hot gave no sensitivity, because their zeros alone erred at 3.5e-3 (`signoff sim signoff/tsumi.toml sensitivity_estimate --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --at vth_mv=15,18,20` on the schematic, before the core was drawn). VTH is now 18 mV. In that run, 18 mV gives 3.42 mV at ff_hot_low as the worst corner and 3.74 mV as the worst of 16 samples at any corner. At 20 mV these rise to 3.56 and 3.87 mV.
 
 Comparator offset against the noise
 -----------------------------------
@@ -136,4 +136,29 @@ At 0.1 mV of overdrive, DOUT settles 1.15 ns after the rising CLK edge at ss_col
 Receive power at the fast corners
 ---------------------------------
 
-The doubled balun tail and the PTAT currents bring the receive power to 7.27 mW at tt, 9.06 mW at ff_cold and 8.37 mW at ff_hot_low (decode, 10 mV). The power row applies at tt alone.
+The larger balun tail and the PTAT currents bring the receive power to 7.73 mW at tt, 9.73 mW at ff_cold and 8.99 mW at ff_hot_low (decode at 10 mV, signoff run signoff/tsumi.toml). The power row applies at tt alone.
+
+Gain lost to the drawn core
+---------------------------
+
+With the extracted LNA core and squarer in place of their wire estimates, the gain to the squarer input fell by 2.5 dB at 4 GHz (lna_gain), and the sensitivity estimate rose to 4.79 mV at ss_hot and 4.61 mV at ff_hot_low (sensitivity_estimate on the extracted view). The balun's gain is its gm over its load capacitance. Extracting the squarer alone cost 2.0 dB of it and the LNA core alone 0.9 dB (trial probe of the balun's gain at tt). The squarer pairs' gates load SQP and SQN through 1 pF, and the coupling capacitors had their bottom plates on SQP and SQN. The bottom plates now sit on the gates, the four squarer devices went from 100 to 36 um, which keeps them near weak inversion at 50 uA, and the balun devices went from 30 to 44.4 um with their tail at 1.25 mA. The worst estimate is then 3.46 mV at ss_hot (signoff run signoff/tsumi.toml). With the balun unchanged, pairs of 50 um gave 4.01 mV at ss_hot and 3.98 mV at ff_hot_low, and pairs of 36 um 3.72 and 3.95 mV (trial copies on the extracted view). ff_hot_low moved only with the wider balun, to 3.43 mV. The balun tail at 1.25 mA brings the receive power to 7.73 mW at tt.
+
+Input match of the drawn LNA core
+---------------------------------
+
+The drawn M1 puts about 64 fF from its gate to ground where 15 fF had been estimated, about half of it in the input capacitor's bottom plate and half in the gate contacts at both ends of the 90 fingers. S11 rose to -6.08 dB at ff_cold against the -6 dB limit (lna_s11 on the extracted view). Lg went from 4.3 to 4.0 nH, which gives -7.55 dB at the worst corner (ff_hot_low). The stability factor fell from 1.21 to 1.08 at ss_hot, mostly because the extracted M1 is simulated finger by finger. It still meets the limit of 1.
+
+Decision level read at the clock edge
+-------------------------------------
+
+The sensitivity estimate reads INP-INN at the rising CLK edge. Where the filtered pulse peaks early (1.06 ns after the pulse centre at ff_hot_low against 1.21 ns at tt, pulse_peak), the pulse is already falling while the comparator integrates, so the edge reads high. One of 16 samples at ff_hot_low was decided a zero with its 4 mV pulse 2.9 mV above its trip level at the edge, and the bench's side check gave no figure (signoff run signoff/tsumi.toml, row sensitivity_estimate_mismatch_extremes). Weighting INP-INN by the input pair's gm over the integration window read every slot low instead, because the comparator's own kick moves INP-INN in that window (trial copy of the post script). The row stays open. Finding each pulse's decision level by a threshold search with the pulse present would settle it at about nine times the bench's run time.
+
+Second baseband stage at L = 0.5 um
+-----------------------------------
+
+A longer second pair, for more output resistance at ff_hot_low, cut the baseband bandwidth from 275 to 229 MHz at tt, raised the step overshoot at ss_cold to 13%, and made the estimate worse at every corner (3.83 mV at ss_hot, trial copy on the extracted view). The pair stayed at L = 0.35 um.
+
+CI time with the extracted core
+-------------------------------
+
+The extracted LNA core simulates M1 finger by finger with its wiring, so one decode run takes about 3 minutes and one sensitivity run about 2.5 minutes against 25 and 16 seconds on the schematic. The whole run of signoff/tsumi.toml took 28.5 minutes of wall time and 221 CPU minutes on 8 cores, so CI runs past the 30 minutes it aims at.

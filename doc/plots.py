@@ -54,7 +54,7 @@ def pattern():
     top.plot(1e9 * sampled[sampled < 160e-9], 1e3 * np.interp(sampled[sampled < 160e-9], time, difference), "o", markersize=3)
     top.axhline(0, color="k", linewidth=0.6)
     top.set_ylabel("INP - INN (mV)")
-    top.set_ylim(-60, 60)
+    top.set_ylim(-60, 150)
     top.grid(alpha=0.3)
     bottom.plot(1e9 * time[shown], waves["v(dout)"][shown], linewidth=0.8, label="DOUT")
     bits = decode.expected_bits(time, waves["v(sym)"], 0, 16)

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^([a-z]\w*) = (-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$")
+DECLINED = re.compile(r"^[a-z]\w*: \S", re.MULTILINE)
 POINT = re.compile(r"^(?P<corner>[a-z]\w*?)(?:_amp_mv_(?P<amp>[\d.]+))?(?:_sample_(?P<sample>\d+))?$")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot_low", "ff_passives_high", "ss_passives_low", "ss_hot_lowres",
            "ss_cold_high")
@@ -42,6 +43,12 @@ def figures(folder):
     return found
 
 
+def declined(folder):
+    """A post script that said why it gave no figure, which the table counts as a point without one."""
+    path = folder / "post.log"
+    return path.is_file() and DECLINED.search(path.read_text(errors="replace")) is not None
+
+
 def collect(runs, bench):
     """{(corner, amp, sample): figures} of one bench, over every run folder given."""
     points = {}
@@ -52,7 +59,9 @@ def collect(runs, bench):
                 continue
             found = figures(folder)
             missing = [name for name in BENCHES[bench] if name not in found and name != "dout_delay_ns"]
-            if missing:
+            if missing and declined(folder):
+                found = {}
+            elif missing:
                 raise ResultError(f"{folder}: no {', '.join(missing)}")
             key = (match["corner"], match["amp"] or "", int(match["sample"] or 0))
             points[key] = found
@@ -74,6 +83,9 @@ def rows(points, names):
     for corner, amp, mismatch in sorted(groups, key=lambda key: (order.get(key[0], len(order)), key[0], key[1], key[2])):
         members = groups[corner, amp, mismatch]
         label = corner + (f", {amp} mV" if amp else "") + (f", {len(members)} mismatch samples" if mismatch else "")
+        without = sum(1 for found in members if not found)
+        if without:
+            label += f", {without} without a figure"
         cells = []
         for name in names:
             values = [found[name] for found in members if name in found]

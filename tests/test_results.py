@@ -81,3 +81,19 @@ def test_a_subset_of_benches(tmp_path, capsys):
     every_bench(tmp_path)
     assert results.main([str(tmp_path), "--benches", "lna_gain,startup"]) == 0
     assert capsys.readouterr().out.count(".. list-table::") == 2
+
+
+def test_a_sample_whose_post_script_declined_shows_without_a_figure(tmp_path):
+    for sample, value in ((1, 3.1), (2, 3.6)):
+        run(tmp_path, "sensitivity_estimate", f"ss_hot_sample_{sample}",
+            [f"sensitivity_mv = {value}", "sigma_mv = 3", "comparator_noise_mv = 0.1", "offset_mv = 1", "zero_margin_sigma = 5"])
+    run(tmp_path, "sensitivity_estimate", "ss_hot_sample_3", ["sigma_mv = 3"])
+    run(tmp_path, "sensitivity_estimate", "ss_hot_sample_3", ["sensitivity: no estimate, the zeros alone give a BER of 0.003"], log="post.log")
+    lines = results.rows(results.collect([tmp_path], "sensitivity_estimate"), ["sensitivity_mv"])
+    assert lines == [["ss_hot, 3 mismatch samples, 1 without a figure", "3.1 to 3.6"]]
+
+
+def test_a_sample_that_stopped_without_saying_why_still_fails(tmp_path):
+    run(tmp_path, "sensitivity_estimate", "ss_hot_sample_1", ["sigma_mv = 3"])
+    with pytest.raises(results.ResultError, match="no sensitivity_mv"):
+        results.collect([tmp_path], "sensitivity_estimate")
