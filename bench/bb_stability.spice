@@ -60,6 +60,10 @@ let height = settled - initial
 let sense = 2*(height gt 0) - 1
 let window = (time gt step_at) * (time lt step_at + 9n)
 let overshoot_pct = 100*vecmax(sense*(out - final)*window)/abs(height)
+* a monotonic step settles from below, where the line through the droop can sit a hair above it
+if overshoot_pct < 0
+  let overshoot_pct = 0
+end
 let out_step_mv = 1e3*abs(height)
 let droop_pct_ns = -1e-7*sense*droop/abs(height)
 let det_step_mv = 1e3*abs(mean(input*early)/mean(early) - mean(input*before)/mean(before))

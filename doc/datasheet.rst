@@ -142,12 +142,12 @@ ngspice's devices are silent in a transient, so the estimate rests on .noise and
 Offsets and mismatch
 --------------------
 
-The comparator's trip point over 16 samples at tt spreads from -6.4 to +5.1 mV (decode, offset_mv), a sigma of about 3.2 mV, equal to the noise at its input. Every sample decodes the 10 mV pattern without error, and the sensitivity estimate over the same seeds lies between 2.14 and 2.78 mV. At ss_hot and ff_hot_low it lies between 3.08 and 3.99 mV, with one sample at ff_hot_low giving no figure as above. The offset stays larger than a third of the noise, which the plan asked for.
+The comparator's trip point over 16 samples at tt spreads from -6.4 to +5.1 mV (decode, offset_mv), a sigma of about 3.2 mV, equal to the noise at its input. Every sample decodes the 10 mV pattern without error, and the sensitivity estimate over the same seeds lies between 2.14 and 2.78 mV. At ss_hot and ff_hot_low it lies between 3.08 and 3.99 mV, with one sample at ff_hot_low giving no figure as above. The offset's sigma stays above the third of the noise that the plan asked for.
 
 Crossings
 ---------
 
-The shortest benches, the decode and the sensitivity estimate were run once more where the specification's ranges cross (``make crossings``): passives against transistors at 27 C and 1.8 V (ff_passives_high and ss_passives_low), slow and hot at the lowest supply with low resistors (ss_hot_lowres) and slow and cold at the highest supply with high resistors (ss_cold_high). The 5 mV decode and the power rows hold at tt alone, so their figures at the crossings are printed but are no fault. Every row holds at the four crossings. The sensitivity estimate is at most 2.89 mV there (ff_passives_high), the least baseband margin is 132 mV (ss_hot_lowres), and the receiver draws up to 9.84 mW at ss_passives_low, where the low resistors raise every bias current.
+The shortest benches, the decode and the sensitivity estimate were run once more where the specification's ranges cross (``make crossings``): passives against transistors at 27 C and 1.8 V (ff_passives_high and ss_passives_low), slow and hot at the lowest supply with low resistors (ss_hot_lowres) and slow and cold at the highest supply with high resistors (ss_cold_high). The 5 mV decode and the power rows hold at tt alone, so their figures at the crossings are printed but are no fault. Every row that applies at every corner holds at the four crossings. The sensitivity estimate is at most 2.89 mV there (ff_passives_high), the least baseband margin is 132 mV (ss_hot_lowres), and the receiver draws up to 9.84 mW at ss_passives_low, where the low resistors raise every bias current.
 
 .. include:: crossings.rst
 

@@ -106,7 +106,7 @@ The first transistor-level receiver was reviewed by simulation at the sign-off c
    * - R15
      - ss_cold, VTH 15 mV: 4 mV pulses reach 11.8 mV at the comparator, because the gain to the squarer spreads 23.7 to 29.5 dB at 4 GHz and the square law doubles it, so the peak amplitude that clears the threshold is 5.5 mV.
      - Serious
-     - Balun tail doubled to 1 mA and fed, with the baseband tails, from the PTAT loop; DET raised to 0.63 V; VTH 18 mV. The estimate is 3.46 mV at the worst corner (ss_hot) on the extracted core. The 3 dB spread budget is still missed (-7.0 and +4.8 dB at the clock edge), see the failures.
+     - Balun tail raised to 1.25 mA and fed, with the baseband tails, from the PTAT loop; DET raised to 0.63 V; VTH 18 mV. The estimate is 3.46 mV at the worst corner (ss_hot) on the extracted core. The 3 dB spread budget is still missed (-7.5 and +6.8 dB at the clock edge on the extracted core), see the failures.
      - Rows sensitivity_estimate at every corner (signoff run); make crossings at the four crossings
    * - R16
      - tt: the trip point of 16 samples spreads -5.1 to +6.0 mV, so a part at -3 sigma of offset sees false alarms near 1e-2 at any input.

@@ -86,7 +86,7 @@ After each decision the comparator's inputs move by about +0.5 and -0.8 V in com
 Gain spread over the corners
 ----------------------------
 
-The gain at 4 GHz moves from 27.1 dB at tt to 23.7 dB at ss_cold and 29.5 dB at ff_cold (lna_gain), against a budget of 1.5 dB, and the baseband gain is 3.6 dB higher at ss_cold than at tt (detector_noise). The constant-gm currents span 0.69 to 1.5 times typical over the corners, and neither M1 in moderate inversion nor the weak-inversion baseband pairs keep gm times R constant the way the bias core does. The decode rows hold at every corner with this spread. It moves the input-referred threshold that the model's sensitivity row will judge, and it stays open until then. After the changes below, the swing at the comparator at the clock edge for a 4 mV pulse spans 33 mV (ff_hot_low) to 128 mV (ff_cold) against 74 mV at tt (sensitivity_estimate), -7.0 and +4.8 dB against the 3 dB that the revised plan allows. That budget stays open, and the sensitivity rows hold.
+The gain at 4 GHz moves from 27.1 dB at tt to 23.7 dB at ss_cold and 29.5 dB at ff_cold (lna_gain), against a budget of 1.5 dB, and the baseband gain is 3.6 dB higher at ss_cold than at tt (detector_noise). The constant-gm currents span 0.69 to 1.5 times typical over the corners, and neither M1 in moderate inversion nor the weak-inversion baseband pairs keep gm times R constant the way the bias core does. The decode rows hold at every corner with this spread. It moves the input-referred threshold that the model's sensitivity row will judge, and it stays open until then. After the changes below and with the core drawn, the swing at the comparator at the clock edge for a 4 mV pulse spans 32 mV (ff_hot_low) to 168 mV (ff_cold) against 77 mV at tt (sensitivity_estimate, signoff run signoff/tsumi.toml), -7.5 and +6.8 dB against the 3 dB that the revised plan allows. That budget stays open, and the sensitivity rows hold.
 
 Input-referred threshold above budget
 -------------------------------------
