@@ -161,4 +161,4 @@ A longer second pair, for more output resistance at ff_hot_low, cut the baseband
 CI time with the extracted core
 -------------------------------
 
-The extracted LNA core simulates M1 finger by finger with its wiring, so one decode run takes about 3 minutes and one sensitivity run about 2.5 minutes against 25 and 16 seconds on the schematic. The whole run of signoff/tsumi.toml took 28.5 minutes of wall time and 221 CPU minutes on 8 cores, so CI runs past the 30 minutes it aims at.
+The extracted LNA core simulates M1 finger by finger with its wiring, so one decode run takes about 3 minutes and one sensitivity run about 2.5 minutes against 25 and 16 seconds on the schematic. The whole run of signoff/tsumi.toml took 28.5 minutes of wall time and 221 CPU minutes on 8 cores, and a whole .ci/run on a clean clone 36.5 minutes and 267 CPU minutes, past the 30 minutes that CI aims at. The rows that cost most are locked (the decode at every corner and over 16 samples) or are a miss that stays in (the estimate over 16 samples at ss_hot and ff_hot_low), so the time can only come down with a faster extracted view, for example one that keeps M1's fingers as one device.
