@@ -70,7 +70,7 @@ make test   # the unit tests, then signoff run on every configuration in signoff
 
 `signoff` is the project's sign-off command, and only a run whose last line reads SIGNOFF PASS is signed off. Today the run of `signoff/tsumi.toml` ends with SIGNOFF OPEN, because the rows and parts listed in `signoff/pending` are not met or not built yet: the receiver's real-number model with its rows and fault, and the sensitivity estimate over mismatch at ss_hot and ff_hot_low. The list also names three budgets of the plan that the design still misses with their figures: the spread of the signal at the comparator, the comparator's offset against the noise, and the baseband's saturation margin at ff_hot_low. `signoff/lna_core.toml` and `signoff/squarer.toml` end with SIGNOFF PASS. Other targets are `make layout` (the GDS of the drawn core), `make corners` (every small-signal, start-up and noise bench at the five corners), `make crossings` (the shortest benches, the decode and the estimate at the four crossings in `bench/crossings.toml`), `make datasheet`, which runs those and a whole sign-off and writes the datasheet's result tables, and `make plots`, which redraws the PNG plots in `doc/`.
 
-The extracted LNA core simulates M1 finger by finger, so one decode run takes about 2.5 minutes and one sensitivity run about 1.6 minutes on an idle machine. A whole `.ci/run` on a clean clone took 36.5 minutes of wall time and 267 CPU minutes on 8 cores: about 1 minute for `signoff/lna_core.toml`, 3.5 minutes for `signoff/squarer.toml` and 31.5 minutes for `signoff/tsumi.toml`, most of it in the 53 sensitivity and 23 decode runs. That is past the 30 minutes that CI aims at.
+The extracted LNA core simulates M1 finger by finger, so one decode run takes about 2.5 minutes and one sensitivity run about 1.6 minutes on an idle machine. Two whole runs of `.ci/run` on clean clones took 36.5 and 33.7 minutes of wall time (267 and 248 CPU minutes on 8 cores): about 1 minute for `signoff/lna_core.toml`, 3.5 minutes for `signoff/squarer.toml` and 29 to 31.5 minutes for `signoff/tsumi.toml`, most of it in the 53 sensitivity and 23 decode runs. That is past the 30 minutes that CI aims at.
 
 ## Contents
 
