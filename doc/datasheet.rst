@@ -142,7 +142,7 @@ ngspice's devices are silent in a transient, so the estimate rests on .noise and
 Offsets and mismatch
 --------------------
 
-The comparator's trip point over 16 samples at tt spreads from -6.4 to +5.1 mV (decode, offset_mv), a sigma of about 3.2 mV, equal to the noise at its input. Every sample decodes the 10 mV pattern without error, and the sensitivity estimate over the same seeds lies between 2.14 and 2.78 mV. At ss_hot and ff_hot_low it lies between 3.08 and 3.99 mV, with one sample at ff_hot_low giving no figure as above. The offset's sigma stays above the third of the noise that the plan asked for.
+The comparator's trip point over 16 samples at tt spreads from -6.4 to +5.1 mV (decode, offset_mv), a sigma of about 3.2 mV, equal to the noise at its input. Every sample decodes the 10 mV pattern without error, and the sensitivity estimate over the same seeds lies between 2.14 and 2.78 mV (``signoff run signoff/tsumi.toml``, as are the figures below). At ss_hot and ff_hot_low it lies between 3.08 and 3.99 mV, with one sample at ff_hot_low giving no figure as above. The offset's sigma stays above the third of the noise that the plan asked for.
 
 Crossings
 ---------

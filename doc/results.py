@@ -44,7 +44,8 @@ def figures(folder):
 
 
 def declined(folder):
-    """A post script that said why it gave no figure, which the table counts as a point without one."""
+    """A post script that said why it gave no figure. Only a mismatch sample may stand in its table so, counted
+    as a point without one, because its row is listed open."""
     path = folder / "post.log"
     return path.is_file() and DECLINED.search(path.read_text(errors="replace")) is not None
 
@@ -57,13 +58,13 @@ def collect(runs, bench):
             match = POINT.match(folder.name)
             if not folder.is_dir() or not match:
                 continue
+            key = (match["corner"], match["amp"] or "", int(match["sample"] or 0))
             found = figures(folder)
             missing = [name for name in BENCHES[bench] if name not in found and name != "dout_delay_ns"]
-            if missing and declined(folder):
+            if missing and key[2] > 0 and declined(folder):
                 found = {}
             elif missing:
                 raise ResultError(f"{folder}: no {', '.join(missing)}")
-            key = (match["corner"], match["amp"] or "", int(match["sample"] or 0))
             points[key] = found
     return points
 

@@ -8,7 +8,7 @@ xm2 LOUT VDD drain1 VSS sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=40 ad=40.6 as=40
 xm3 IBLNA IBLNA VSS VSS sky130_fd_pr__nfet_01v8 w=12.4 l=0.15 nf=4 ad=3.6 as=3.6 pd=14.72 ps=14.72 $ four fingers of m1 for matching, 80 ua sets about 2.0 ma
 
 * load de-q
-xrdq VDD LOUT VSS sky130_fd_pr__res_high_po w=1.41 l=2.05 $ about 740 ohm, with the loss of ld a 500 ohm tank for 28 db
+xrdq VDD LOUT VSS sky130_fd_pr__res_high_po w=1.41 l=2.05 $ about 740 ohm, with the loss of ld a 500 ohm tank that sets the stage gain and holds mu above 1
 
 * balun
 * the tail mirror is filtered, because its noise is common mode at sqp and sqn and the signal pair of the squarer passes it to det

@@ -93,6 +93,13 @@ def test_a_sample_whose_post_script_declined_shows_without_a_figure(tmp_path):
     assert lines == [["ss_hot, 3 mismatch samples, 1 without a figure", "3.1 to 3.6"]]
 
 
+def test_a_corner_whose_post_script_declined_still_fails(tmp_path):
+    run(tmp_path, "sensitivity_estimate", "ff_hot_low", ["sigma_mv = 3"])
+    run(tmp_path, "sensitivity_estimate", "ff_hot_low", ["sensitivity: no estimate, the zeros alone give a BER of 0.003"], log="post.log")
+    with pytest.raises(results.ResultError, match="no sensitivity_mv"):
+        results.collect([tmp_path], "sensitivity_estimate")
+
+
 def test_a_sample_that_stopped_without_saying_why_still_fails(tmp_path):
     run(tmp_path, "sensitivity_estimate", "ss_hot_sample_1", ["sigma_mv = 3"])
     with pytest.raises(results.ResultError, match="no sensitivity_mv"):
