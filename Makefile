@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 VENV := .venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all decode detector-noise layout corners crossings plots datasheet test clean
+.PHONY: all decode detector-noise layout pex corners crossings plots datasheet test clean
 
 all: decode detector-noise
 
@@ -12,22 +12,29 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/python -m pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
-decode: $(VENV)/ready layout
+decode: $(VENV)/ready pex
 	signoff sim signoff/tsumi.toml decode --corner tt --samples 0
 
-detector-noise: $(VENV)/ready layout
+detector-noise: $(VENV)/ready pex
 	signoff sim signoff/tsumi.toml detector_noise --corner tt
 
 # the drawn core, lna_core and squarer, as gds in build/gds
 layout:
 	$(PYTHON_EXE) layout/core.py build/gds
 
-corners: $(VENV)/ready layout
+# the netlists that every configuration simulates for the drawn core: Magic's extraction, each
+# transistor's fingers folded into one device by layout/fingers.py, wiring capacitance kept whole
+pex: layout
+	signoff extract layout/extract.toml lna_core squarer
+	mkdir -p build/pex
+	for cell in lna_core squarer; do $(PYTHON) layout/fingers.py build/extracted/$$cell.spice build/pex/$$cell.spice || exit 1; done
+
+corners: $(VENV)/ready pex
 	signoff sim signoff/tsumi.toml lna_gain lna_s11 lna_noise lna_stability startup detector_noise --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --out build/corners
 
 # rows that hold only at tt (decode_5mv, power) report misses here, so the exit status is not used, and
 # doc/results.py fails instead where a run printed no figures
-crossings: $(VENV)/ready layout
+crossings: $(VENV)/ready pex
 	-signoff sim bench/crossings.toml lna_gain lna_s11 lna_noise lna_stability startup detector_noise bb_stability comparator_delay --corner ff_passives_high,ss_passives_low,ss_hot_lowres,ss_cold_high --out build/crossings
 	-signoff sim bench/crossings.toml decode sensitivity_estimate --corner ff_passives_high,ss_passives_low,ss_hot_lowres,ss_cold_high --samples 0 --out build/crossings_decode
 
@@ -37,14 +44,14 @@ datasheet: crossings
 	$(VENV)/bin/python doc/results.py build/signoff/tsumi build/noise > doc/results.rst
 	$(VENV)/bin/python doc/results.py build/crossings build/crossings_decode --benches lna_gain,lna_s11,lna_noise,lna_stability,startup,detector_noise,bb_stability,comparator_delay,decode,sensitivity_estimate > doc/crossings.rst
 
-plots: $(VENV)/ready layout
+plots: $(VENV)/ready pex
 	signoff sim signoff/tsumi.toml lna_gain lna_s11 lna_noise --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --out build/plots
 	signoff sim signoff/tsumi.toml decode --corner tt --samples 0 --out build/plots_decode
 	cp -r build/plots_decode/spec/decode build/plots/spec/
 	$(VENV)/bin/python doc/plots.py build/plots
 	$(PYTHON_EXE) doc/layout_plot.py build/gds doc
 
-test: $(VENV)/ready layout
+test: $(VENV)/ready pex
 	$(VENV)/bin/python -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 

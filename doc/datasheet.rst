@@ -40,7 +40,7 @@ Operating conditions
      -
      - ns
 
-The clock phase was set once, at tt, from the simulated peak of the filtered pulse at the comparator input, and it is held at every corner and mismatch sample. The pulse_peak bench gives that peak with CLK held low, 1.21 ns after the pulse centre at tt. The comparator's tail turns on about 50 ps after the CLK edge, so the sample falls about 1.15 ns after the pulse centre. VTH was set at tt from the noise at the comparator input (3.2 mV rms) and the spread of the comparator's trip point over 16 mismatch samples (-6.4 to +5.1 mV), so that the zeros of every sample clear it by at least 4.2 sigma of noise at tt and 3.6 sigma at ss_hot.
+The clock phase was set once, at tt, from the simulated peak of the filtered pulse at the comparator input, and it is held at every corner and mismatch sample. The pulse_peak bench gives that peak with CLK held low, 1.23 ns after the pulse centre at tt. The comparator's tail turns on about 50 ps after the CLK edge, so the sample falls about 1.15 ns after the pulse centre. VTH was set at tt from the noise at the comparator input (3.2 mV rms) and the spread of the comparator's trip point over 16 mismatch samples. With the folded extraction that every run now simulates, the trip level of every sample lies at least 5.28 sigma of noise above its zero level at tt and 4.78 sigma at ss_hot (sensitivity_estimate, zero_margin_sigma).
 
 Corners
 -------
@@ -137,12 +137,12 @@ Sensitivity estimate
 
 The specification's sensitivity is judged on the receiver's model, which is not built yet. The sensitivity_estimate bench stands beside it as an estimate on the transistors. One run sends single pulses of 1, 2, 3, 4, 6 and 8 mV, each after an empty slot, through the whole receiver with the clock running as in decode, and reads INP-INN at each rising CLK edge. The empty slot before the first pulse gives the zero level. The noise at INP-INN comes from .noise with CLK held low, and the comparator's own input noise is estimated as 4kT over the integral of its input pair's gm from the clock edge until its outputs leave reset. The part's trip point is found in the same run by a threshold search with no input. The BER is then [Q((T - z)/sigma) + Q((s(A) - T)/sigma)]/2, with s(A) interpolated in A squared, and the estimate is the A at which it equals 1e-3.
 
-ngspice's devices are silent in a transient, so the estimate rests on .noise and says nothing of noise that the clock folds. Single pulses leave out the droop of the 50 ns input coupling under a stream of ones. Where the filtered pulse peaks early (ff_hot_low), the edge reads the pulse above the level that the comparator decides on, and one of 16 samples at ff_hot_low was decided a zero 2.9 mV above its trip level, so that sample gives no figure.
+ngspice's devices are silent in a transient, so the estimate rests on .noise and says nothing of noise that the clock folds. Single pulses leave out the droop of the 50 ns input coupling under a stream of ones. Where the filtered pulse peaks early (ff_hot_low), the edge reads the pulse above the level that the comparator decides on. A part whose pulse is decided against its edge level gives no figure, as one earlier draw at ff_hot_low did, and none of the 48 samples now run does.
 
 Offsets and mismatch
 --------------------
 
-The comparator's trip point over 16 samples at tt spreads from -6.4 to +5.1 mV (decode, offset_mv), a sigma of about 3.2 mV, equal to the noise at its input. Every sample decodes the 10 mV pattern without error, and the sensitivity estimate over the same seeds lies between 2.14 and 2.78 mV (``signoff run signoff/tsumi.toml``, as are the figures below). At ss_hot and ff_hot_low it lies between 3.08 and 3.99 mV, with one sample at ff_hot_low giving no figure as above. The offset's sigma stays above the third of the noise that the plan asked for.
+The comparator's trip point over 16 samples at tt spreads from -8.7 to +0.6 mV (decode, offset_mv), a sigma of 2.5 mV about a mean of -2.9 mV, against 3.2 mV of noise at its input. Every sample decodes the 10 mV pattern without error, and the sensitivity estimate over the same seeds lies between 2.17 and 2.66 mV (``signoff run signoff/tsumi.toml``, as are the figures below). At ss_hot it lies between 3.12 and 3.94 mV and at ff_hot_low between 3.32 and 3.81 mV. The offset's sigma stays above the third of the noise that the plan asked for.
 
 Crossings
 ---------

@@ -146,12 +146,12 @@ With the extracted LNA core and squarer in place of their wire estimates, the ga
 Input match of the drawn LNA core
 ---------------------------------
 
-The drawn M1 puts about 64 fF from its gate to ground where 15 fF had been estimated, about half of it in the input capacitor's bottom plate and half in the gate contacts at both ends of the 90 fingers. S11 rose to -6.08 dB at ff_cold against the -6 dB limit (lna_s11 on the extracted view). Lg went from 4.3 to 4.0 nH, which gives -7.55 dB at the worst corner (ff_hot_low). The stability factor fell from 1.21 to 1.08 at ss_hot, mostly because the extracted M1 is simulated finger by finger. It still meets the limit of 1.
+The drawn M1 puts about 64 fF from its gate to ground where 15 fF had been estimated, about half of it in the input capacitor's bottom plate and half in the gate contacts at both ends of the 90 fingers. S11 rose to -6.08 dB at ff_cold against the -6 dB limit (lna_s11 on the extracted view). Lg went from 4.3 to 4.0 nH, which gives -7.55 dB at the worst corner (ff_hot_low). The stability factor fell from 1.21 to 1.08 at ss_hot with the extracted view. It gives the same 1.08 with M1's fingers folded into one device (see CI time below), so the drop comes from the drawn wiring, and it still meets the limit of 1.
 
 Decision level read at the clock edge
 -------------------------------------
 
-The sensitivity estimate reads INP-INN at the rising CLK edge. Where the filtered pulse peaks early (1.06 ns after the pulse centre at ff_hot_low against 1.21 ns at tt, pulse_peak), the pulse is already falling while the comparator integrates, so the edge reads high. One of 16 samples at ff_hot_low was decided a zero with its 4 mV pulse 2.9 mV above its trip level at the edge, and the bench's side check gave no figure (signoff run signoff/tsumi.toml, row sensitivity_estimate_mismatch_extremes). Weighting INP-INN by the input pair's gm over the integration window read every slot low instead, because the comparator's own kick moves INP-INN in that window (trial copy of the post script). The row stays open. Finding each pulse's decision level by a threshold search with the pulse present would settle it at about nine times the bench's run time.
+The sensitivity estimate reads INP-INN at the rising CLK edge. Where the filtered pulse peaks early (1.06 ns after the pulse centre at ff_hot_low against 1.21 ns at tt, pulse_peak), the pulse is already falling while the comparator integrates, so the edge reads high. One of 16 samples at ff_hot_low was decided a zero with its 4 mV pulse 2.9 mV above its trip level at the edge, and the bench's side check gave no figure (signoff run signoff/tsumi.toml, row sensitivity_estimate_mismatch_extremes). Weighting INP-INN by the input pair's gm over the integration window read every slot low instead, because the comparator's own kick moves INP-INN in that window (trial copy of the post script). Folding each transistor's fingers into one device (see CI time below) gives every device one mismatch draw in place of one a finger, so the 16 seeds at each corner now draw other parts. With those, all 32 samples give a figure, from 3.12 to 3.94 mV (signoff run signoff/tsumi.toml), and the row is met. The edge read itself is unchanged. A part whose pulse falls steeply through the edge can still be decided against its edge level, and the bench's side check will then refuse its figure again. Finding each pulse's decision level by a threshold search with the pulse present would remove that, at about nine times the bench's run time.
 
 Second baseband stage at L = 0.5 um
 -----------------------------------
@@ -161,4 +161,4 @@ A longer second pair, for more output resistance at ff_hot_low, cut the baseband
 CI time with the extracted core
 -------------------------------
 
-The extracted LNA core simulates M1 finger by finger with its wiring, so one decode run takes about 3 minutes and one sensitivity run about 2.5 minutes against 25 and 16 seconds on the schematic. The whole run of signoff/tsumi.toml took 28.5 minutes of wall time and 221 CPU minutes on 8 cores, and a whole .ci/run on a clean clone 36.5 minutes and 267 CPU minutes, past the 30 minutes that CI aims at. The rows that cost most are locked (the decode at every corner and over 16 samples) or are a miss that stays in (the estimate over 16 samples at ss_hot and ff_hot_low), so the time can only come down with a faster extracted view, for example one that keeps M1's fingers as one device.
+The extracted LNA core simulates M1 finger by finger with its wiring, so one decode run takes about 3 minutes and one sensitivity run about 2.5 minutes against 25 and 16 seconds on the schematic. The whole run of signoff/tsumi.toml took 28.5 minutes of wall time and 221 CPU minutes on 8 cores, and a whole .ci/run on a clean clone 36.5 minutes and 267 CPU minutes, past the 30 minutes that CI aims at. The rows that cost most are locked (the decode at every corner and over 16 samples) or are a miss that stays in (the estimate over 16 samples at ss_hot and ff_hot_low), so the time could only come down with a faster extracted view. ``make pex`` now folds Magic's extraction with ``layout/fingers.py``: parallel fingers with the same nets and size become one kit device with m = N and mult = N, their junction areas averaged and every wiring capacitor kept, which takes the LNA core from 176 transistors to 9 and the squarer from 67 to 9. The kit divides its mismatch term by the square root of l w mult, so each folded device keeps the mismatch of its N fingers. At tt the folded netlist gives the same sensitivity estimate (2.398 mV both) and decode eye (34.48 against 34.55 mV) as the finger-by-finger one, and a unit test holds its supply current and 4 GHz gain to Magic's netlist within 0.1%, because ngspice can drop an m on a subcircuit. signoff checks the folded netlist against the schematic and Magic's capacitance in signoff/lna_core.toml and signoff/squarer.toml. A decode run now takes about 40 s and a sensitivity run about 26 s, and the whole run of signoff/tsumi.toml 6.0 minutes of wall time and 44 CPU minutes.

@@ -39,9 +39,9 @@ The LNA core and the squarer are drawn (`layout/core.py`), and every figure belo
 | Baseband step overshoot, 16 mismatch samples | | at most 20% | 3.1% | tt |
 | Bias start-up settling, both loops | 1 us ramp, and from zero current | at most 2 us | 1.39 us | ss_cold |
 | CLK to DOUT at 1 mV overdrive (project) | | at most 1 ns | 0.96 ns | ss_cold |
-| Sensitivity estimate, BER 1e-3 (project) | transistors, noise from .noise | at most 4 mV | 3.46 mV | ss_hot |
-| Sensitivity estimate, 16 mismatch samples (project) | | at most 4 mV | 2.78 mV | tt |
-| Sensitivity estimate, 16 samples at ss_hot and ff_hot_low (project) | | at most 4 mV | 3.99 mV, and no figure for one sample | ff_hot_low |
+| Sensitivity estimate, BER 1e-3 (project) | transistors, noise from .noise | at most 4 mV | 3.47 mV | ss_hot |
+| Sensitivity estimate, 16 mismatch samples (project) | | at most 4 mV | 2.66 mV | tt |
+| Sensitivity estimate, 16 samples at ss_hot and ff_hot_low (project) | | at most 4 mV | 3.94 mV | ss_hot |
 | Sensitivity, BER 1e-3 (model) | worst corner | at most 4 mV | not built yet | |
 | Model against transistors | filtered detector peak | within 1.5 dB | not built yet | |
 
@@ -68,9 +68,9 @@ make        # the decode bench at tt (10 mV and 5 mV), then the detector noise e
 make test   # the unit tests, then signoff run on every configuration in signoff/
 ```
 
-`signoff` is the project's sign-off command, and only a run whose last line reads SIGNOFF PASS is signed off. Today the run of `signoff/tsumi.toml` ends with SIGNOFF OPEN, because the rows and parts listed in `signoff/pending` are not met or not built yet: the receiver's real-number model with its rows and fault, and the sensitivity estimate over mismatch at ss_hot and ff_hot_low. The list also names three budgets of the plan that the design still misses with their figures: the spread of the signal at the comparator, the comparator's offset against the noise, and the baseband's saturation margin at ff_hot_low. `signoff/lna_core.toml` and `signoff/squarer.toml` end with SIGNOFF PASS. Other targets are `make layout` (the GDS of the drawn core), `make corners` (every small-signal, start-up and noise bench at the five corners), `make crossings` (the shortest benches, the decode and the estimate at the four crossings in `bench/crossings.toml`), `make datasheet`, which runs those and a whole sign-off and writes the datasheet's result tables, and `make plots`, which redraws the PNG plots in `doc/`.
+`signoff` is the project's sign-off command, and only a run whose last line reads SIGNOFF PASS is signed off. Today the run of `signoff/tsumi.toml` ends with SIGNOFF OPEN, because the rows and parts listed in `signoff/pending` are not met or not built yet: the receiver's real-number model with its rows and fault. The list also names three budgets of the plan that the design still misses with their figures: the spread of the signal at the comparator, the comparator's offset against the noise, and the baseband's saturation margin at ff_hot_low. `signoff/lna_core.toml` and `signoff/squarer.toml` end with SIGNOFF PASS. Other targets are `make layout` (the GDS of the drawn core), `make corners` (every small-signal, start-up and noise bench at the five corners), `make crossings` (the shortest benches, the decode and the estimate at the four crossings in `bench/crossings.toml`), `make datasheet`, which runs those and a whole sign-off and writes the datasheet's result tables, and `make plots`, which redraws the PNG plots in `doc/`.
 
-The extracted LNA core simulates M1 finger by finger, so one decode run takes about 2.5 minutes and one sensitivity run about 1.6 minutes on an idle machine. Two whole runs of `.ci/run` on clean clones took 36.5 and 33.7 minutes of wall time (267 and 248 CPU minutes on 8 cores): about 1 minute for `signoff/lna_core.toml`, 3.5 minutes for `signoff/squarer.toml` and 29 to 31.5 minutes for `signoff/tsumi.toml`, most of it in the 53 sensitivity and 23 decode runs. That is past the 30 minutes that CI aims at.
+Magic extracts every finger of a drawn transistor as its own device, which made one decode run about five times slower than on the schematic, so `make pex` folds parallel fingers into one kit device with m and mult (`layout/fingers.py`) and every configuration simulates that netlist, with all of Magic's wiring capacitance. A whole run of `signoff/tsumi.toml` then takes 6.0 minutes of wall time and 44 CPU minutes on 8 cores.
 
 ## Contents
 
