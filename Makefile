@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 VENV := .venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all decode detector-noise layout pex corners crossings plots datasheet test clean
+.PHONY: all decode detector-noise model layout pex corners crossings plots datasheet test clean
 
 all: decode detector-noise
 
@@ -17,6 +17,10 @@ decode: $(VENV)/ready pex
 
 detector-noise: $(VENV)/ready pex
 	signoff sim signoff/tsumi.toml detector_noise --corner tt
+
+# block runs at tt, the model fitted to them and its bit error rate search in icarus
+model: $(VENV)/ready pex
+	signoff sim signoff/tsumi.toml model --corner tt
 
 # the drawn core, lna_core and squarer, as gds in build/gds
 layout:

@@ -1,7 +1,7 @@
 tsumi datasheet
 ===============
 
-tsumi receives randomly alternated on-off keyed Gaussian pulses at 4 GHz, 1.33 GHz wide, at 100 Mpps from a 50 Ohm antenna and delivers one bit per cycle of a 100 MHz clock. It is built on SKY130 for a 1.8 V supply. The LNA core and the squarer are drawn, and every figure in this document simulates their extracted layout (capacitance only) with the baseband, comparator and bias as transistor-level schematics with junction areas and estimated wire loads. No figure comes from a model yet.
+tsumi receives randomly alternated on-off keyed Gaussian pulses at 4 GHz, 1.33 GHz wide, at 100 Mpps from a 50 Ohm antenna and delivers one bit per cycle of a 100 MHz clock. It is built on SKY130 for a 1.8 V supply. The LNA core and the squarer are drawn, and every transistor figure in this document simulates their extracted layout (capacitance only) with the baseband, comparator and bias as transistor-level schematics with junction areas and estimated wire loads. The specification's sensitivity comes from the receiver's real-number model, fitted at each corner to block runs of the same netlists.
 
 Operating conditions
 --------------------
@@ -138,6 +138,37 @@ Sensitivity estimate
 The specification's sensitivity is judged on the receiver's model, which is not built yet. The sensitivity_estimate bench stands beside it as an estimate on the transistors. One run sends single pulses of 1, 2, 3, 4, 6 and 8 mV, each after an empty slot, through the whole receiver with the clock running as in decode, and reads INP-INN at each rising CLK edge. The empty slot before the first pulse gives the zero level. The noise at INP-INN comes from .noise with CLK held low, and the comparator's own input noise is estimated as 4kT over the integral of its input pair's gm from the clock edge until its outputs leave reset. The part's trip point is found in the same run by a threshold search with no input. The BER is then [Q((T - z)/sigma) + Q((s(A) - T)/sigma)]/2, with s(A) interpolated in A squared, and the estimate is the A at which it equals 1e-3.
 
 ngspice's devices are silent in a transient, so the estimate rests on .noise and says nothing of noise that the clock folds. Single pulses leave out the droop of the 50 ns input coupling under a stream of ones. Where the filtered pulse peaks early (ff_hot_low), the edge reads the pulse above the level that the comparator decides on. A part whose pulse is decided against its edge level gives no figure, as one earlier draw at ff_hot_low did, and none of the 48 samples now run does.
+
+Model
+-----
+
+``model/`` holds a real-number SystemVerilog model of ``tsumi_rx`` that Icarus runs, one module for each block, in the pulse's complex envelope about 4 GHz with a step of 100 ps. The ``model`` bench of ``signoff/tsumi.toml`` (``model/bench.py``) fits it at each corner to block runs of the same netlists that the other rows simulate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Model
+     - Fitted to
+   * - LNA and balun
+     - Two complex poles in the envelope, stepped with a first-order hold
+     - AC from the port to SQP-SQN with the squarer and baseband as its load, 2.2 to 5.8 GHz, weighted by the pulse's spectrum
+   * - Squarer
+     - Conversion of the mean square input with compression, through a pole whose time constant moves with DET-REF
+     - SQP-SQN and DET-REF of single pulses of 2, 4, 6 and 10 mV through the whole receiver, with reltol at 1e-5
+   * - Baseband and input coupling
+     - Input-referred tanh limit, gain, a pole pair and a real pole, then the coupling's high-pass
+     - AC and a DC sweep of the baseband with the comparator as its load, driven from an ideal DET-REF source
+   * - Comparator
+     - Decision at the rising CLK edge (6.1 ns into the slot, as in decode) against VTH less the trip point, with its own noise
+     - The trip point by a threshold search with no input, and 4kT over the integral of its input pair's gm
+   * - Noise
+     - Seeded Gaussian sequences through four pole-zero sections each
+     - .noise of DET-REF, and of the baseband alone referred to DET-REF; the LNA's at 4 GHz, referred to the port, while a pulse is present
+
+VTH is held at 18 mV. Random on-off keyed pulses of random polarity run through the model, and the sensitivity is found by bisection in log amplitude from 1.2 to 12 mV in six steps. A step stops at 20 errors, which puts its rate above 1e-3, or after 20,000 bits with fewer errors, which puts it below, so that about 20 errors decide each side of the crossing. The answer is the middle of the last bracket, within 1.8%. With the noise off, a pulse well above the threshold is decided a one and an empty slot a zero (``tests/test_model.py``).
+
+The model is held to the transistors on the filtered peak at INP-INN for single pulses of 4 and 10 mV with CLK held low (``detector_error_db``, the worse of the two, row model_match), and to the sensitivity estimate by a goal on their ratio (0.89 to 1.12). The noise is an estimate, because it comes from ``.noise`` and the comparator's own noise is estimated from its input pair. The model carries what the estimate leaves out: the droop of the coupling under random data and the LNA's noise beating with the pulse.
 
 Offsets and mismatch
 --------------------

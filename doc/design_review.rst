@@ -21,7 +21,7 @@ Before any circuit was drawn, the plan was checked against the specification and
      - Model BER at tt and ss_hot floors above 1e-3 at any VTH, because detector and baseband noise stood against a 0.4 mV detector signal.
      - Serious
      - More gain before the squarer, 100 uA squarer tails, noise budget lines for DET-REF and the baseband, VTH about 9 sigma above the noise.
-     - Bench detector_noise now; row sensitivity once the model exists
+     - Bench detector_noise; row sensitivity on the model
    * - R3
      - Every corner: a NAND latch behind a StrongARM whose outputs rest low reads every late zero as a one.
      - Serious
@@ -41,12 +41,12 @@ Before any circuit was drawn, the plan was checked against the specification and
      - The sensitivity estimate of 3.6 mV left out the BER margin, the fixed clock phase and the coupling droop, which give 4.0 to 4.4 mV.
      - Serious
      - Estimate carries all three, 3.5 mV against 4 mV.
-     - Row sensitivity (model not built yet)
+     - Row sensitivity on the model, which carries the coupling's droop under random data and samples at the CLK edge
    * - R7
      - The model's sensitivity would read optimistic, because it carried neither detector nor baseband noise, couplings or clock phase.
      - Serious
      - The model carries DET-REF and baseband noise spectra from .noise, the coupling and the fixed clock phase.
-     - Rows sensitivity and model_match (model not built yet)
+     - Rows sensitivity and model_match; the model bench fits DET-REF and baseband noise from .noise
    * - R8
      - The bench supply (1 nH, 0.5 Ohm) rings between 3.6 and 9 GHz, and clock edges couple into LNAOUT comparable to a 5 mV pulse.
      - Moderate
@@ -81,7 +81,7 @@ Before any circuit was drawn, the plan was checked against the specification and
      - A 4 mV input gives under a millivolt at DET, near ngspice's default tolerance.
      - Minor
      - The model's block runs tighten reltol.
-     - Row model_match (model not built yet)
+     - Row model_match; the model's block runs set reltol to 1e-5
    * - D1
      - ff_cold, 10 mV, 40 ones then 10 zeros: three cascaded 50 ns high-passes overshoot by about 12 mV after the ones, against a 15 mV threshold, so later zeros can read as ones. PRBS5 never has such a run.
      - Serious
@@ -162,12 +162,12 @@ The first transistor-level receiver was reviewed by simulation at the sign-off c
      - A model fault judged on model_match cannot be caught, because the model is fitted again from the faulted circuit.
      - Moderate
      - The model fault will be judged on the sensitivity row.
-     - Pending (model not built yet)
+     - Fault lna_bias_mirror_half (the LNA bias mirror with half its fingers) on row sensitivity
    * - R27
      - Benches share no results, so the model cannot read the estimate, and the CPU table had grown.
      - Moderate
      - A goal will bound the model against the estimate; the CPU time of each configuration is in the README.
-     - Pending for the goal (model not built yet); CI time
+     - Goal model_to_estimate; CPU time of each configuration in the README
    * - R28
      - An analog configuration listing only its own drawn cell would load it with the other block bare.
      - Moderate
@@ -198,7 +198,7 @@ The bias and threshold changes were given, with the specification alone, to a re
      - Single pulses leave out the droop of the 50 ns input coupling under a stream, which lowers the ones by 10 to 31% of their peak.
      - Moderate
      - Not fixed in the estimate. The model carries the coupling and runs the bit stream, and a goal will bound it against the estimate within 1 dB.
-     - Pending (model not built yet)
+     - Fault lna_bias_mirror_half (the LNA bias mirror with half its fingers) on row sensitivity
    * - R31
      - The baseband gain spreads 8.6 to 24.4 over the corners, and at 85 C and 1.62 V the second pair is near triode.
      - Moderate

@@ -162,3 +162,23 @@ CI time with the extracted core
 -------------------------------
 
 The extracted LNA core simulates M1 finger by finger with its wiring, so one decode run takes about 3 minutes and one sensitivity run about 2.5 minutes against 25 and 16 seconds on the schematic. The whole run of signoff/tsumi.toml took 28.5 minutes of wall time and 221 CPU minutes on 8 cores, and a whole .ci/run on a clean clone 36.5 minutes and 267 CPU minutes, past the 30 minutes that CI aims at. The rows that cost most are locked (the decode at every corner and over 16 samples) or are a miss that stays in (the estimate over 16 samples at ss_hot and ff_hot_low), so the time could only come down with a faster extracted view. ``make pex`` now folds Magic's extraction with ``layout/fingers.py``: parallel fingers with the same nets and size become one kit device with m = N and mult = N, their junction areas averaged and every wiring capacitor kept, which takes the LNA core from 176 transistors to 9 and the squarer from 67 to 9. The kit divides its mismatch term by the square root of l w mult, so each folded device keeps the mismatch of its N fingers. At tt the folded netlist gives the same sensitivity estimate (2.398 mV both) and decode eye (34.48 against 34.55 mV) as the finger-by-finger one, and a unit test holds its supply current and 4 GHz gain to Magic's netlist within 0.1%, because ngspice can drop an m on a subcircuit. signoff checks the folded netlist against the schematic and Magic's capacitance in signoff/lna_core.toml and signoff/squarer.toml. A decode run now takes about 40 s and a sensitivity run about 26 s, and the whole run of signoff/tsumi.toml 6.0 minutes of wall time and 44 CPU minutes.
+
+Model run time in Icarus
+------------------------
+
+The first cut of the model stepped every block at 50 ps and took 51 us of Icarus time a step, 30 s for 2,000 bits (trial run at tt), so a search with 20,000 bits a step would have run for more than half an hour a corner. Icarus spends about 0.5 us on each real statement and 3 us on each Gaussian draw. The step is now 100 ps, with the LNA's envelope stepped with a first-order hold so that a sampled Gaussian pulse is followed exactly between samples, and the LNA sits idle between pulses and draws its noise only while a pulse is present, because its noise alone moves DET by about a microvolt. A step then takes 31 us, and the model bench 6.8 minutes at tt (``signoff sim signoff/tsumi.toml model --corner tt``), of which about a minute is ngspice.
+
+Baseband compression fitted about zero
+--------------------------------------
+
+The first fit of the baseband's limit took its small-signal slope from the three points of the DC sweep within 2 mV of zero and fitted the tanh over the whole sweep of 300 mV. That gave a limit of 0.119 V, and the model read 1.69 dB above the transistors at 10 mV (trial run at tt against the 1.5 dB of model_match). The slope now comes from the points within 10 mV and the tanh is fitted over the 80 mV that pulses reach at DET-REF, which gives 0.051 V and 0.85 dB.
+
+Noise plots in ngspice
+----------------------
+
+ngspice named the first noise plot of the block runs noise2, after an operating point and two AC runs, so the deck's ``setplot noise1`` failed and no spectrum was written (trial run at tt). Each spectrum is now written from the plot before the integrated one that a noise run leaves current.
+
+Baseband fitted on an ideal tail current
+----------------------------------------
+
+The model bench first drove the lone baseband, from which its gain and poles are fitted, with an ideal 20 uA tail reference. The receiver's tail is PTAT, so at ss_cold the lone baseband had more gain than the one in the receiver, and the model read 4.18 dB above the transistors at 10 mV (``signoff run signoff/tsumi.toml --release``, row model_match, stopped in its fault runs). The lone baseband now takes the tail current that the receiver's baseband draws at the same corner, which gives 1.28 dB at ss_cold (``signoff sim signoff/tsumi.toml model --corner ss_cold``).

@@ -78,10 +78,16 @@ Magic extracts every finger of a drawn transistor as its own device, which made 
 |---|---|
 | `spice/` | One subcircuit a file: the leaves `lna_core`, `squarer`, `bbamp`, `comparator` and `bias`, the coils and `lna`, and the top `tsumi_rx` |
 | `bench/` | Plain ngspice decks, one a measurement, and the crossing corners |
-| `layout/` | The klayout.db script that draws `lna_core` and `squarer` |
+| `layout/` | The klayout.db script that draws `lna_core` and `squarer`, and the folding of Magic's extraction |
 | `measure/` | Python that turns the decode and sensitivity waveforms into figures |
 | `signoff/` | The sign-off configuration, the copy of the locked limits and the list of open items |
-| `tests/` | Unit tests of the measurement code and the planted faults |
+| `model/` | The real-number SystemVerilog model (one module a block, run by Icarus), its fits and the model bench |
+| `xschem/` | The symbol of `tsumi_rx` |
+| `tests/` | Unit tests of the measurement, folding and model code, their inputs in `tests/cases/`, and the planted faults |
 | `doc/` | Datasheet, design review, design failures and plots |
+
+## Placing the IP
+
+`xschem/tsumi_rx.sym` places the receiver in an xschem schematic. Its pins are those of the signal interface, in the order of the subcircuit in `spice/tsumi_rx.spice`, which the netlist of the schematic above it must include together with the SKY130 models (`.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`). The input and load coils are models in `spice/coil.spice` and stay outside the drawn core. VTH is driven by a quiet DC source set once at 18 mV.
 
 Pulse synchronisation and burst-mode power gating with a fast wake-up are planned beyond this receiver.
