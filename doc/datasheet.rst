@@ -135,7 +135,7 @@ The tables below are generated from the runs of ``make datasheet``: a whole ``si
 Sensitivity estimate
 --------------------
 
-The specification's sensitivity is judged on the receiver's model, which is not built yet. The sensitivity_estimate bench stands beside it as an estimate on the transistors. One run sends single pulses of 1, 2, 3, 4, 6 and 8 mV, each after an empty slot, through the whole receiver with the clock running as in decode, and reads INP-INN at each rising CLK edge. The empty slot before the first pulse gives the zero level. The noise at INP-INN comes from .noise with CLK held low, and the comparator's own input noise is estimated as 4kT over the integral of its input pair's gm from the clock edge until its outputs leave reset. The part's trip point is found in the same run by a threshold search with no input. The BER is then [Q((T - z)/sigma) + Q((s(A) - T)/sigma)]/2, with s(A) interpolated in A squared, and the estimate is the A at which it equals 1e-3.
+The specification's sensitivity is judged on the receiver's model (below). The sensitivity_estimate bench stands beside it as an estimate on the transistors. One run sends single pulses of 1, 2, 3, 4, 6 and 8 mV, each after an empty slot, through the whole receiver with the clock running as in decode, and reads INP-INN at each rising CLK edge. The empty slot before the first pulse gives the zero level. The noise at INP-INN comes from .noise with CLK held low, and the comparator's own input noise is estimated as 4kT over the integral of its input pair's gm from the clock edge until its outputs leave reset. The part's trip point is found in the same run by a threshold search with no input. The BER is then [Q((T - z)/sigma) + Q((s(A) - T)/sigma)]/2, with s(A) interpolated in A squared, and the estimate is the A at which it equals 1e-3.
 
 ngspice's devices are silent in a transient, so the estimate rests on .noise and says nothing of noise that the clock folds. Single pulses leave out the droop of the 50 ns input coupling under a stream of ones. Where the filtered pulse peaks early (ff_hot_low), the edge reads the pulse above the level that the comparator decides on. A part whose pulse is decided against its edge level gives no figure, as one earlier draw at ff_hot_low did, and none of the 48 samples now run does.
 
@@ -209,4 +209,4 @@ Curves
 What the figures leave out
 --------------------------
 
-ngspice's devices are silent in a transient, so bit_errors, eye_mv and offset_mv carry no noise, and the sensitivity estimate takes its noise from ``.noise``. The receiver's model, which will judge the specification's sensitivity and be compared with the transistors on the filtered detector peak, is not built yet, and its rows stand in ``signoff/pending``. The extraction is capacitance only, so the source and drain strips' resistance in the drawn core is not simulated. The power row holds at tt, where the receiver draws 7.73 mW; it draws 9.73 mW at ff_cold and 8.99 mW at ff_hot_low, where the specification sets no limit.
+ngspice's devices are silent in a transient, so bit_errors, eye_mv and offset_mv carry no noise, and the sensitivity estimate takes its noise from ``.noise``. The model's noise comes from the same ``.noise`` runs, with the comparator's own noise estimated from its input pair, so the specification's sensitivity is an estimate too. The model leaves out the comparator's kick and its aperture, and samples INP-INN at the CLK edge. The extraction is capacitance only, so the source and drain strips' resistance in the drawn core is not simulated. The power row holds at tt, where the receiver draws 7.73 mW; it draws 9.73 mW at ff_cold and 8.99 mW at ff_hot_low, where the specification sets no limit.

@@ -22,7 +22,7 @@ The comparator inputs are AC-coupled from the baseband with a 50 ns time constan
 
 ## Key results
 
-The LNA core and the squarer are drawn (`layout/core.py`), and every figure below simulates their extraction (capacitance only) with the other blocks as schematics, from `signoff run signoff/tsumi.toml` unless a configuration is named. The limits are those of the specification, and the rows marked as the project's are its own. The datasheet in [doc/datasheet.rst](doc/datasheet.rst) has each corner.
+The LNA core and the squarer are drawn (`layout/core.py`), and every figure below simulates their extraction (capacitance only) with the other blocks as schematics, from `signoff run signoff/tsumi.toml` unless a configuration is named. The two model rows come from the whole run of `signoff/tsumi.toml` in a `.ci/run` on a clean clone. The limits are those of the specification, and the rows marked as the project's are its own. The datasheet in [doc/datasheet.rst](doc/datasheet.rst) has each corner.
 
 | Parameter | Condition | Limit | Worst over corners | At |
 |---|---|---|---|---|
@@ -42,8 +42,8 @@ The LNA core and the squarer are drawn (`layout/core.py`), and every figure belo
 | Sensitivity estimate, BER 1e-3 (project) | transistors, noise from .noise | at most 4 mV | 3.47 mV | ss_hot |
 | Sensitivity estimate, 16 mismatch samples (project) | | at most 4 mV | 2.66 mV | tt |
 | Sensitivity estimate, 16 samples at ss_hot and ff_hot_low (project) | | at most 4 mV | 3.94 mV | ss_hot |
-| Sensitivity, BER 1e-3 (model) | worst corner | at most 4 mV | not built yet | |
-| Model against transistors | filtered detector peak | within 1.5 dB | not built yet | |
+| Sensitivity, BER 1e-3 (model) | worst corner | at most 4 mV | 3.51 mV | ss_hot, ff_hot_low |
+| Model against transistors | filtered detector peak, 4 and 10 mV | within 1.5 dB | +1.28 dB | ss_cold |
 
 The sensitivity estimate is not the specification's row, which the receiver's model will judge. ngspice's devices are silent in a transient, so the estimate takes single pulses through the transistors, reads the comparator input at the clock edge, and takes the noise from `.noise` with the comparator's own noise estimated from its input pair. `signoff/lna_core.toml` and `signoff/squarer.toml` hold the gain and the 10 mV decode with each drawn block, with DRC in KLayout and Magic and LVS on both cells.
 
@@ -68,7 +68,7 @@ make        # the decode bench at tt (10 mV and 5 mV), then the detector noise e
 make test   # the unit tests, then signoff run on every configuration in signoff/
 ```
 
-`signoff` is the project's sign-off command, and only a run whose last line reads SIGNOFF PASS is signed off. Today the run of `signoff/tsumi.toml` ends with SIGNOFF OPEN, because the rows and parts listed in `signoff/pending` are not met or not built yet: the receiver's real-number model with its rows and fault. The list also names three budgets of the plan that the design still misses with their figures: the spread of the signal at the comparator, the comparator's offset against the noise, and the baseband's saturation margin at ff_hot_low. `signoff/lna_core.toml` and `signoff/squarer.toml` end with SIGNOFF PASS. Other targets are `make layout` (the GDS of the drawn core), `make corners` (every small-signal, start-up and noise bench at the five corners), `make crossings` (the shortest benches, the decode and the estimate at the four crossings in `bench/crossings.toml`), `make datasheet`, which runs those and a whole sign-off and writes the datasheet's result tables, and `make plots`, which redraws the PNG plots in `doc/`.
+`signoff` is the project's sign-off command, and only a run whose last line reads SIGNOFF PASS is signed off. Today the run of `signoff/tsumi.toml` ends with SIGNOFF OPEN, because of what `signoff/pending` lists. It names three budgets of the plan that the design still misses with their figures: the spread of the signal at the comparator, the comparator's offset against the noise, and the baseband's saturation margin at ff_hot_low. `signoff/lna_core.toml` and `signoff/squarer.toml` end with SIGNOFF PASS. Other targets are `make layout` (the GDS of the drawn core), `make corners` (every small-signal, start-up and noise bench at the five corners), `make crossings` (the shortest benches, the decode and the estimate at the four crossings in `bench/crossings.toml`), `make datasheet`, which runs those and a whole sign-off and writes the datasheet's result tables, and `make plots`, which redraws the PNG plots in `doc/`.
 
 Magic extracts every finger of a drawn transistor as its own device, which made one decode run about five times slower than on the schematic, so `make pex` folds parallel fingers into one kit device with m and mult (`layout/fingers.py`) and every configuration simulates that netlist, with all of Magic's wiring capacitance. A whole run of `signoff/tsumi.toml` then takes 6.0 minutes of wall time and 44 CPU minutes on 8 cores.
 
