@@ -166,7 +166,43 @@ Model
      - Seeded Gaussian sequences through four pole-zero sections each
      - .noise of DET-REF, and of the baseband alone referred to DET-REF; the LNA's at 4 GHz, referred to the port, while a pulse is present
 
-VTH is held at 18 mV. Random on-off keyed pulses of random polarity run through the model, and the sensitivity is found by bisection in log amplitude from 1.2 to 12 mV in six steps. A step stops at 20 errors, which puts its rate above 1e-3, or after 20,000 bits with fewer errors, which puts it below, so that about 20 errors decide each side of the crossing. The answer is the middle of the last bracket, within 1.8%. With the noise off, a pulse well above the threshold is decided a one and an empty slot a zero (``tests/test_model.py``).
+VTH is held at 18 mV. Random on-off keyed pulses of random polarity run through the model, and the sensitivity is found by bisection in log amplitude from 1.2 to 9.6 mV in five steps. A step stops at 20 errors, which puts its rate above 1e-3, or after 20,000 bits with fewer errors, which puts it below, so that about 20 errors decide each side of the crossing. The answer is the middle of the last bracket, within 3.3%. Before the search, the model runs 4,000 empty slots with its noise on, and the bench gives no figure unless the rms of INP-INN at the clock edges lies within 1 dB of the ``.noise`` total there. With the noise off, a pulse well above the threshold is decided a one and an empty slot a zero (``tests/test_model.py``).
+
+The model's figures at the five corners (``signoff sim signoff/tsumi.toml model``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sensitivity_mv
+     - detector_error_db
+     - noise_mv (.noise)
+     - model_noise_mv
+   * - tt
+     - 2.374
+     - 0.81
+     - 3.214
+     - 3.203
+   * - ss_hot
+     - 3.506
+     - 0.89
+     - 3.451
+     - 3.453
+   * - ss_cold
+     - 2.885
+     - 1.28
+     - 3.522
+     - 3.493
+   * - ff_cold
+     - 1.608
+     - 0.58
+     - 2.895
+     - 2.879
+   * - ff_hot_low
+     - 3.506
+     - 0.31
+     - 1.782
+     - 1.785
 
 The model is held to the transistors on the filtered peak at INP-INN for single pulses of 4 and 10 mV with CLK held low (``detector_error_db``, the worse of the two, row model_match), and to the sensitivity estimate by a goal on their ratio (0.89 to 1.12). The noise is an estimate, because it comes from ``.noise`` and the comparator's own noise is estimated from its input pair. The model carries what the estimate leaves out: the droop of the coupling under random data and the LNA's noise beating with the pulse.
 

@@ -182,3 +182,8 @@ Baseband fitted on an ideal tail current
 ----------------------------------------
 
 The model bench first drove the lone baseband, from which its gain and poles are fitted, with an ideal 20 uA tail reference. The receiver's tail is PTAT, so at ss_cold the lone baseband had more gain than the one in the receiver, and the model read 4.18 dB above the transistors at 10 mV (``signoff run signoff/tsumi.toml --release``, row model_match, stopped in its fault runs). The lone baseband now takes the tail current that the receiver's baseband draws at the same corner, which gives 1.28 dB at ss_cold (``signoff sim signoff/tsumi.toml model --corner ss_cold``).
+
+Model bench read again
+----------------------
+
+A second reading of the model bench found three faults, none of which had moved a row. The test bench wrote each trace line before the blocks had stepped, so the traced INP-INN lagged its time stamp by one 100 ps step, and the filtered peak that model_match compares was read against a base level 100 ps late. The trace is now written once the step has settled, as the comparator reads it. The block runs fed the receiver from an ideal supply where decode and the sensitivity estimate feed it through 1 nH bond wires, and they now use the same wires. The model's noise was checked only through its fitted spectra, so a wrong scale in a noise source would have gone unseen; the bench now runs 4,000 empty slots with the noise on and gives no figure unless INP-INN at the clock edges lies within 1 dB of the ``.noise`` total (-0.07 dB at ss_cold in a trial run).

@@ -31,7 +31,7 @@ def read_waves(path):
     return decode.read_waves(path, COLUMNS)
 
 
-def read_scalars(path):
+def read_scalars(path, names=SCALARS):
     values = {}
     try:
         with open(path) as handle:
@@ -45,10 +45,10 @@ def read_scalars(path):
             value = float(text)
         except ValueError:
             value = math.nan
-        if not equals or name not in SCALARS or name in values or not math.isfinite(value):
+        if not equals or name not in names or name in values or not math.isfinite(value):
             raise MeasureError(f"{path}: can't read the line '{line}'")
         values[name] = value
-    missing = [name for name in SCALARS if name not in values]
+    missing = [name for name in names if name not in values]
     if missing:
         raise MeasureError(f"{path}: no value of {', '.join(missing)}")
     return values

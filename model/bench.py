@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT / "measure"))
 sys.path.insert(0, str(ROOT / "model"))
 import ber  # noqa: E402
 import fit  # noqa: E402
-from decode import MeasureError, rising_edges  # noqa: E402
-from sensitivity import comparator_noise_mv  # noqa: E402
+from decode import MeasureError, read_waves, rising_edges  # noqa: E402
+from sensitivity import comparator_noise_mv, read_scalars  # noqa: E402
 
 DT = 100e-12
 CHAIN_CENTRES = (35e-9, 65e-9, 95e-9, 125e-9)
@@ -25,6 +25,8 @@ SEARCH_LOW_MV = 1.2
 SEARCH_HIGH_MV = 9.6
 SEARCH_STEPS = 5
 SEED = 1
+NOISE_CHECK_BITS = 4000
+NOISE_AGREEMENT_DB = 1.0
 SLOT = 10e-9
 PULSE_CENTRE = 5e-9
 WRAPPERS = ("coil.spice", "lna.spice", "tsumi_rx.spice")
@@ -55,7 +57,8 @@ def run_blocks(folder, header, netlist):
     with open(folder / "blocks.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "blocks.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "blocks.log").read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+    failed = r"^\s*error|simulation\(s\) aborted|timestep too small|singular matrix"
+    if done.returncode != 0 or re.search(failed, text, re.IGNORECASE | re.MULTILINE):
         raise BenchError(f"the block runs failed, see {folder / 'blocks.log'}")
     missing = [name for name in DATA if not (folder / name).exists()]
     if missing:
@@ -72,22 +75,6 @@ def table(path, columns):
     return data
 
 
-def scalars(path):
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        name, equals, text = line.partition("=")
-        try:
-            values[name.strip()] = float(text)
-        except ValueError:
-            raise BenchError(f"{path}: can't read the line '{line}'") from None
-        if not equals or not math.isfinite(values[name.strip()]):
-            raise BenchError(f"{path}: can't read the line '{line}'")
-    for name in ("trip_mv", "cmp_noise_mv"):
-        if name not in values:
-            raise BenchError(f"{path}: no {name}")
-    return values
-
-
 def fit_blocks(folder, supply, temperature):
     """The model's parameters at this corner, with a few figures of how well each block was fitted."""
     params = {}
@@ -98,8 +85,8 @@ def fit_blocks(folder, supply, temperature):
     found, quality["lna_fit_error_db"] = fit.fit_lna(lna[:, 0], port)
     params.update(found)
 
-    chain = table(folder / "chain.dat", 4)
-    found, quality["squarer_fit_rms"] = fit.fit_squarer(chain[:, 0], chain[:, 1], chain[:, 2], CHAIN_CENTRES)
+    chain = read_waves(folder / "chain.dat", ("time", "sq", "det", "inp_inn"))
+    found, quality["squarer_fit_rms"] = fit.fit_squarer(chain["time"], chain["sq"], chain["det"], CHAIN_CENTRES)
     params.update(found)
 
     baseband = table(folder / "bb_ac.dat", 3)
@@ -124,11 +111,9 @@ def fit_blocks(folder, supply, temperature):
     at_carrier = np.interp(fit.CARRIER, lna_noise[:, 0], lna_noise[:, 1]) / np.interp(fit.CARRIER, lna[:, 0], np.abs(port))
     params["LNA_NOISE_SIGMA"] = at_carrier / math.sqrt(DT)
 
-    values = scalars(folder / "scalars.txt")
-    comparator = table(folder / "comparator.dat", 6)
-    waves = {"time": comparator[:, 0], "v(xdut.xcmp.outp)": comparator[:, 2], "v(xdut.xcmp.outn)": comparator[:, 3],
-             "gmp": comparator[:, 4], "gmn": comparator[:, 5]}
-    edges = rising_edges(comparator[:, 0], comparator[:, 1], supply / 2)
+    values = read_scalars(folder / "scalars.txt", ("trip_mv", "cmp_noise_mv"))
+    waves = read_waves(folder / "comparator.dat", ("time", "v(clk)", "v(xdut.xcmp.outp)", "v(xdut.xcmp.outn)", "gmp", "gmn"))
+    edges = rising_edges(waves["time"], waves["v(clk)"], supply / 2)
     if not len(edges):
         raise BenchError("the clocked comparator run has no rising clock edge")
     params["CMP_NOISE_SIGMA"] = 1e-3 * comparator_noise_mv(waves, edges[0], supply, temperature)
@@ -137,8 +122,8 @@ def fit_blocks(folder, supply, temperature):
     return params, quality, chain
 
 
-def write_params(path, params):
-    lines = ["// written by model/bench.py from the block runs of one corner"]
+def write_params(path, params, corner):
+    lines = [f"// written by model/bench.py from the block runs at {corner}"]
     lines += [f"localparam real {name} = {value:.9e};" for name, value in sorted(params.items())]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -152,6 +137,7 @@ def compile_model(folder):
 
 
 def run_model(folder, amplitude, bits, errors=0, noise=True, seed=SEED, pattern=None, warmup=None, trace=False):
+    """One Icarus run; gives the bits counted, the errors and the rms of INP-INN at the decision edges in mV."""
     command = ["vvp", "-n", str(folder / "model.vvp"), f"+amp_mv={amplitude:.6f}", f"+bits={bits}",
                f"+errors={errors}", f"+seed={seed}", f"+noise={int(noise)}"]
     if pattern:
@@ -160,11 +146,22 @@ def run_model(folder, amplitude, bits, errors=0, noise=True, seed=SEED, pattern=
         command.append(f"+warmup={warmup}")
     if trace:
         command.append("+trace")
+        (folder / "trace.dat").unlink(missing_ok=True)
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    counts = dict(re.findall(r"^(bits|errors) = (\d+)$", done.stdout, re.MULTILINE))
-    if done.returncode != 0 or len(counts) != 2:
+    found = dict(re.findall(r"^(bits|errors|level_rms_mv) = ([0-9.]+)$", done.stdout, re.MULTILINE))
+    if done.returncode != 0 or len(found) != 3:
         raise BenchError(f"the model run at {amplitude:g} mV failed: {done.stdout[-500:]} {done.stderr[-500:]}")
-    return int(counts["bits"]), int(counts["errors"])
+    return int(found["bits"]), int(found["errors"]), float(found["level_rms_mv"])
+
+
+def noise_agreement(folder, noise_mv):
+    """The model's noise at INP-INN with no pulses against the .noise total there, in dB."""
+    _, _, level_rms = run_model(folder, 0.0, NOISE_CHECK_BITS)
+    error_db = 20 * math.log10(level_rms / noise_mv)
+    if abs(error_db) > NOISE_AGREEMENT_DB:
+        raise BenchError(f"the model's noise at INP-INN is {level_rms:.3f} mV rms against {noise_mv:.3f} mV from "
+                         f".noise, so its error rates would not stand")
+    return level_rms, error_db
 
 
 def pulse_height(time, signal, centre):
@@ -181,10 +178,10 @@ def detector_error(folder, chain):
     errors = {}
     for amplitude in MATCH_AMPLITUDES:
         centre = CHAIN_CENTRES[CHAIN_AMPLITUDES.index(amplitude)]
-        transistors = pulse_height(chain[:, 0], chain[:, 3], centre)
+        transistors = pulse_height(chain["time"], chain["inp_inn"], centre)
         run_model(folder, amplitude, bits=16, noise=False, pattern="10000000", warmup=0, trace=True)
-        trace = table(folder / "trace.dat", 3)
-        model = pulse_height(trace[:, 0], trace[:, 2], 8 * SLOT + PULSE_CENTRE)
+        trace = read_waves(folder / "trace.dat", ("time", "inp_inn"))
+        model = pulse_height(trace["time"], trace["inp_inn"], 8 * SLOT + PULSE_CENTRE)
         if not transistors > 0 or not model > 0:
             raise BenchError(f"no pulse at {amplitude:g} mV (transistors {transistors}, model {model})")
         errors[amplitude] = (20 * math.log10(model / transistors), transistors, model)
@@ -204,11 +201,13 @@ def main():
     try:
         run_blocks(folder, header, netlist)
         params, quality, chain = fit_blocks(folder, supply, temperature)
-        write_params(folder / "tsumi_params.svh", params)
+        write_params(folder / "tsumi_params.svh", params, os.environ.get("SIGNOFF_CORNER", "an unnamed corner"))
         compile_model(folder)
         errors = detector_error(folder, chain)
-        answer, runs = ber.search(lambda amplitude: run_model(folder, amplitude, ber.bits_for(), ber.DECIDING_ERRORS),
-                                  SEARCH_LOW_MV, SEARCH_HIGH_MV, SEARCH_STEPS)
+        quality["model_noise_mv"], quality["noise_error_db"] = noise_agreement(folder, quality["noise_mv"])
+        answer, runs = ber.search(
+            lambda amplitude: run_model(folder, amplitude, ber.bits_for(), ber.DECIDING_ERRORS)[:2],
+            SEARCH_LOW_MV, SEARCH_HIGH_MV, SEARCH_STEPS)
     except (BenchError, MeasureError, fit.FitError, ber.SearchError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -15,19 +15,28 @@ vscale scale 0 2
 bemf emf 0 v = v(scale) * v(sym) * exp(-pulse_a * (time - 30n*floor((time + 10n)/30n) - 5n)^2)
 + * cos(2*pi*4e9*(time - 30n*floor((time + 10n)/30n) - 5n))
 vnoise emf emfac dc 0 ac 1
-rsrc emfac rfin 50
+rsrc emfac rfin 50 $ antenna
 
 * the clock runs only once vclkon is raised
 vclk clkpulse 0 pulse(0 {{vdd}} 6.05n 100p 100p 4.9n 10n)
 vclkon clkon 0 dc 0
 bclk clksrc 0 v = v(clkon) * v(clkpulse)
-rclk clksrc clk 50
-vvdd vdd 0 {{vdd}}
-vvth vth 0 {{1e-3*vth_mv}}
-xdut rfin clk vth dout vdd vdd 0 tsumi_rx
-cload dout 0 10f
+rclk clksrc clk 50 $ clock line
 
-* the baseband and comparator alone, driven at the detector level
+* supplies through bond wires, as in decode
+vvdd vddsrc 0 {{vdd}}
+lvdd vddsrc vddwire 1n
+rvdd vddwire vdd 0.5
+vvddd vdddsrc 0 {{vdd}}
+lvddd vdddsrc vdddwire 1n
+rvddd vdddwire vddd 0.5
+
+vvth vth 0 {{1e-3*vth_mv}}
+xdut rfin clk vth dout vdd vddd 0 tsumi_rx
+cload dout 0 10f $ receiving gate and wire
+
+* the baseband and comparator alone, driven differentially by vd about the detector level; the level
+* and the tail current are set from the receiver's operating point below
 vdet2 det2a 0 dc 0.6
 vref2 ref2a 0 dc 0.6
 vd vd 0 dc 0 ac 1
@@ -35,8 +44,8 @@ edet det2 det2a vd 0 0.5
 eref ref2 ref2a vd 0 -0.5
 ibb2 ibbb2 0 20u
 xbb2 det2 ref2 bbp2 bbn2 ibbb2 vdd 0 bbamp
-xcmp2 bbp2 bbn2 vth 0 dout2 vdd 0 comparator
-cload2 dout2 0 10f
+xcmp2 bbp2 bbn2 vth 0 dout2 vddd 0 comparator
+cload2 dout2 0 10f $ receiving gate and wire
 
 .control
 set num_threads=1

@@ -20,7 +20,6 @@ module lna #(
   real a2_re, a2_im, c0_2_re, c0_2_im, c1_2_re, c1_2_im;
   real y1_re = 0.0, y1_im = 0.0, y2_re = 0.0, y2_im = 0.0;
   real x_re = 0.0, x_im = 0.0, last_re = 0.0, last_im = 0.0;
-  real t_re, t_im;
   integer seed = SEED;
 
   // y' = p y + r x, with x linear over a step:
@@ -47,6 +46,16 @@ module lna #(
     c1_im = r_re * q_im + r_im * q_re;
   endtask
 
+  // one pole over a step, from the input's last value and its change
+  task advance(inout real y_re, inout real y_im, input real a_re, a_im, c0_re, c0_im, c1_re, c1_im);
+    real t_re;
+    t_re = a_re * y_re - a_im * y_im + c0_re * last_re - c0_im * last_im
+         + c1_re * (x_re - last_re) - c1_im * (x_im - last_im);
+    y_im = a_re * y_im + a_im * y_re + c0_re * last_im + c0_im * last_re
+         + c1_re * (x_im - last_im) + c1_im * (x_re - last_re);
+    y_re = t_re;
+  endtask
+
   initial begin
     hold_terms(P1_RE, P1_IM, R1_RE, R1_IM, a1_re, a1_im, c0_1_re, c0_1_im, c1_1_re, c1_1_im);
     hold_terms(P2_RE, P2_IM, R2_RE, R2_IM, a2_re, a2_im, c0_2_re, c0_2_im, c1_2_re, c1_2_im);
@@ -68,29 +77,14 @@ module lna #(
       y1_im = 0.0;
       y2_re = 0.0;
       y2_im = 0.0;
-      out_re = 0.0;
-      out_im = 0.0;
-      step_out = ~step_out;
     end else begin
-      t_re = a1_re * y1_re - a1_im * y1_im + c0_1_re * last_re - c0_1_im * last_im
-           + c1_1_re * (x_re - last_re) - c1_1_im * (x_im - last_im);
-      t_im = a1_re * y1_im + a1_im * y1_re + c0_1_re * last_im + c0_1_im * last_re
-           + c1_1_re * (x_im - last_im) + c1_1_im * (x_re - last_re);
-      y1_re = t_re;
-      y1_im = t_im;
-
-      t_re = a2_re * y2_re - a2_im * y2_im + c0_2_re * last_re - c0_2_im * last_im
-           + c1_2_re * (x_re - last_re) - c1_2_im * (x_im - last_im);
-      t_im = a2_re * y2_im + a2_im * y2_re + c0_2_re * last_im + c0_2_im * last_re
-           + c1_2_re * (x_im - last_im) + c1_2_im * (x_re - last_re);
-      y2_re = t_re;
-      y2_im = t_im;
-
+      advance(y1_re, y1_im, a1_re, a1_im, c0_1_re, c0_1_im, c1_1_re, c1_1_im);
+      advance(y2_re, y2_im, a2_re, a2_im, c0_2_re, c0_2_im, c1_2_re, c1_2_im);
       last_re = x_re;
       last_im = x_im;
-      out_re = y1_re + y2_re;
-      out_im = y1_im + y2_im;
-      step_out = ~step_out;
     end
+    out_re = y1_re + y2_re;
+    out_im = y1_im + y2_im;
+    step_out = ~step_out;
   end
 endmodule

@@ -20,11 +20,15 @@ module squarer #(
     power = 0.5 * (in_re * in_re + in_im * in_im);
     drive = GAIN * power / (1.0 + COMPRESSION * power);
 
-    // pole with a first-order hold on its drive
-    tau = TAU * (1.0 + TAU_SLOPE * state);
-    a = $exp(-DT / tau);
-    state = a * state + (1.0 - a) * last + (drive - last) * (1.0 - tau * (1.0 - a) / DT);
-    last = drive;
+    // pole with a first-order hold on its drive, idle between pulses once it has decayed below a picovolt
+    if (drive == 0.0 && last == 0.0 && state < 1e-12 && state > -1e-12)
+      state = 0.0;
+    else begin
+      tau = TAU * (1.0 + TAU_SLOPE * state);
+      a = $exp(-DT / tau);
+      state = a * state + (1.0 - a) * last + (drive - last) * (1.0 - tau * (1.0 - a) / DT);
+      last = drive;
+    end
 
     det = state + noise;
     step_out = ~step_out;

@@ -1,6 +1,7 @@
 `timescale 1ps/1ps
 // random on-off keyed pulses of random polarity into the model, one decision a slot, errors counted
-// after a warm-up that lets the coupling and the slowest noise sections settle
+// after a warm-up of 3 us, 50 time constants of the coupling; noise sections slower than the coupling
+// are blocked by it. level_rms_mv is INP-INN at the decision edges, the noise alone with no pulses
 module tsumi_rx_tb;
   localparam real DT = 100e-12;
   localparam integer STEP_PS = 100;
@@ -13,7 +14,7 @@ module tsumi_rx_tb;
 
   logic step = 1'b0, clk = 1'b0, noisy = 1'b1;
   logic dout;
-  real rfin = 0.0, vth, inp_inn, amplitude, t;
+  real rfin = 0.0, vth, inp_inn, amplitude, t, sum_squares = 0.0;
   integer bits, stop_errors, seed, slot, i, errors, counted, trace, noise_arg, warmup;
   reg [1023:0] pattern;
   integer pattern_bits;
@@ -33,7 +34,10 @@ module tsumi_rx_tb;
     if (!$value$plusargs("pattern=%b", pattern)) pattern_bits = 0;
     else if (!$value$plusargs("pattern_bits=%d", pattern_bits)) $fatal(1, "+pattern needs +pattern_bits");
     trace = 0;
-    if ($test$plusargs("trace")) trace = $fopen("trace.dat", "w");
+    if ($test$plusargs("trace")) begin
+      trace = $fopen("trace.dat", "w");
+      $fwrite(trace, "time rfin inp_inn\n");
+    end
     amplitude = 1e-3 * amp_mv;
     vth = 1e-3 * vth_mv;
 
@@ -52,25 +56,26 @@ module tsumi_rx_tb;
         t = i * DT - PULSE_CENTRE;
         rfin = (bit_now && t < PULSE_SPAN && t > -PULSE_SPAN) ? (sign_now ? -amplitude : amplitude) * $exp(-PULSE_A * t * t) : 0.0;
         step = ~step;
+
+        // the blocks have stepped 1 ps on; the clock moves then, and the last edge's decision is read
+        #1;
         if (trace) $fwrite(trace, "%.6e %.6e %.6e\n", (slot * STEPS_PER_SLOT + i) * DT, rfin, inp_inn);
         if (i == EDGE_STEP) begin
-          #1 clk = 1'b1;
-          #(STEP_PS - 1);
-        end else if (i == EDGE_STEP + 20) begin
-          #1 clk = 1'b0;
-          #(STEP_PS - 1);
-        end else
-          #(STEP_PS);
-        // the decision of this slot, registered at its edge
-        if (i == EDGE_STEP + 1 && slot >= warmup) begin
+          clk = 1'b1;
+          if (slot >= warmup) sum_squares = sum_squares + inp_inn * inp_inn;
+        end else if (i == EDGE_STEP + 20)
+          clk = 1'b0;
+        else if (i == EDGE_STEP + 1 && slot >= warmup) begin
           counted = counted + 1;
           if (dout !== bit_now) errors = errors + 1;
         end
+        #(STEP_PS - 1);
       end
     end
     if (trace) $fclose(trace);
     $display("bits = %0d", counted);
     $display("errors = %0d", errors);
+    if (counted > 0) $display("level_rms_mv = %.6f", 1e3 * $sqrt(sum_squares / counted));
     $finish;
   end
 endmodule

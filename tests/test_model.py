@@ -138,6 +138,7 @@ def run(folder, *arguments):
                           text=True, timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
     counts = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    run.level_rms_mv = float(counts["level_rms_mv"])
     return int(counts["bits"]), int(counts["errors"])
 
 
@@ -153,3 +154,11 @@ def test_model_with_noise_misses_small_pulses(model):
     assert errors == 20 and bits < 2000
     bits, errors = run(model, "+amp_mv=8", "+bits=1000", "+noise=1", "+warmup=50")
     assert (bits, errors) == (1000, 0)
+
+
+def test_model_noise_matches_its_spectra(model):
+    # the fixture was fitted at tt, where .noise gave 3.214 mV rms at INP-INN
+    run(model, "+amp_mv=0", "+bits=2000", "+noise=1", "+warmup=300")
+    assert abs(20 * math.log10(run.level_rms_mv / 3.214)) < 1.0
+    run(model, "+amp_mv=0", "+bits=100", "+noise=0", "+warmup=300")
+    assert run.level_rms_mv == 0.0

@@ -22,7 +22,7 @@ The comparator inputs are AC-coupled from the baseband with a 50 ns time constan
 
 ## Key results
 
-The LNA core and the squarer are drawn (`layout/core.py`), and every figure below simulates their extraction (capacitance only) with the other blocks as schematics, from `signoff run signoff/tsumi.toml` unless a configuration is named. The two model rows come from the whole run of `signoff/tsumi.toml` in a `.ci/run` on a clean clone. The limits are those of the specification, and the rows marked as the project's are its own. The datasheet in [doc/datasheet.rst](doc/datasheet.rst) has each corner.
+The LNA core and the squarer are drawn (`layout/core.py`), and every figure below simulates their extraction (capacitance only) with the other blocks as schematics, from `signoff run signoff/tsumi.toml` unless a configuration is named. The two model rows come from `signoff sim signoff/tsumi.toml model` at the five corners. The limits are those of the specification, and the rows marked as the project's are its own. The datasheet in [doc/datasheet.rst](doc/datasheet.rst) has each corner.
 
 | Parameter | Condition | Limit | Worst over corners | At |
 |---|---|---|---|---|
@@ -68,9 +68,9 @@ make        # the decode bench at tt (10 mV and 5 mV), then the detector noise e
 make test   # the unit tests, then signoff run on every configuration in signoff/
 ```
 
-`signoff` is the project's sign-off command, and only a run whose last line reads SIGNOFF PASS is signed off. Today the run of `signoff/tsumi.toml` ends with SIGNOFF OPEN, because of what `signoff/pending` lists. It names three budgets of the plan that the design still misses with their figures: the spread of the signal at the comparator, the comparator's offset against the noise, and the baseband's saturation margin at ff_hot_low. `signoff/lna_core.toml` and `signoff/squarer.toml` end with SIGNOFF PASS. Other targets are `make layout` (the GDS of the drawn core), `make corners` (every small-signal, start-up and noise bench at the five corners), `make crossings` (the shortest benches, the decode and the estimate at the four crossings in `bench/crossings.toml`), `make datasheet`, which runs those and a whole sign-off and writes the datasheet's result tables, and `make plots`, which redraws the PNG plots in `doc/`.
+`signoff` is the project's sign-off command, and only a run whose last line reads SIGNOFF PASS is signed off. All three configurations end with SIGNOFF PASS in the last clean-clone run of `.ci/run`. That is a sign-off of the specification's rows and the project's rows that signoff judges, not of the whole plan, because `signoff/pending` names three budgets of the plan that the design still misses, with their figures: the spread of the signal at the comparator, the comparator's offset against the noise, and the baseband's saturation margin at ff_hot_low. No sign-off check stands on them, and the rows that they feed hold. The 2 mV stretch row of the model's sensitivity is missed and printed. A `signoff run --release` of `signoff/tsumi.toml` was stopped in its fault runs, so no release verdict is recorded. Other targets are `make layout` (the GDS of the drawn core), `make corners` (every small-signal, start-up and noise bench at the five corners), `make crossings` (the shortest benches, the decode and the estimate at the four crossings in `bench/crossings.toml`), `make model` (the model bench at tt), `make datasheet`, which runs those and a whole sign-off and writes the datasheet's result tables, and `make plots`, which redraws the PNG plots in `doc/`.
 
-Magic extracts every finger of a drawn transistor as its own device, which made one decode run about five times slower than on the schematic, so `make pex` folds parallel fingers into one kit device with m and mult (`layout/fingers.py`) and every configuration simulates that netlist, with all of Magic's wiring capacitance. A whole run of `signoff/tsumi.toml` then takes 6.0 minutes of wall time and 44 CPU minutes on 8 cores.
+Magic extracts every finger of a drawn transistor as its own device, which made one decode run about five times slower than on the schematic, so `make pex` folds parallel fingers into one kit device with m and mult (`layout/fingers.py`) and every configuration simulates that netlist, with all of Magic's wiring capacitance. A whole run of `signoff/tsumi.toml` without the model then took 6.0 minutes of wall time and 44 CPU minutes on 8 cores. The model bench adds 5 to 7 minutes a corner, most of it the Icarus search, and its planted fault runs it again at the five corners, two at a time. A whole `.ci/run` on a clean clone of the commit that brought the model took 25.3 minutes of wall time and 111 CPU minutes; the CPU time of each configuration was not measured apart.
 
 ## Contents
 
