@@ -42,22 +42,25 @@ crossings: $(VENV)/ready pex
 	-signoff sim bench/crossings.toml lna_gain lna_s11 lna_noise lna_stability startup detector_noise bb_stability comparator_delay --corner ff_passives_high,ss_passives_low,ss_hot_lowres,ss_cold_high --out build/crossings
 	-signoff sim bench/crossings.toml decode sensitivity_estimate --corner ff_passives_high,ss_passives_low,ss_hot_lowres,ss_cold_high --samples 0 --out build/crossings_decode
 
+# RUN_FLAGS=--release makes the sign-off runs that the tables quote release runs
 datasheet: crossings
-	signoff run signoff/tsumi.toml
-	signoff sim signoff/tsumi.toml detector_noise pulse_peak --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --out build/noise
+	for config in $(CONFIGS); do signoff run $$config $(RUN_FLAGS) || exit 1; done
+	signoff sim signoff/tsumi.toml detector_noise pulse_peak block_power --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --out build/noise
 	$(VENV)/bin/python doc/results.py build/signoff/tsumi build/noise > doc/results.rst
 	$(VENV)/bin/python doc/results.py build/crossings build/crossings_decode --benches lna_gain,lna_s11,lna_noise,lna_stability,startup,detector_noise,bb_stability,comparator_delay,decode,sensitivity_estimate > doc/crossings.rst
+	for config in $(CONFIGS); do $(VENV)/bin/python doc/summary.py $$config build/signoff/$$(basename $$config .toml)/spec/values.csv --run "signoff run $$config $(RUN_FLAGS)" --extracted "LNA core and squarer" || exit 1; done > doc/summary.rst
 
+# the curves of the datasheet: gain, S11, noise figure and the model's bit error rate at the five corners,
+# the decode pattern and one pulse through each stage at tt, and the layout of the core
 plots: $(VENV)/ready pex
-	signoff sim signoff/tsumi.toml lna_gain lna_s11 lna_noise --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --out build/plots
-	signoff sim signoff/tsumi.toml decode --corner tt --samples 0 --out build/plots_decode
-	cp -r build/plots_decode/spec/decode build/plots/spec/
-	$(VENV)/bin/python doc/plots.py build/plots
+	signoff sim signoff/tsumi.toml lna_gain lna_s11 lna_noise model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --out build/plots
+	signoff sim signoff/tsumi.toml decode block_power --corner tt --samples 0 --out build/plots_tt
+	$(VENV)/bin/python doc/plots.py build/plots build/plots_tt
 	$(PYTHON_EXE) doc/layout_plot.py build/gds doc
 
 test: $(VENV)/ready pex
 	$(VENV)/bin/python -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	for config in $(CONFIGS); do /usr/bin/time -f "$$config: %e s wall, %U s user, %S s system" signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build $(VENV)

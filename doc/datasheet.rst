@@ -81,10 +81,39 @@ Corners
 
 Mismatch samples are drawn with fixed seeds, 16 of them, at tt and, for the sensitivity estimate, also at ss_hot and ff_hot_low.
 
+Summary
+-------
+
+Every row of the three sign-off configurations, with the least, the typical and the greatest figure over the points that the row covers. Typical is the figure at tt, or the median where a row covers mismatch samples alone. A transistor row simulates the extracted LNA core and squarer (Magic's extraction, capacitance only, fingers folded) with the baseband, comparator and bias as schematics; a model row comes from the real-number model fitted to block runs of the same netlists. The limits are the specification's, and the rows that the specification does not name (decode_long_ones, the sensitivity estimates and comparator_delay) are the project's. The sensitivity rows are estimates, because ngspice's devices are silent in a transient and the noise comes from ``.noise`` (see Sensitivity estimate and Model).
+
+.. include:: summary.rst
+
+Three budgets of the plan are missed and stand in the project's list of open items, each with its figure. No sign-off row stands on them, and the rows that they feed are met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Budget
+     - Plan
+     - Figure
+     - Run
+   * - Spread of the signal at the comparator at the clock edge, 4 mV pulse, around tt
+     - within 3 dB
+     - -7.5 to +6.8 dB
+     - sensitivity_estimate, ``signoff run signoff/tsumi.toml --release``
+   * - Comparator offset sigma against the noise at its input (3.2 mV)
+     - at most a third, 1.07 mV
+     - 2.5 mV, mean -2.9 mV, 16 samples at tt
+     - decode, offset_mv, ``signoff run signoff/tsumi.toml --release``
+   * - Least Vds - Vdsat in the baseband
+     - at least 100 mV
+     - 56 mV at ff_hot_low
+     - detector_noise, bb_headroom_mv (the signoff sim line of make datasheet)
+
 Results
 -------
 
-The tables below are generated from the runs of ``make datasheet``: a whole ``signoff run signoff/tsumi.toml`` and the ``detector_noise`` and ``pulse_peak`` benches at the five corners. The figures are those that the benches print.
+The tables below are written by ``doc/results.py``, with the commands of ``make datasheet``, from the release run ``signoff run signoff/tsumi.toml --release`` and from the ``detector_noise``, ``pulse_peak`` and ``block_power`` benches at the five corners (the ``signoff sim`` line of ``make datasheet``). The figures are those that the benches print.
 
 .. list-table::
    :header-rows: 1
@@ -129,6 +158,12 @@ The tables below are generated from the runs of ``make datasheet``: a whole ``si
      - Step response of the baseband driven from the squarer and loaded by the comparator: overshoot beyond the settled value, -3 dB bandwidth and 10 to 90% rise time
    * - delay_1mv_ns, delay_100uv_ns
      - CLK to DOUT delay at 1 mV and 0.1 mV of overdrive, the worse of a rising and a falling DOUT
+   * - sensitivity_mv, detector_error_db (model)
+     - The model's peak input for a BER of 1e-3, and the model against the transistors on the filtered peak at INP-INN at 4 and 10 mV, the worse of the two
+   * - noise_mv, model_noise_mv (model)
+     - The ``.noise`` total at INP-INN with the comparator's own estimate, and the model's rms there over 4,000 empty slots
+   * - total_mw, lna_mw, squarer_mw, bbamp_mw, comparator_mw, bias_mw, split_error_pct
+     - Mean power over the 10 mV pattern of the whole receiver and of each block from its own supply, and the blocks' sum against the total in percent
 
 .. include:: results.rst
 
@@ -168,43 +203,18 @@ Model
 
 VTH is held at 18 mV. Random on-off keyed pulses of random polarity run through the model, and the sensitivity is found by bisection in log amplitude from 1.2 to 9.6 mV in five steps. A step stops at 20 errors, which puts its rate above 1e-3, or after 20,000 bits with fewer errors, which puts it below, so that about 20 errors decide each side of the crossing. The answer is the middle of the last bracket, within 3.3%. Before the search, the model runs 4,000 empty slots with its noise on, and the bench gives no figure unless the rms of INP-INN at the clock edges lies within 1 dB of the ``.noise`` total there. With the noise off, a pulse well above the threshold is decided a one and an empty slot a zero (``tests/test_model.py``).
 
-The model's figures at the five corners (``signoff sim signoff/tsumi.toml model``):
+The model's figures at the five corners are in the model table under Results, from ``signoff run signoff/tsumi.toml --release``: sensitivity_mv, detector_error_db, the ``.noise`` total at INP-INN with the comparator's estimate (noise_mv) and the model's own rms there with no pulses (model_noise_mv).
 
-.. list-table::
-   :header-rows: 1
+.. figure:: ber.png
 
-   * - Corner
-     - sensitivity_mv
-     - detector_error_db
-     - noise_mv (.noise)
-     - model_noise_mv
-   * - tt
-     - 2.374
-     - 0.81
-     - 3.214
-     - 3.203
-   * - ss_hot
-     - 3.506
-     - 0.89
-     - 3.451
-     - 3.453
-   * - ss_cold
-     - 2.885
-     - 1.28
-     - 3.522
-     - 3.493
-   * - ff_cold
-     - 1.608
-     - 0.58
-     - 2.895
-     - 2.879
-   * - ff_hot_low
-     - 3.506
-     - 0.31
-     - 1.782
-     - 1.785
+   Bit error rate of the model against the peak input at the matched port at the five corners, VTH at 18 mV (``make plots``). The amplitudes lie 10% apart. Each point stops at 50 errors or after 20,000 bits, with its own fixed seed, and a corner's curve stops after two points in a row without an error; a triangle is such a point, drawn at 1/20,000 as a bound. The dashed line is 1e-3 and the dotted line the specification's 4 mV.
 
 The model is held to the transistors on the filtered peak at INP-INN for single pulses of 4 and 10 mV with CLK held low (``detector_error_db``, the worse of the two, row model_match), and to the sensitivity estimate by a goal on their ratio (0.89 to 1.12). The noise is an estimate, because it comes from ``.noise`` and the comparator's own noise is estimated from its input pair. The model carries what the estimate leaves out: the droop of the coupling under random data and the LNA's noise beating with the pulse.
+
+Power of each block
+-------------------
+
+The block_power bench runs the 31-bit pattern of decode at 10 mV through two copies of the receiver: ``tsumi_rx`` as decode runs it, for its total, and its five blocks wired alike, each from its own ideal supply, so that each block's mean power over the pattern can be read (``make datasheet``, the block_power table under Results). split_error_pct is the sum of the blocks against the whole receiver's total; it stays within a few tenths of a percent, the difference of the ideal supplies from the bond wires. At tt the LNA with its balun draws 5.80 mW of the 7.73 mW, the baseband 1.06 mW, the bias 0.34 mW, the squarer 0.34 mW and the clocked comparator with its clock buffer and latch 0.19 mW. The bias block's figure includes the reference currents that its PMOS mirrors source into the diodes of the LNA, the balun and the squarer (sized for 80, 50 and 10 uA), while the baseband's 20 uA reference is sunk by the bias block and so counts in the baseband.
 
 Offsets and mismatch
 --------------------
@@ -238,11 +248,17 @@ Curves
 
    Gain, S11 and noise figure from the input port to the squarer input at the five corners, on the extracted LNA core and squarer (``make plots``). The band 3.5 to 4.5 GHz is shaded and the dashed lines are the limits.
 
+.. figure:: stages.png
+
+   One 10 mV pulse after four empty slots through each stage at tt (block_power bench, ``make plots``): the port voltage at RFIN, the balun's output at the squarer input, the detector output DET-REF, the baseband output, the comparator input INP-INN (the pulse less VTH) and DOUT with CLK in grey. The pulse is centred at 15 ns on this axis and the rising CLK edge that decides it is at 16.1 ns; the steps at the edges in BBP-BBN and INP-INN are the comparator's kick.
+
 .. figure:: decode.png
 
    The first 16 slots of the PRBS5 pattern at 5 mV and tt (``make plots``). Top: INP-INN, which is the pulse less VTH, with its value at each rising CLK edge. The spikes after each edge are the comparator's kick. Bottom: DOUT and the bit that was sent.
 
 What the figures leave out
 --------------------------
+
+The IP has no synthesised logic: the comparator's latch and clock buffer are transistor schematics in ``spice/comparator.spice``. So no OpenROAD flow is run, and there is no Liberty or timing view; DOUT's timing is the comparator_delay row and the signal interface of the README.
 
 ngspice's devices are silent in a transient, so bit_errors, eye_mv and offset_mv carry no noise, and the sensitivity estimate takes its noise from ``.noise``. The model's noise comes from the same ``.noise`` runs, with the comparator's own noise estimated from its input pair, so the specification's sensitivity is an estimate too. The model leaves out the comparator's kick and its aperture, and samples INP-INN at the CLK edge. The extraction is capacitance only, so the source and drain strips' resistance in the drawn core is not simulated. The power row holds at tt, where the receiver draws 7.73 mW; it draws 9.73 mW at ff_cold and 8.99 mW at ff_hot_low, where the specification sets no limit.

@@ -24,6 +24,8 @@ BENCHES = {
     "sensitivity_estimate": ("sensitivity_mv", "sigma_mv", "comparator_noise_mv", "offset_mv", "zero_margin_sigma"),
     "bb_stability": ("overshoot_pct", "bw_mhz", "rise_ps"),
     "comparator_delay": ("delay_1mv_ns", "delay_100uv_ns"),
+    "model": ("sensitivity_mv", "detector_error_db", "noise_mv", "model_noise_mv"),
+    "block_power": ("total_mw", "lna_mw", "squarer_mw", "bbamp_mw", "comparator_mw", "bias_mw", "split_error_pct"),
 }
 
 
@@ -32,9 +34,9 @@ class ResultError(Exception):
 
 
 def figures(folder):
-    """Every 'name = number' line that the deck and its post script printed."""
+    """Every 'name = number' line that the deck and its post script, or a command bench, printed."""
     found = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if path.is_file():
             for line in path.read_text(errors="replace").splitlines():

@@ -22,7 +22,7 @@ The comparator inputs are AC-coupled from the baseband with a 50 ns time constan
 
 ## Key results
 
-The LNA core and the squarer are drawn (`layout/core.py`), and every figure below simulates their extraction (capacitance only) with the other blocks as schematics, from `signoff run signoff/tsumi.toml` unless a configuration is named. The two model rows come from `signoff sim signoff/tsumi.toml model` at the five corners. The limits are those of the specification, and the rows marked as the project's are its own. The datasheet in [doc/datasheet.rst](doc/datasheet.rst) has each corner.
+The LNA core and the squarer are drawn (`layout/core.py`), and every figure below simulates their extraction (capacitance only) with the other blocks as schematics, from the release run `signoff run signoff/tsumi.toml --release` (see Release below). The two model rows come from the model bench of the same run at the five corners. The limits are those of the specification, and the rows marked as the project's are its own. The datasheet in [doc/datasheet.rst](doc/datasheet.rst) has each corner.
 
 | Parameter | Condition | Limit | Worst over corners | At |
 |---|---|---|---|---|
@@ -68,9 +68,28 @@ make        # the decode bench at tt (10 mV and 5 mV), then the detector noise e
 make test   # the unit tests, then signoff run on every configuration in signoff/
 ```
 
-`signoff` is the project's sign-off command, and only a run whose last line reads SIGNOFF PASS is signed off. All three configurations end with SIGNOFF PASS in the last clean-clone run of `.ci/run`. That is a sign-off of the specification's rows and the project's rows that signoff judges, not of the whole plan, because `signoff/pending` names three budgets of the plan that the design still misses, with their figures: the spread of the signal at the comparator, the comparator's offset against the noise, and the baseband's saturation margin at ff_hot_low. No sign-off check stands on them, and the rows that they feed hold. The 2 mV stretch row of the model's sensitivity is missed and printed. A `signoff run --release` of `signoff/tsumi.toml` was stopped in its fault runs, so no release verdict is recorded. Other targets are `make layout` (the GDS of the drawn core), `make corners` (every small-signal, start-up and noise bench at the five corners), `make crossings` (the shortest benches, the decode and the estimate at the four crossings in `bench/crossings.toml`), `make model` (the model bench at tt), `make datasheet`, which runs those and a whole sign-off and writes the datasheet's result tables, and `make plots`, which redraws the PNG plots in `doc/`.
+`signoff` is the project's sign-off command, and only a run whose last line reads SIGNOFF PASS is signed off. Other targets are `make layout` (the GDS of the drawn core), `make corners` (every small-signal, start-up and noise bench at the five corners), `make crossings` (the shortest benches, the decode and the estimate at the four crossings in `bench/crossings.toml`), `make model` (the model bench at tt), `make datasheet`, which runs those, a whole sign-off of every configuration and the noise, pulse and block power benches, and writes the datasheet's tables, and `make plots`, which runs the small-signal benches and the model at the five corners and the decode and block power benches at tt, and redraws the PNG plots in `doc/` (about 15 minutes, most of it the model's bit error rate curves in Icarus).
 
-Magic extracts every finger of a drawn transistor as its own device, which made one decode run about five times slower than on the schematic, so `make pex` folds parallel fingers into one kit device with m and mult (`layout/fingers.py`) and every configuration simulates that netlist, with all of Magic's wiring capacitance. A whole run of `signoff/tsumi.toml` without the model then took 6.0 minutes of wall time and 44 CPU minutes on 8 cores. The model bench adds 5 to 7 minutes a corner, most of it the Icarus search, and its planted fault runs it again at the five corners, two at a time. A whole `.ci/run` on a clean clone of the commit that brought the model took 25.3 minutes of wall time and 111 CPU minutes; the CPU time of each configuration was not measured apart.
+### Release
+
+`signoff run --release` was run once on each configuration, on the working tree of the commit that brought `make plots` and the block power bench, and each ended with SIGNOFF PASS:
+
+| Configuration | Verdict | Wall time | CPU time (user and system) |
+|---|---|---|---|
+| `signoff/tsumi.toml` | SIGNOFF PASS: spec 18 of 18, goals 2 of 2 (model_to_estimate 1.010), faults 3 of 3 | 22.8 min | 108.1 min |
+| `signoff/lna_core.toml` | SIGNOFF PASS: spec 2 of 2, DRC and LVS; no fault is listed | 0.3 min | 0.4 min |
+| `signoff/squarer.toml` | SIGNOFF PASS: spec 2 of 2, DRC and LVS, fault 1 of 1 | 1.5 min | 4.2 min |
+
+The times were measured with `/usr/bin/time` around each release run on this machine's 8 cores, the two block configurations while the receiver's fault runs went on beside them. `make test`, and so `.ci/run`, prints the same three figures for each configuration it signs off. tsumi's time is about half its specification rows (11.8 min, most of it the mismatch samples and the model at five corners) and half its faults (11.0 min, most of it the model fault, which refits and searches the model at the five corners two at a time).
+
+What still stands in `signoff/pending`, and why. It holds no row of the specification: every row is met, and the 2 mV stretch row of the model's sensitivity, which gates nothing, is missed and printed (3.51 mV at ss_hot). It holds three budgets of the plan, the project's own rows, which no sign-off check judges; the rows that they feed all hold. Each has at least three attempts recorded in `doc/failures.rst`, under the sections named below, with the analysis of what closing it would take:
+- gain_spread_budget: the signal at the comparator at the clock edge for a 4 mV pulse spans -7.5 dB (ff_hot_low) to +6.8 dB (ff_cold) around tt, against 3 dB (recomputed from the sensitivity_estimate runs of the tsumi release run). Attempts: "Constant-gm core on short devices" (the spread grew), "Balun on the constant-gm current" (the balun's tail on the PTAT loop, kept; M1 on it lost 2 dB at ff_hot_low and was not kept), "Gain spread over the corners". Neither M1 in moderate inversion nor the weak-inversion baseband pairs keep gm times their load constant when the bias current follows the corner.
+- offset_budget: the comparator's trip point over 16 samples at tt has a sigma of 2.5 mV about a mean of -2.9 mV (decode, offset_mv, the same release run), against a third of the 3.2 mV of noise at its input. Attempts: "Comparator offset" (a 40 and a 48 um2 pair, longer cross-coupled devices, four times the latch area), "Comparator kick" (two ways of cancelling the kick, both worse), "Comparator offset against the noise". Closing it needs about three times the gain in front of the input coupling, or a larger pair with its speed cost, or a trim.
+- baseband_headroom: the least Vds - Vdsat in the baseband is 56 mV at ff_hot_low (detector_noise, bb_headroom_mv, `make datasheet`), against 100 mV. Attempts: "Baseband headroom at ff_hot_low" (a shorter first pair with lower loads lost gain at every corner; DET raised, tails on the PTAT loop and higher first loads gave 124 mV before the squarer was drawn; 5.4 kOhm loads cost 0.4 mV of sensitivity at ff_hot_low).
+
+These are misses of the plan's budgets, not rows of the specification, so the release verdict does not rest on them; whether any of them is marked out of reach is for the lock's owner.
+
+Magic extracts every finger of a drawn transistor as its own device, which made one decode run about five times slower than on the schematic, so `make pex` folds parallel fingers into one kit device with m and mult (`layout/fingers.py`) and every configuration simulates that netlist, with all of Magic's wiring capacitance.
 
 ## Contents
 
