@@ -214,12 +214,12 @@ The model is held to the transistors on the filtered peak at INP-INN for single 
 Power of each block
 -------------------
 
-The block_power bench runs the 31-bit pattern of decode at 10 mV through two copies of the receiver: ``tsumi_rx`` as decode runs it, for its total, and its five blocks wired alike, each from its own ideal supply, so that each block's mean power over the pattern can be read (``make datasheet``, the block_power table under Results). split_error_pct is the sum of the blocks against the whole receiver's total; it stays within a few tenths of a percent, the difference of the ideal supplies from the bond wires. At tt the LNA with its balun draws 5.80 mW of the 7.73 mW, the baseband 1.06 mW, the bias 0.34 mW, the squarer 0.34 mW and the clocked comparator with its clock buffer and latch 0.19 mW. The bias block's figure includes the reference currents that its PMOS mirrors source into the diodes of the LNA, the balun and the squarer (sized for 80, 50 and 10 uA), while the baseband's 20 uA reference is sunk by the bias block and so counts in the baseband.
+The block_power bench runs the 31-bit pattern of decode at 10 mV through two copies of the receiver: ``tsumi_rx`` as decode runs it, for its total, and its five blocks wired alike, each from its own ideal supply, so that each block's mean power over the pattern can be read (``make datasheet``, the block_power table under Results). split_error_pct is the sum of the blocks against the whole receiver's total, 0.08 to 0.15% over the five corners; the split copy's supplies are ideal, where the receiver's come through bond wires. At tt the LNA with its balun draws 5.80 mW of the 7.73 mW, the baseband 1.06 mW, the bias 0.34 mW, the squarer 0.34 mW and the clocked comparator with its clock buffer and latch 0.19 mW. The bias block's figure includes the reference currents that its PMOS mirrors source into the diodes of the LNA, the balun and the squarer (sized for 80, 50 and 10 uA), while the baseband's 20 uA reference is sunk by the bias block and so counts in the baseband.
 
 Offsets and mismatch
 --------------------
 
-The comparator's trip point over 16 samples at tt spreads from -8.7 to +0.6 mV (decode, offset_mv), a sigma of 2.5 mV about a mean of -2.9 mV, against 3.2 mV of noise at its input. Every sample decodes the 10 mV pattern without error, and the sensitivity estimate over the same seeds lies between 2.17 and 2.66 mV (``signoff run signoff/tsumi.toml``, as are the figures below). At ss_hot it lies between 3.12 and 3.94 mV and at ff_hot_low between 3.32 and 3.81 mV. The offset's sigma stays above the third of the noise that the plan asked for.
+The comparator's trip point over 16 samples at tt spreads from -8.7 to +0.6 mV (decode, offset_mv), a sigma of 2.5 mV about a mean of -2.9 mV, against 3.2 mV of noise at its input. Every sample decodes the 10 mV pattern without error, and the sensitivity estimate over the same seeds lies between 2.17 and 2.66 mV (``signoff run signoff/tsumi.toml --release``, as are the figures below). At ss_hot it lies between 3.12 and 3.94 mV and at ff_hot_low between 3.32 and 3.81 mV. The offset's sigma stays above the third of the noise that the plan asked for.
 
 Crossings
 ---------

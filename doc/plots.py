@@ -104,6 +104,8 @@ def ber():
         mine = [point for point in points if point[0] == corner]
         counted = [(amplitude, errors / bits) for _, amplitude, bits, errors in mine if errors > 0]
         bounds = [(amplitude, 1 / bits) for _, amplitude, bits, errors in mine if errors == 0]
+        if not counted:
+            raise SystemExit(f"plots: the model gave no error at {corner} even at {BER_AMPLITUDES_MV[0]} mV")
         line, = axis.semilogy(*zip(*counted), "o-", markersize=3, label=corner)
         if bounds:
             axis.semilogy(*zip(*bounds), "v", color=line.get_color(), markersize=4)

@@ -72,7 +72,7 @@ make test   # the unit tests, then signoff run on every configuration in signoff
 
 ### Release
 
-`signoff run --release` was run once on each configuration, on the working tree of the commit that brought `make plots` and the block power bench, and each ended with SIGNOFF PASS:
+`signoff run --release` was run once on each configuration, on the working tree of the commit that brought `make plots` and the block power bench, and each ended with SIGNOFF PASS. The receiver that decode drives was moved into `bench/receiver_rig.spice` after those runs, so that the block power bench shares it; decode and block_power at tt gave the same figures before and after (`signoff sim signoff/tsumi.toml decode block_power --corner tt --samples 0`).
 
 | Configuration | Verdict | Wall time | CPU time (user and system) |
 |---|---|---|---|
