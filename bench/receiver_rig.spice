@@ -11,11 +11,11 @@
 * pulse source, emf twice the matched port amplitude
 vamp amp 0 {2e-3*amp_mv}
 bemf emf 0 v = v(amp) * v(sym) * exp(-pulse_a * (time - 10n*floor(time/10n) - 5n)^2) * cos(2*pi*pulse_f*(time - 10n*floor(time/10n) - 5n))
-rsrc emf rfin 50
+rsrc emf rfin 50 $ antenna
 
 * clock, rising edge once a slot
 vclk clksrc 0 pulse(0 {vdd} {clk_edge - 50p} 100p 100p 4.9n 10n)
-rclk clksrc clk 50
+rclk clksrc clk 50 $ clock line
 
 * supplies through bond wires
 vvdd vddsrc 0 {vdd}

@@ -40,7 +40,7 @@ Operating conditions
      -
      - ns
 
-The clock phase was set once, at tt, from the simulated peak of the filtered pulse at the comparator input, and it is held at every corner and mismatch sample. The pulse_peak bench gives that peak with CLK held low, 1.23 ns after the pulse centre at tt. The comparator's tail turns on about 50 ps after the CLK edge, so the sample falls about 1.15 ns after the pulse centre. VTH was set at tt from the noise at the comparator input (3.2 mV rms) and the spread of the comparator's trip point over 16 mismatch samples. With the folded extraction that every run now simulates, the trip level of every sample lies at least 5.28 sigma of noise above its zero level at tt and 4.78 sigma at ss_hot (sensitivity_estimate, zero_margin_sigma).
+The clock phase was set once, at tt, from the simulated peak of the filtered pulse at the comparator input, and it is held at every corner and mismatch sample. The pulse_peak bench gives that peak with CLK held low, 1.23 ns after the pulse centre at tt. The comparator's tail turns on about 50 ps after the CLK edge, so the sample falls about 1.15 ns after the pulse centre. VTH was set at tt from the noise at the comparator input (3.2 mV rms, detector_noise, sigma_uv) and the spread of the comparator's trip point over 16 mismatch samples. With the folded extraction that every run now simulates, the trip level of every sample lies at least 5.28 sigma of noise above its zero level at tt and 4.78 sigma at ss_hot (sensitivity_estimate, zero_margin_sigma).
 
 Corners
 -------
@@ -104,7 +104,7 @@ Three budgets of the plan are missed and stand in the project's list of open ite
    * - Comparator offset sigma against the noise at its input (3.2 mV)
      - at most a third, 1.07 mV
      - 2.5 mV, mean -2.9 mV, 16 samples at tt
-     - decode, offset_mv, ``signoff run signoff/tsumi.toml --release``
+     - decode, offset_mv, ``signoff run signoff/tsumi.toml --release``; the noise from detector_noise, sigma_uv, at tt
    * - Least Vds - Vdsat in the baseband
      - at least 100 mV
      - 56 mV at ff_hot_low
@@ -201,7 +201,7 @@ Model
      - Seeded Gaussian sequences through four pole-zero sections each
      - .noise of DET-REF, and of the baseband alone referred to DET-REF; the LNA's at 4 GHz, referred to the port, while a pulse is present
 
-VTH is held at 18 mV. Random on-off keyed pulses of random polarity run through the model, and the sensitivity is found by bisection in log amplitude from 1.2 to 9.6 mV in five steps. A step stops at 20 errors, which puts its rate above 1e-3, or after 20,000 bits with fewer errors, which puts it below, so that about 20 errors decide each side of the crossing. The answer is the middle of the last bracket, within 3.3%. Before the search, the model runs 4,000 empty slots with its noise on, and the bench gives no figure unless the rms of INP-INN at the clock edges lies within 1 dB of the ``.noise`` total there. With the noise off, a pulse well above the threshold is decided a one and an empty slot a zero (``tests/test_model.py``).
+VTH is held at 18 mV. Random on-off keyed pulses of random polarity run through the model, and the sensitivity is found by bisection in log amplitude from 1.2 to 9.6 mV in five steps. A step stops at 20 errors, which puts its rate above 1e-3, or after 20,000 bits with fewer errors, which puts it below, so that about 20 errors decide each side of the crossing. The answer is the middle of the last bracket, within 3.3%. Before the search, the model runs 4,000 empty slots with its noise on, and the bench gives no figure unless the rms of INP-INN at the clock edges lies within 1 dB of the ``.noise`` total there. With the noise off, a pulse well above the threshold is decided a one and an empty slot a zero (``tests/test_model.py``). The bench gives no figure when a block run logs an error or an operating point that fell back to a transient one, when a fit does not converge, or when the comparator's trip point lies at the end of its search.
 
 The model's figures at the five corners are in the model table under Results, from ``signoff run signoff/tsumi.toml --release``: sensitivity_mv, detector_error_db, the ``.noise`` total at INP-INN with the comparator's estimate (noise_mv) and the model's own rms there with no pulses (model_noise_mv).
 
@@ -261,4 +261,4 @@ What the figures leave out
 
 The IP has no synthesised logic: the comparator's latch and clock buffer are transistor schematics in ``spice/comparator.spice``. So no OpenROAD flow is run, and there is no Liberty or timing view; DOUT's timing is the comparator_delay row and the signal interface of the README.
 
-ngspice's devices are silent in a transient, so bit_errors, eye_mv and offset_mv carry no noise, and the sensitivity estimate takes its noise from ``.noise``. The model's noise comes from the same ``.noise`` runs, with the comparator's own noise estimated from its input pair, so the specification's sensitivity is an estimate too. The model leaves out the comparator's kick and its aperture, and samples INP-INN at the CLK edge. The extraction is capacitance only, so the source and drain strips' resistance in the drawn core is not simulated. The power row holds at tt, where the receiver draws 7.73 mW; it draws 9.73 mW at ff_cold and 8.99 mW at ff_hot_low, where the specification sets no limit.
+ngspice's devices are silent in a transient, so bit_errors, eye_mv and offset_mv carry no noise, and the sensitivity estimate takes its noise from ``.noise``. The model's noise comes from the same ``.noise`` runs, with the comparator's own noise estimated from its input pair, so the specification's sensitivity is an estimate too. The model leaves out the comparator's kick and its aperture, and samples INP-INN at the CLK edge. The extraction is capacitance only, so the source and drain strips' resistance in the drawn core is not simulated. The power row holds at tt, where the receiver draws 7.73 mW; it draws 9.73 mW at ff_cold and 8.99 mW at ff_hot_low (decode, power_mw, ``signoff run signoff/tsumi.toml --release``), where the specification sets no limit.

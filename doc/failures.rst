@@ -187,3 +187,8 @@ Model bench read again
 ----------------------
 
 A second reading of the model bench found three faults, none of which had moved a row. The test bench wrote each trace line before the blocks had stepped, so the traced INP-INN lagged its time stamp by one 100 ps step, and the filtered peak that model_match compares was read against a base level 100 ps late. The trace is now written once the step has settled, as the comparator reads it. The block runs fed the receiver from an ideal supply where decode and the sensitivity estimate feed it through 1 nH bond wires, and they now use the same wires. The model's noise was checked only through its fitted spectra, so a wrong scale in a noise source would have gone unseen; the bench now runs 4,000 empty slots with the noise on and gives no figure unless INP-INN at the clock edges lies within 1 dB of the ``.noise`` total (-0.07 dB at ss_cold in a trial run).
+
+Noise fit stopped on its evaluation limit
+-----------------------------------------
+
+Reading the model bench again showed that no least-squares fit was checked for convergence. On the planted fault lna_bias_mirror_half at tt, the fit of the DET-REF noise spectrum stopped on scipy's default limit of 900 evaluations, unconverged, and the bench took its parameters as they stood (``signoff run signoff/tsumi.toml --release``, fault runs: 3.51 mV at tt, and 4.85 to 5.53 mV at ss_hot, ss_cold and ff_hot_low, where the fault was caught). Every fit of the clean circuit at the five corners had converged, in at most 693 evaluations (the fits rerun on the release run's block data). Each fit now fails the bench unless it converges, and the noise fit, with its nine free parameters, may take 5,000 evaluations. The faulted fit at tt then converges in 1,892, its spectrum error stays at 0.904 dB, and the model gives the same 3.51 mV (``signoff sim signoff/tsumi.toml model --corner tt`` on a copy with the fault patched). The clean fits stop where they stopped before, so their figures do not move.

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import ber  # noqa: E402
 import fit  # noqa: E402
 from decode import MeasureError, read_waves, rising_edges  # noqa: E402
-from sensitivity import comparator_noise_mv, read_scalars  # noqa: E402
+from sensitivity import SEARCH_LIMIT_MV, comparator_noise_mv, read_scalars  # noqa: E402
 
 DT = 100e-12
 CHAIN_CENTRES = (35e-9, 65e-9, 95e-9, 125e-9)
@@ -47,6 +47,13 @@ def wrappers():
     return "\n".join(text) + "\n"
 
 
+def run_failed(log):
+    """ngspice's log of the block runs shows an error or an aborted run. An operating point that fell back to a
+    transient one is refused too, because the detector level and the tail current of the lone baseband come from it."""
+    failed = r"^\s*error|simulation\(s\) aborted|timestep too small|singular matrix|transient op"
+    return re.search(failed, log, re.IGNORECASE | re.MULTILINE) is not None
+
+
 def run_blocks(folder, header, netlist):
     (folder / "wrappers.spice").write_text(wrappers())
     deck = (ROOT / "model" / "blocks.spice").read_text().format(header=header, netlist=netlist,
@@ -56,9 +63,7 @@ def run_blocks(folder, header, netlist):
         (folder / name).unlink(missing_ok=True)
     with open(folder / "blocks.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "blocks.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "blocks.log").read_text(errors="replace")
-    failed = r"^\s*error|simulation\(s\) aborted|timestep too small|singular matrix"
-    if done.returncode != 0 or re.search(failed, text, re.IGNORECASE | re.MULTILINE):
+    if done.returncode != 0 or run_failed((folder / "blocks.log").read_text(errors="replace")):
         raise BenchError(f"the block runs failed, see {folder / 'blocks.log'}")
     missing = [name for name in DATA if not (folder / name).exists()]
     if missing:
@@ -117,9 +122,17 @@ def fit_blocks(folder, supply, temperature):
     if not len(edges):
         raise BenchError("the clocked comparator run has no rising clock edge")
     params["CMP_NOISE_SIGMA"] = 1e-3 * comparator_noise_mv(waves, edges[0], supply, temperature)
-    params["CMP_TRIP"] = 1e-3 * values["trip_mv"]
+    params["CMP_TRIP"] = 1e-3 * trip_point(values["trip_mv"])
     quality["noise_mv"] = values["cmp_noise_mv"]
     return params, quality, chain
+
+
+def trip_point(trip_mv):
+    """The comparator's trip point from the deck's bisection over +-30 mV; a comparator that never flips or
+    always does ends the search at one of its bounds, which is no trip point."""
+    if abs(trip_mv) > SEARCH_LIMIT_MV:
+        raise BenchError(f"the trip point {trip_mv:.3f} mV lies at the end of the threshold search")
+    return trip_mv
 
 
 def write_params(path, params, corner):

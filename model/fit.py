@@ -9,6 +9,8 @@ from scipy.signal import hilbert
 CARRIER = 4e9
 PULSE_A = 1.2636e19
 NOISE_SECTIONS = 4
+# the nine free parameters of a noise fit can take more than scipy's default of 900 evaluations to settle
+NOISE_EVALUATIONS = 5000
 NO_ZERO = 1e15
 
 
@@ -20,6 +22,13 @@ def _finite(name, *arrays):
     for array in arrays:
         if not len(array) or not np.all(np.isfinite(array)):
             raise FitError(f"{name}: empty or not finite")
+
+
+def converged(result, name):
+    """A least-squares fit that stopped on its evaluation limit or on bad input gives no parameters."""
+    if not result.success:
+        raise FitError(f"{name}: the fit did not converge ({result.message})")
+    return result
 
 
 # lna and balun
@@ -65,6 +74,7 @@ def fit_lna(frequency, response):
             result = least_squares(residual, start, bounds=([-5, -3, -5, -3], [-0.01, 3, -0.01, 3]))
             if best is None or result.cost < best.cost:
                 best = result
+    converged(best, "lna response")
     poles = 2 * np.pi * 1e9 * (best.x[0:4:2] + 1j * best.x[1:4:2])
     found = residues(poles)
     x = np.array([poles[0].real, poles[0].imag, poles[1].real, poles[1].imag,
@@ -120,7 +130,8 @@ def fit_squarer(time, sq, det, centres, dt=10e-12):
     gain0 = np.trapezoid(pieces[0][1]) / np.trapezoid(pieces[0][0])
     if not gain0 > 0:
         raise FitError("squarer run: det - ref falls as the input power rises")
-    result = least_squares(residual, [gain0, 0.0, 0.4, 0.0], bounds=([0, -5, 0.02, -30], [1e3, 50, 5, 30]))
+    result = converged(least_squares(residual, [gain0, 0.0, 0.4, 0.0], bounds=([0, -5, 0.02, -30], [1e3, 50, 5, 30])),
+                       "squarer run")
     gain, compression, tau, slope = result.x
     return {"SQ_GAIN": gain, "SQ_COMPRESSION": compression, "SQ_TAU": 1e-9 * tau, "SQ_TAU_SLOPE": slope}, \
         float(np.sqrt(np.mean(result.fun ** 2)))
@@ -152,7 +163,8 @@ def fit_baseband(frequency, response):
         return np.concatenate([error.real, error.imag])
 
     start = [np.max(np.abs(response)), 50, 0.35, 0.7, 3]
-    result = least_squares(residual, start, bounds=([0, 1, 0.01, 0.2, 0.1], [1e3, 1e4, 10, 5, 100]))
+    result = converged(least_squares(residual, start, bounds=([0, 1, 0.01, 0.2, 0.1], [1e3, 1e4, 10, 5, 100])),
+                       "baseband response")
     gain, tau, f0, q, f3 = result.x
     error = baseband_response(result.x, frequency) / response
     inner = frequency <= 1e9
@@ -178,7 +190,7 @@ def fit_limit(differential, output, span=0.08):
     def residual(x):
         return (slope * x[0] * np.tanh(differential / x[0]) - output) / np.max(np.abs(output))
 
-    result = least_squares(residual, [0.05], bounds=([1e-3], [10]))
+    result = converged(least_squares(residual, [0.05], bounds=([1e-3], [10])), "baseband transfer")
     return {"BB_LIMIT": float(result.x[0])}
 
 
@@ -214,7 +226,7 @@ def fit_noise(prefix, frequency, density, low=1e5, high=3e9):
 
     start = np.concatenate([[0.5 * target[0]], np.linspace(edges[0] + 0.5, edges[1], NOISE_SECTIONS),
                             np.full(NOISE_SECTIONS, 0.5)])
-    result = least_squares(residual, start)
+    result = converged(least_squares(residual, start, max_nfev=NOISE_EVALUATIONS), f"{prefix} noise")
     level, poles, zeros = unpack(result.x)
     zeros = np.where(zeros > 1e3 * high, NO_ZERO, zeros)
     params = {f"{prefix}_NOISE_LEVEL": math.exp(level)}

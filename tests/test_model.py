@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "measure"))
 import ber  # noqa: E402
+import bench  # noqa: E402
 import fit  # noqa: E402
 
 
@@ -162,3 +163,23 @@ def test_model_noise_matches_its_spectra(model):
     assert abs(20 * math.log10(run.level_rms_mv / 3.214)) < 1.0
     run(model, "+amp_mv=0", "+bits=100", "+noise=0", "+warmup=300")
     assert run.level_rms_mv == 0.0
+
+
+def test_block_runs_with_an_error_or_a_transient_operating_point_fail():
+    assert not bench.run_failed("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert bench.run_failed("Error: no such vector v(xdut.det)\n")
+    assert bench.run_failed("Note: Transient op started\nNote: Transient op finished successfully\n")
+
+
+@pytest.mark.parametrize("trip_mv", [29.94, -29.94])
+def test_a_trip_point_at_the_end_of_its_search_is_refused(trip_mv):
+    with pytest.raises(bench.BenchError, match="end of the threshold search"):
+        bench.trip_point(trip_mv)
+    assert bench.trip_point(-0.41) == -0.41
+
+
+def test_a_fit_stopped_on_its_evaluation_limit_gives_no_parameters():
+    from scipy.optimize import least_squares
+    result = least_squares(lambda x: [x[0] ** 2 - 2.0, x[0] - 1.5], [10.0], max_nfev=1)
+    with pytest.raises(fit.FitError, match="did not converge"):
+        fit.converged(result, "test")

@@ -84,8 +84,8 @@ The times were measured with `/usr/bin/time` around each release run on this mac
 
 What still stands in `signoff/pending`, and why. It holds no row of the specification: every row is met, and the 2 mV stretch row of the model's sensitivity, which gates nothing, is missed and printed (3.51 mV at ss_hot). It holds three budgets of the plan, the project's own rows, which no sign-off check judges; the rows that they feed all hold. Each has at least three attempts recorded in `doc/failures.rst`, under the sections named below, with the analysis of what closing it would take:
 - gain_spread_budget: the signal at the comparator at the clock edge for a 4 mV pulse spans -7.5 dB (ff_hot_low) to +6.8 dB (ff_cold) around tt, against 3 dB (recomputed from the sensitivity_estimate runs of the tsumi release run). Attempts: "Constant-gm core on short devices" (the spread grew), "Balun on the constant-gm current" (the balun's tail on the PTAT loop, kept; M1 on it lost 2 dB at ff_hot_low and was not kept), "Gain spread over the corners". Neither M1 in moderate inversion nor the weak-inversion baseband pairs keep gm times their load constant when the bias current follows the corner.
-- offset_budget: the comparator's trip point over 16 samples at tt has a sigma of 2.5 mV about a mean of -2.9 mV (decode, offset_mv, the same release run), against a third of the 3.2 mV of noise at its input. Attempts: "Comparator offset" (a 40 and a 48 um2 pair, longer cross-coupled devices, four times the latch area), "Comparator kick" (two ways of cancelling the kick, both worse), "Comparator offset against the noise". Closing it needs about three times the gain in front of the input coupling, or a larger pair with its speed cost, or a trim.
-- baseband_headroom: the least Vds - Vdsat in the baseband is 56 mV at ff_hot_low (detector_noise, bb_headroom_mv, `make datasheet`), against 100 mV. Attempts: "Baseband headroom at ff_hot_low" (a shorter first pair with lower loads lost gain at every corner; DET raised, tails on the PTAT loop and higher first loads gave 124 mV before the squarer was drawn; 5.4 kOhm loads cost 0.4 mV of sensitivity at ff_hot_low).
+- offset_budget: the comparator's trip point over 16 samples at tt has a sigma of 2.5 mV about a mean of -2.9 mV (decode, offset_mv, the same release run), against a third of the 3.2 mV of noise at its input (detector_noise, sigma_uv, at tt). Attempts: "Comparator offset" (a 40 and a 48 um2 pair, longer cross-coupled devices, four times the latch area), "Comparator kick" (two ways of cancelling the kick, both worse), "Comparator offset against the noise". Closing it needs about three times the gain in front of the input coupling, or a larger pair with its speed cost, or a trim.
+- baseband_headroom: the least Vds - Vdsat in the baseband is 56 mV at ff_hot_low (detector_noise, bb_headroom_mv, the `signoff sim` line of `make datasheet`), against 100 mV. Attempts: "Baseband headroom at ff_hot_low" (a shorter first pair with lower loads lost gain at every corner; DET raised, tails on the PTAT loop and higher first loads gave 124 mV before the squarer was drawn; 5.4 kOhm loads cost 0.4 mV of sensitivity at ff_hot_low).
 
 These are misses of the plan's budgets, not rows of the specification, so the release verdict does not rest on them; whether any of them is marked out of reach is for the lock's owner.
 
