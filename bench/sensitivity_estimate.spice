@@ -1,4 +1,4 @@
-tsumi sensitivity estimate, single pulses and noise at the comparator input
+tsumi sensitivity estimate, decision levels of single pulses and noise at the comparator input
 .include ../spice/tsumi_rx.spice
 
 .param vth_mv=18
@@ -7,6 +7,7 @@ tsumi sensitivity estimate, single pulses and noise at the comparator input
 .param pulse_f=4e9
 * one edge past the last pulse reads its decision
 .csparam stop_time={140n + clk_edge + 0.5n}
+.csparam edge_time={clk_edge}
 
 * signed port amplitude of each slot: a zero in slot 2, then 1, 2, 3, 4, 6 and 8 mv, each after an empty slot
 vsym sym 0 pwl
@@ -18,9 +19,13 @@ vsym sym 0 pwl
 + 110.01n 6m 119.99n 6m 120.01n 0 129.99n 0
 + 130.01n -8m 139.99n -8m 140.01n 0
 
+* one pulse of the size in vsingle in slot 2, for the threshold searches
+vsingle single 0 dc 0
+vwindow window 0 pwl 0 0 19.99n 0 20.01n 1 29.99n 1 30.01n 0
+
 * pulse source, emf twice the matched port amplitude
 vscale scale 0 2
-bemf emf 0 v = v(scale) * v(sym) * exp(-pulse_a * (time - 10n*floor(time/10n) - 5n)^2) * cos(2*pi*pulse_f*(time - 10n*floor(time/10n) - 5n))
+bemf emf 0 v = v(scale) * (v(sym) + v(single) * v(window)) * exp(-pulse_a * (time - 10n*floor(time/10n) - 5n)^2) * cos(2*pi*pulse_f*(time - 10n*floor(time/10n) - 5n))
 vnoise emf emfac dc 0 ac 1
 rsrc emfac rfin 50
 
@@ -59,17 +64,53 @@ let gmp = @m.xdut.xcmp.xmip.msky130_fd_pr__pfet_01v8[gm]
 let gmn = @m.xdut.xcmp.xmin.msky130_fd_pr__pfet_01v8[gm]
 wrdata sensitivity.dat v(clk) v(sym) v(vth) v(dout) v(xdut.xcmp.inp) v(xdut.xcmp.inn) v(xdut.xcmp.outp) v(xdut.xcmp.outn) gmp gmn
 
-* trip point of the threshold with no input, by bisection
-* the bounds live in the const plot, since every tran makes a new current plot
-alter vscale dc = 0
+* edge levels of the long run, which centre the searches below
+let swing = v(xdut.xcmp.inp) - v(xdut.xcmp.inn)
+let at = 20e-9 + edge_time
+meas tran edge_zero find swing at=$&at
+let at = 30e-9 + edge_time
+meas tran edge_3 find swing at=$&at
+let at = 50e-9 + edge_time
+meas tran edge_5 find swing at=$&at
+let at = 70e-9 + edge_time
+meas tran edge_7 find swing at=$&at
+let at = 90e-9 + edge_time
+meas tran edge_9 find swing at=$&at
+let at = 110e-9 + edge_time
+meas tran edge_11 find swing at=$&at
+let level = edge_3 - edge_zero
+set level0 = "$&level"
+let level = edge_5 - edge_zero
+set level1 = "$&level"
+let level = edge_7 - edge_zero
+set level2 = "$&level"
+let level = edge_9 - edge_zero
+set level3 = "$&level"
+let level = edge_11 - edge_zero
+set level4 = "$&level"
 setplot const
+let amplitudes = vector(5)
+let amplitudes[0] = 1e-3
+let amplitudes[1] = -2e-3
+let amplitudes[2] = 3e-3
+let amplitudes[3] = -4e-3
+let amplitudes[4] = 6e-3
+let edges = vector(5)
+let edges[0] = $level0
+let edges[1] = $level1
+let edges[2] = $level2
+let edges[3] = $level3
+let edges[4] = $level4
+
+* trip point of the threshold with no input, by bisection; dout high means vth was below it
+* the bounds live in the const plot, since every tran makes a new current plot
 let low = -30e-3
 let high = 30e-3
 repeat 9
   setplot const
   let middle = (low + high)/2
   alter vvth dc = $&middle
-  tran 10p 32n 0 50p
+  tran 10p 32n 0 10p
   let held = v(dout)[length(v(dout)) - 1]
   set decided = "$&held"
   setplot const
@@ -79,7 +120,42 @@ repeat 9
     let high = middle
   end
 end
-let offset = 500*(low + high)
+let trip = (low + high)/2
+let offset = 1e3*trip
 echo "offset_mv = $&offset" >> sensitivity.txt
+
+* the threshold at which the comparator decides a one with each pulse present in slot 2, by bisection
+* from half to one and a half times the level read at the clock edge, so a garbled search ends on a bound
+let index = 0
+repeat 5
+  setplot const
+  let amplitude = amplitudes[index]
+  alter vsingle dc = $&amplitude
+  let low = trip + 0.5*edges[index] - 2e-3
+  let high = trip + 1.5*edges[index] + 2e-3
+  let first = low
+  let last = high
+  repeat 8
+    setplot const
+    let middle = (low + high)/2
+    alter vvth dc = $&middle
+    tran 10p 32n 0 10p
+    let held = v(dout)[length(v(dout)) - 1]
+    set decided = "$&held"
+    setplot const
+    if $decided > 0.8
+      let low = middle
+    else
+      let high = middle
+    end
+  end
+  let size_mv = 1e3*abs(amplitude)
+  let first_mv = 1e3*first
+  let last_mv = 1e3*last
+  let decided_mv = 500*(low + high)
+  let edge_mv = 1e3*edges[index]
+  echo "search = $&size_mv $&first_mv $&last_mv $&decided_mv $&edge_mv" >> sensitivity.txt
+  let index = index + 1
+end
 .endc
 .end

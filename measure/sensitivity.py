@@ -1,4 +1,4 @@
-"""Estimated sensitivity for a BER of 1e-3 from single pulses, the noise and the trip point at the comparator input."""
+"""Estimated sensitivity for a BER of 1e-3 from the comparator's own decision levels and the noise at its input."""
 
 import argparse
 import math
@@ -20,8 +20,13 @@ BOLTZMANN = 1.380649e-23
 # of the StrongARM leaves reset (10% of the supply), the time over which the pair's drains integrate its noise
 GAMMA = 1.0
 LATCH_START = 0.1
-DECISION_TOLERANCE = 2e-3
 SEARCH_LIMIT_MV = 29.0
+# a decision level within this fraction of its bracket from either bound is where a failed search ends
+BOUND_FRACTION = 0.01
+# the long run's decisions follow other histories than the searches, so they are checked with room
+DECISION_ROOM_MV = 2.0
+DECISION_ROOM = 0.1
+SEARCH_FIELDS = 5
 COLUMNS = ("time", "v(clk)", "v(sym)", "v(vth)", "v(dout)", "v(xdut.xcmp.inp)", "v(xdut.xcmp.inn)",
            "v(xdut.xcmp.outp)", "v(xdut.xcmp.outn)", "gmp", "gmn")
 SCALARS = ("noise_mv", "offset_mv")
@@ -31,8 +36,9 @@ def read_waves(path):
     return decode.read_waves(path, COLUMNS)
 
 
-def read_scalars(path, names=SCALARS):
-    values = {}
+def read_scalars(path, names=SCALARS, rows=None):
+    """Named figures, one "name = value" a line; with rows, also the lines of that name, each "name = v1 v2 ..."."""
+    values, table = {}, []
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -42,16 +48,37 @@ def read_scalars(path, names=SCALARS):
         name, equals, text = line.partition("=")
         name = name.strip()
         try:
-            value = float(text)
+            numbers = [float(word) for word in text.split()]
         except ValueError:
-            value = math.nan
-        if not equals or name not in names or name in values or not math.isfinite(value):
+            numbers = []
+        finite = bool(numbers) and all(math.isfinite(number) for number in numbers)
+        if equals and rows is not None and name == rows[0] and finite and len(numbers) == rows[1]:
+            table.append(numbers)
+            continue
+        if not equals or name not in names or name in values or not finite or len(numbers) != 1:
             raise MeasureError(f"{path}: can't read the line '{line}'")
-        values[name] = value
+        values[name] = numbers[0]
     missing = [name for name in names if name not in values]
     if missing:
         raise MeasureError(f"{path}: no value of {', '.join(missing)}")
-    return values
+    if rows is None:
+        return values
+    return values, np.array(table, dtype=float).reshape(-1, rows[1])
+
+
+def decided_swings(searches, trip):
+    """Each search row is the pulse amplitude, the bounds of its threshold bisection, the threshold found and the level
+    read at the clock edge of the long run, all in mV. The signal as the comparator decides it is the threshold found
+    with the pulse present less the trip point with no input."""
+    if len(searches) < 2:
+        raise MeasureError(f"expected a threshold search for each pulse amplitude, found {len(searches)}")
+    amplitudes, first, last, decided, edge = searches.T
+    for amplitude, low, high, level in zip(amplitudes, first, last, decided):
+        room = BOUND_FRACTION * (high - low)
+        if not high > low or not low + room < level < high - room:
+            raise MeasureError(f"the threshold search with a {amplitude:g} mV pulse ended at {level:.3f} mV, "
+                               f"on a bound of {low:.3f} to {high:.3f} mV")
+    return amplitudes, decided - trip, edge
 
 
 def read_slots(waves, first_slot, supply):
@@ -122,32 +149,42 @@ def sensitivity_mv(amplitudes, swings, zero_margin, sigma):
     return brentq(excess, amplitudes[0], amplitudes[-1], xtol=1e-9)
 
 
-def check_decisions(slots, levels, decisions, trip):
-    """A slot well clear of the trip level must be decided on its side of it, which catches a wrong sign of the offset."""
-    for slot, level, decided in zip(slots, levels, decisions):
-        if abs(level - trip) > 1e3 * DECISION_TOLERANCE and decided != (level > trip):
-            raise MeasureError(f"slot {slot} was decided {int(decided)} with INP-INN at {level:.3f} mV "
-                               f"against a trip level of {trip:.3f} mV")
+def check_decisions(slots, amplitudes, decisions, searched, swings, zero_margin):
+    """A slot of the long run whose decided signal is well clear of the threshold must be decided on its side of it,
+    which catches a wrong sign of the offset or a search of the wrong slot."""
+    for slot, amplitude, decided in zip(slots, amplitudes, decisions):
+        matches = np.flatnonzero(np.isclose(searched, amplitude, atol=1e-3))
+        if amplitude > 0 and not len(matches):
+            continue
+        swing = swings[matches[0]] if amplitude > 0 else 0.0
+        if abs(swing - zero_margin) > DECISION_ROOM_MV + DECISION_ROOM * abs(swing) and decided != (swing > zero_margin):
+            raise MeasureError(f"slot {slot} was decided {int(decided)} with its decided signal {swing:.3f} mV "
+                               f"against a threshold {zero_margin:.3f} mV above the zeros")
 
 
-def figures(waves, scalars, first_slot, count, supply, temperature):
+def figures(waves, scalars, searches, first_slot, count, supply, temperature):
     edges, slots, amplitudes, levels, decisions = read_slots(waves, first_slot, supply)
     if amplitudes[0] > 0:
         raise MeasureError(f"slot {first_slot} holds a pulse, so it gives no zero level")
     pulses = amplitudes > 0
     if np.count_nonzero(pulses) != count:
         raise MeasureError(f"expected {count} pulses, found {np.count_nonzero(pulses)}")
-    zero = levels[0]
-    zero_margin = threshold_mv(waves) - scalars["offset_mv"]
     if abs(scalars["offset_mv"]) > SEARCH_LIMIT_MV:
         raise MeasureError(f"the trip point {scalars['offset_mv']:.3f} mV lies at the end of the threshold search")
-    check_decisions(slots, levels, decisions, zero + zero_margin)
+    searched, swings, edge_levels = decided_swings(searches, scalars["offset_mv"])
+    missing = [amplitude for amplitude in searched if not np.any(np.isclose(amplitudes[pulses], amplitude, atol=1e-3))]
+    if missing:
+        raise MeasureError(f"the long run has no pulse of {missing[0]:g} mV, which was searched")
+    zero_margin = threshold_mv(waves) - scalars["offset_mv"]
+    check_decisions(slots, amplitudes, decisions, searched, swings, zero_margin)
     comparator = comparator_noise_mv(waves, edges[0], supply, temperature)
     sigma = math.hypot(scalars["noise_mv"], comparator)
+    nearest = np.argmin(np.abs(searched - 4.0))
     values = {"sigma_mv": sigma, "noise_mv": scalars["noise_mv"], "comparator_noise_mv": comparator,
-              "zero_mv": zero, "offset_mv": scalars["offset_mv"], "zero_margin_mv": zero_margin,
-              "zero_margin_sigma": zero_margin / sigma}
-    return values, amplitudes[pulses], levels[pulses] - zero
+              "zero_mv": levels[0], "offset_mv": scalars["offset_mv"], "zero_margin_mv": zero_margin,
+              "zero_margin_sigma": zero_margin / sigma, "decided_4mv_mv": swings[nearest],
+              "decided_to_edge_4mv": swings[nearest] / edge_levels[nearest]}
+    return values, searched, swings
 
 
 def main(argv=None):
@@ -165,7 +202,8 @@ def main(argv=None):
             raise MeasureError("no supply voltage given")
         if not math.isfinite(args.temp):
             raise MeasureError("no temperature given")
-        values, amplitudes, swings = figures(read_waves(args.waves), read_scalars(args.scalars),
+        scalars, searches = read_scalars(args.scalars, rows=("search", SEARCH_FIELDS))
+        values, amplitudes, swings = figures(read_waves(args.waves), scalars, searches,
                                              args.first_slot, args.pulses, args.vdd, args.temp)
     except MeasureError as error:
         print(f"sensitivity: {error}", file=sys.stderr)

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import ber  # noqa: E402
 import fit  # noqa: E402
 from decode import MeasureError, read_waves, rising_edges  # noqa: E402
-from sensitivity import SEARCH_LIMIT_MV, comparator_noise_mv, read_scalars  # noqa: E402
+from sensitivity import BOUND_FRACTION, SEARCH_LIMIT_MV, comparator_noise_mv, read_scalars  # noqa: E402
 
 DT = 100e-12
 CHAIN_CENTRES = (35e-9, 65e-9, 95e-9, 125e-9)
@@ -29,6 +29,9 @@ NOISE_CHECK_BITS = 4000
 NOISE_AGREEMENT_DB = 1.0
 SLOT = 10e-9
 PULSE_CENTRE = 5e-9
+EDGE_AFTER_CENTRE = 1.1e-9
+APERTURE_AMPLITUDE = 4.0
+SCALARS = ("trip_mv", "cmp_noise_mv", "search_first_mv", "search_last_mv", "search_decided_mv")
 WRAPPERS = ("coil.spice", "lna.spice", "tsumi_rx.spice")
 DATA = ("lna_ac.dat", "bb_ac.dat", "det_noise.dat", "bb_noise.dat", "lna_noise.dat", "bb_dc.dat", "chain.dat",
         "comparator.dat", "scalars.txt")
@@ -116,7 +119,7 @@ def fit_blocks(folder, supply, temperature):
     at_carrier = np.interp(fit.CARRIER, lna_noise[:, 0], lna_noise[:, 1]) / np.interp(fit.CARRIER, lna[:, 0], np.abs(port))
     params["LNA_NOISE_SIGMA"] = at_carrier / math.sqrt(DT)
 
-    values = read_scalars(folder / "scalars.txt", ("trip_mv", "cmp_noise_mv"))
+    values = read_scalars(folder / "scalars.txt", SCALARS)
     waves = read_waves(folder / "comparator.dat", ("time", "v(clk)", "v(xdut.xcmp.outp)", "v(xdut.xcmp.outn)", "gmp", "gmn"))
     edges = rising_edges(waves["time"], waves["v(clk)"], supply / 2)
     if not len(edges):
@@ -124,7 +127,26 @@ def fit_blocks(folder, supply, temperature):
     params["CMP_NOISE_SIGMA"] = 1e-3 * comparator_noise_mv(waves, edges[0], supply, temperature)
     params["CMP_TRIP"] = 1e-3 * trip_point(values["trip_mv"])
     quality["noise_mv"] = values["cmp_noise_mv"]
+
+    decided = 1e-3 * (searched_level(values) - values["trip_mv"])
+    centre = CHAIN_CENTRES[CHAIN_AMPLITUDES.index(APERTURE_AMPLITUDE)]
+    params["CMP_APERTURE"] = fit.fit_aperture(chain["time"], chain["inp_inn"], centre - 1e-9,
+                                              centre + EDGE_AFTER_CENTRE, decided)
+    edge_level = fit.aperture_level(chain["time"], chain["inp_inn"], centre - 1e-9, centre + EDGE_AFTER_CENTRE, 0.0)
+    quality["decided_4mv_mv"] = 1e3 * decided
+    quality["decided_to_edge_4mv"] = decided / edge_level
     return params, quality, chain
+
+
+def searched_level(values):
+    """The threshold at which the comparator decides the 4 mV pulse a one; a bisection that ended on one of its
+    bounds found no level."""
+    low, high, level = values["search_first_mv"], values["search_last_mv"], values["search_decided_mv"]
+    room = BOUND_FRACTION * (high - low)
+    if not high > low or not low + room < level < high - room:
+        raise BenchError(f"the threshold search with a {APERTURE_AMPLITUDE:g} mV pulse ended at {level:.3f} mV, "
+                         f"on a bound of {low:.3f} to {high:.3f} mV")
+    return level
 
 
 def trip_point(trip_mv):

@@ -12,8 +12,12 @@ tsumi model block runs
 * single pulses of 2, 4, 6 and 10 mv at the port, centred at 35, 65, 95 and 125 ns
 vsym sym 0 pwl 0 0 19.99n 0 20.01n 2m 49.99n 2m 50.01n -4m 79.99n -4m 80.01n 6m 109.99n 6m 110.01n -10m
 vscale scale 0 2
+* and one pulse of the size in vsingle in slot 2, centred at 25 ns, for the comparator's aperture
+vsingle single 0 dc 0
+vwindow window 0 pwl 0 0 19.99n 0 20.01n 1 29.99n 1 30.01n 0
 bemf emf 0 v = v(scale) * v(sym) * exp(-pulse_a * (time - 30n*floor((time + 10n)/30n) - 5n)^2)
 + * cos(2*pi*4e9*(time - 30n*floor((time + 10n)/30n) - 5n))
++ + 2 * v(single) * v(window) * exp(-pulse_a * (time - 25n)^2) * cos(2*pi*4e9*(time - 25n))
 vnoise emf emfac dc 0 ac 1
 rsrc emfac rfin 50 $ antenna
 
@@ -96,6 +100,10 @@ let sq = v(xdut.sqp) - v(xdut.sqn)
 let det = v(xdut.det) - v(xdut.ref)
 let inp_inn = v(xdut.xcmp.inp) - v(xdut.xcmp.inn)
 wrdata chain.dat sq det inp_inn
+meas tran chain_base find inp_inn at=64n
+meas tran chain_edge find inp_inn at=66.1n
+let level = chain_edge - chain_base
+set chain_level = "$&level"
 
 * comparator clocked at zero input, with its input pair's gm for its own noise
 alter vscale dc = 0
@@ -108,6 +116,7 @@ let gmn = @m.xdut.xcmp.xmin.msky130_fd_pr__pfet_01v8[gm]
 wrdata comparator.dat v(clk) v(xdut.xcmp.outp) v(xdut.xcmp.outn) gmp gmn
 
 * trip point of the threshold with no input, by bisection; the bounds live in the const plot
+* the step is held to 10 ps, as in the search with a pulse below, whose decision it needs
 setplot const
 let low = -30e-3
 let high = 30e-3
@@ -115,7 +124,7 @@ repeat 9
   setplot const
   let middle = (low + high)/2
   alter vvth dc = $&middle
-  tran 10p 32n 0 50p
+  tran 10p 32n 0 10p
   let held = v(dout)[length(v(dout)) - 1]
   set decided = "$&held"
   setplot const
@@ -125,7 +134,33 @@ repeat 9
     let high = middle
   end
 end
-let trip_mv = 500*(low + high)
+let trip = (low + high)/2
+let trip_mv = 1e3*trip
 echo "trip_mv = $&trip_mv" >> scalars.txt
+
+* the threshold at which a 4 mv pulse in slot 2 is decided a one, bracketed about the chain's level
+alter vsingle dc = 4e-3
+let low = trip + 0.5*$chain_level - 2e-3
+let high = trip + 1.5*$chain_level + 2e-3
+let first_mv = 1e3*low
+let last_mv = 1e3*high
+repeat 9
+  setplot const
+  let middle = (low + high)/2
+  alter vvth dc = $&middle
+  tran 10p 32n 0 10p
+  let held = v(dout)[length(v(dout)) - 1]
+  set decided = "$&held"
+  setplot const
+  if $decided > 0.8
+    let low = middle
+  else
+    let high = middle
+  end
+end
+let decided_mv = 500*(low + high)
+echo "search_first_mv = $&first_mv" >> scalars.txt
+echo "search_last_mv = $&last_mv" >> scalars.txt
+echo "search_decided_mv = $&decided_mv" >> scalars.txt
 .endc
 .end

@@ -241,3 +241,38 @@ def noise_density(params, prefix, frequency):
     poles = [params[f"{prefix}_NOISE_P{index}"] for index in range(1, NOISE_SECTIONS + 1)]
     zeros = [params[f"{prefix}_NOISE_Z{index}"] for index in range(1, NOISE_SECTIONS + 1)]
     return params[f"{prefix}_NOISE_LEVEL"] * np.sqrt(section_response(poles, zeros, np.asarray(frequency, float)))
+
+
+# comparator aperture
+
+APERTURE_LIMIT = 1e-9
+
+
+def aperture_level(time, signal, base_time, edge, delay):
+    """The comparator's decision level: the signal at the clock edge plus the delay, above its level at base_time."""
+    time = np.asarray(time, float)
+    signal = np.asarray(signal, float)
+    return float(np.interp(edge + delay, time, signal) - np.interp(base_time, time, signal))
+
+
+def fit_aperture(time, signal, base_time, edge, decided, limit=APERTURE_LIMIT, step=1e-12):
+    """The delay after the clock edge at which the signal, clock held low, reaches the level that the running
+    comparator decides on. The pair integrates after its edge, so the earliest delay from 0 to the limit is taken."""
+    time = np.asarray(time, float)
+    signal = np.asarray(signal, float)
+    _finite("aperture waveform", time, signal)
+    if not math.isfinite(decided):
+        raise FitError(f"aperture: decided level {decided}")
+    if edge < time[0] or edge + limit > time[-1] or not time[0] <= base_time <= time[-1]:
+        raise FitError("aperture: the waveform does not span the clock edge and the delays searched")
+    delays = np.arange(0.0, limit + step / 2, step)
+    levels = np.interp(edge + delays, time, signal) - np.interp(base_time, time, signal)
+    crossed = np.flatnonzero(np.diff(np.sign(levels - decided)) != 0)
+    if levels[0] == decided:
+        return 0.0
+    if not len(crossed):
+        raise FitError(f"aperture: the signal never reaches the decided level of {1e3 * decided:.3f} mV within "
+                       f"{1e9 * limit:g} ns of the edge ({1e3 * levels.min():.3f} to {1e3 * levels.max():.3f} mV)")
+    first = crossed[0]
+    fraction = (decided - levels[first]) / (levels[first + 1] - levels[first])
+    return float(delays[first] + fraction * step)

@@ -41,6 +41,6 @@ module tsumi_rx #(
   coupling #(.DT(DT), .TAU(COUPLING_TAU))
     xcoupling (.step_in(bbamp_done), .in(bb), .step_out(coupling_done), .out(inp_inn));
 
-  comparator #(.TRIP(CMP_TRIP), .NOISE_SIGMA(CMP_NOISE_SIGMA), .SEED(19))
-    xcmp (.clk(clk), .in(inp_inn), .vth(vth), .noisy(noisy), .dout(dout));
+  comparator #(.DT(DT), .TRIP(CMP_TRIP), .APERTURE(CMP_APERTURE), .NOISE_SIGMA(CMP_NOISE_SIGMA), .SEED(19))
+    xcmp (.step_in(coupling_done), .clk(clk), .in(inp_inn), .vth(vth), .noisy(noisy), .dout(dout));
 endmodule

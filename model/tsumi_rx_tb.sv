@@ -10,6 +10,7 @@ module tsumi_rx_tb;
   localparam real PULSE_A = 1.2636e19;        // exp(-a t^2), 1.33 GHz wide
   localparam real PULSE_SPAN = 1.5e-9;
   localparam integer EDGE_STEP = 61;          // rising clk 6.1 ns into the slot, placed as in decode
+  localparam integer READ_STEP = 71;          // dout read 1 ns after the edge, past the comparator's aperture
   localparam integer WARMUP = 300;
 
   logic step = 1'b0, clk = 1'b0, noisy = 1'b1;
@@ -65,7 +66,7 @@ module tsumi_rx_tb;
           if (slot >= warmup) sum_squares = sum_squares + inp_inn * inp_inn;
         end else if (i == EDGE_STEP + 20)
           clk = 1'b0;
-        else if (i == EDGE_STEP + 1 && slot >= warmup) begin
+        else if (i == READ_STEP && slot >= warmup) begin
           counted = counted + 1;
           if (dout !== bit_now) errors = errors + 1;
         end

@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -183,3 +184,73 @@ def test_a_fit_stopped_on_its_evaluation_limit_gives_no_parameters():
     result = least_squares(lambda x: [x[0] ** 2 - 2.0, x[0] - 1.5], [10.0], max_nfev=1)
     with pytest.raises(fit.FitError, match="did not converge"):
         fit.converged(result, "test")
+
+
+def pulse_at_the_comparator(time):
+    # a filtered pulse that peaks 1.3 ns after its centre at 5 ns, 80 mV above a -18 mV baseline
+    return -18e-3 + 80e-3 * np.exp(-((time - 6.3e-9) / 0.6e-9) ** 2)
+
+
+def test_a_known_aperture_applied_to_a_known_waveform_gives_its_level():
+    time = np.arange(0, 12e-9, 5e-12)
+    signal = pulse_at_the_comparator(time)
+    level = fit.aperture_level(time, signal, 4e-9, 6.1e-9, 0.5e-9)
+    expected = 80e-3 * math.exp(-((6.6e-9 - 6.3e-9) / 0.6e-9) ** 2) - 80e-3 * math.exp(-((4e-9 - 6.3e-9) / 0.6e-9) ** 2)
+    assert level == pytest.approx(expected, rel=1e-4)
+    # decided below the edge level on the falling side, so the delay lies past the peak
+    assert fit.fit_aperture(time, signal, 4e-9, 6.1e-9, level) == pytest.approx(0.5e-9, abs=2e-12)
+
+
+def test_an_aperture_before_the_peak_is_the_earliest_delay():
+    time = np.arange(0, 12e-9, 5e-12)
+    signal = pulse_at_the_comparator(time)
+    level = fit.aperture_level(time, signal, 4e-9, 6.1e-9, 0.1e-9)
+    # the same level comes back 0.2 ns past the peak too, which the comparator has decided by then
+    assert fit.fit_aperture(time, signal, 4e-9, 6.1e-9, level) == pytest.approx(0.1e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("decided", [0.2, float("nan")])
+def test_a_decided_level_the_waveform_never_reaches_gives_no_aperture(decided):
+    time = np.arange(0, 12e-9, 5e-12)
+    with pytest.raises(fit.FitError, match="aperture"):
+        fit.fit_aperture(time, pulse_at_the_comparator(time), 4e-9, 6.1e-9, decided)
+
+
+def test_a_waveform_short_of_the_aperture_gives_no_aperture():
+    time = np.arange(0, 6.5e-9, 5e-12)
+    with pytest.raises(fit.FitError, match="span"):
+        fit.fit_aperture(time, pulse_at_the_comparator(time), 4e-9, 6.1e-9, 0.05)
+
+
+SEARCH = {"trip_mv": -0.41, "cmp_noise_mv": 3.2, "search_first_mv": 37.7, "search_last_mv": 121.9,
+          "search_decided_mv": 77.07}
+
+
+@pytest.mark.parametrize("decided_mv", [37.7, 37.75, 121.88, 121.9, 150.0])
+def test_a_search_with_a_pulse_that_ended_on_its_bound_gives_no_figure(decided_mv):
+    with pytest.raises(bench.BenchError, match="bound"):
+        bench.searched_level({**SEARCH, "search_decided_mv": decided_mv})
+    assert bench.searched_level(SEARCH) == 77.07
+
+
+@pytest.mark.parametrize("text", ["trip_mv = -0.41\ncmp_noise_mv = 3.2\nsearch_first_mv = 37.7\nsearch_last_mv = 121.9\n",
+                                  "trip_mv = -0.41\ncmp_noise_mv = 3.2\nsearch_first_mv = 37.7\nsearch_last_mv = 121.9\n"
+                                  "search_decided_mv = \n",
+                                  "trip_mv = -0.41\ncmp_noise_mv = 3.2\nsearch_first_mv = 37.7\nsearch_last_mv = 121.9\n"
+                                  "search_decided_mv = 77.07 78.0\n"])
+def test_a_garbled_search_output_gives_no_figure(tmp_path, text):
+    (tmp_path / "scalars.txt").write_text(text)
+    with pytest.raises(bench.MeasureError):
+        bench.read_scalars(tmp_path / "scalars.txt", bench.SCALARS)
+
+
+def test_the_model_decides_on_its_input_an_aperture_after_the_edge(tmp_path):
+    # 3 ns after the edge the filtered pulse has gone, so every pulse is decided a zero
+    text = (ROOT / "tests/cases/tsumi_params.svh").read_text()
+    (tmp_path / "tsumi_params.svh").write_text(
+        re.sub(r"CMP_APERTURE = [^;]+;", "CMP_APERTURE = 3.0e-09;", text))
+    sources = sorted(str(path) for path in (ROOT / "model").glob("*.sv"))
+    done = subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(tmp_path / "model.vvp"), *sources],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert run(tmp_path, "+amp_mv=10", "+bits=40", "+noise=0", "+pattern=1100", "+pattern_bits=4", "+warmup=20") == (40, 20)

@@ -49,6 +49,20 @@ def waves(levels, amplitudes, vth=VTH, trip=None, decisions=None, gm=8e-3, ramp=
             "v(xdut.xcmp.outn)": np.zeros_like(time), "gmp": gm * high, "gmn": gm * high}
 
 
+def searches(amplitudes=AMPLITUDES[:5], gain=GAIN, trip=-0.5, decided=None):
+    """Search rows as the deck writes them: amplitude, bracket, threshold found and the edge level, in mV."""
+    decided = swings(amplitudes, gain) if decided is None else decided
+    rows = []
+    for amplitude, swing in zip(amplitudes, decided):
+        edge = 1.05 * swing
+        rows.append([amplitude, trip + 0.5 * edge - 2.0, trip + 1.5 * edge + 2.0, trip + swing, edge])
+    return np.array(rows)
+
+
+def search_lines(rows):
+    return "".join("search = " + " ".join(f"{value:.6g}" for value in row) + "\n" for row in rows)
+
+
 def pattern(amplitudes=AMPLITUDES, gain=GAIN):
     """A zero slot, then each pulse after an empty slot, as the deck runs them."""
     levels, slots = [ZERO], [0]
@@ -58,7 +72,7 @@ def pattern(amplitudes=AMPLITUDES, gain=GAIN):
     return levels[:1] + levels[2:], slots[:1] + slots[2:]
 
 
-def write(folder, data, scalars="noise_mv = 2.0\noffset_mv = -0.5\n"):
+def write(folder, data, scalars="noise_mv = 2.0\noffset_mv = -0.5\n" + search_lines(searches())):
     names = list(sensitivity.COLUMNS)
     np.savetxt(folder / "sensitivity.dat", np.column_stack([data[name] for name in names]), header=" ".join(names), comments="")
     (folder / "sensitivity.txt").write_text(scalars)
@@ -129,7 +143,7 @@ def test_comparator_noise_from_the_pair_gm_over_the_integration_window():
     # gm of 8 mS over the 100 ps until the output reaches 10% of a 1 ns ramp
     levels, amplitudes = pattern()
     expected = 1e3 * math.sqrt(4 * 1.380649e-23 * 300.15 / (8e-3 * 100e-12))
-    values, _, _ = sensitivity.figures(waves(levels, amplitudes), {"noise_mv": 2.0, "offset_mv": -0.5}, FIRST, 6, SUPPLY, 27)
+    values, _, _ = sensitivity.figures(waves(levels, amplitudes), {"noise_mv": 2.0, "offset_mv": -0.5}, searches(), FIRST, 6, SUPPLY, 27)
     assert values["comparator_noise_mv"] == pytest.approx(expected, rel=1e-3)
     assert values["sigma_mv"] == pytest.approx(math.hypot(2.0, expected), rel=1e-6)
 
@@ -138,19 +152,80 @@ def test_comparator_noise_from_the_pair_gm_over_the_integration_window():
 def test_trip_level_sits_the_threshold_less_the_offset_above_the_zeros(offset, margin):
     levels, amplitudes = pattern()
     data = waves(levels, amplitudes, trip=ZERO + margin)
-    values, pulses, above = sensitivity.figures(data, {"noise_mv": 2.0, "offset_mv": offset}, FIRST, 6, SUPPLY, 27)
+    values, pulses, above = sensitivity.figures(data, {"noise_mv": 2.0, "offset_mv": offset}, searches(trip=offset),
+                                                FIRST, 6, SUPPLY, 27)
     assert values["zero_mv"] == pytest.approx(ZERO, abs=1e-9)
-    assert values["zero_margin_mv"] == pytest.approx(margin, abs=1e-9)
-    assert list(pulses) == pytest.approx(AMPLITUDES)
-    assert list(above) == pytest.approx(swings(AMPLITUDES))
+    assert values["zero_margin_mv"] == pytest.approx(VTH - offset, abs=1e-9)
+    assert list(pulses) == pytest.approx(AMPLITUDES[:5])
+    assert list(above) == pytest.approx(swings(AMPLITUDES[:5]))
 
 
-def test_a_decision_on_the_wrong_side_of_the_trip_level_fails():
+def test_the_signal_is_the_decided_threshold_less_the_trip_point():
+    rows = searches(trip=-2.0, decided=[4.0, 11.0, 30.0, 45.0, 100.0])
+    amplitudes, decided, edge = sensitivity.decided_swings(rows, -2.0)
+    assert list(decided) == pytest.approx([4.0, 11.0, 30.0, 45.0, 100.0])
+    assert list(amplitudes) == pytest.approx(AMPLITUDES[:5])
+    # a trip point taken with the wrong sign would shift every level by twice it
+    assert list(sensitivity.decided_swings(rows, 2.0)[1]) != pytest.approx([4.0, 11.0, 30.0, 45.0, 100.0])
+
+
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_a_search_that_ended_on_its_bound_gives_no_figure(end):
+    rows = searches()
+    rows[3, 3] = rows[3, 1] if end == "low" else rows[3, 2] - 0.001 * (rows[3, 2] - rows[3, 1])
+    with pytest.raises(sensitivity.MeasureError, match="bound"):
+        sensitivity.decided_swings(rows, -0.5)
+
+
+def test_an_empty_or_reversed_search_gives_no_figure():
+    with pytest.raises(sensitivity.MeasureError, match="threshold search"):
+        sensitivity.decided_swings(np.zeros((0, 5)), -0.5)
+    rows = searches()
+    rows[1, 1], rows[1, 2] = rows[1, 2], rows[1, 1]
+    with pytest.raises(sensitivity.MeasureError, match="bound"):
+        sensitivity.decided_swings(rows, -0.5)
+
+
+def test_the_estimate_follows_the_decided_level_not_the_edge():
+    # the edge reads 5% above what the comparator decides on, so an estimate from the edge would come out low
+    levels, amplitudes = pattern()
+    values, pulses, above = sensitivity.figures(waves(levels, amplitudes), {"noise_mv": 2.0, "offset_mv": -0.5},
+                                                searches(), FIRST, 6, SUPPLY, 27)
+    assert values["decided_to_edge_4mv"] == pytest.approx(1 / 1.05)
+    assert values["decided_4mv_mv"] == pytest.approx(GAIN * 16)
+    answer = sensitivity.sensitivity_mv(pulses, above, values["zero_margin_mv"], values["sigma_mv"])
+    assert GAIN * answer ** 2 == pytest.approx(15.5 + 2.8782 * values["sigma_mv"], abs=2e-3)
+
+
+def test_a_slot_decided_against_its_edge_level_still_gives_a_figure():
+    # the 4 mV pulse reads above the trip level at the edge but its decided level lies below the threshold
     levels, amplitudes = pattern()
     decisions = [level > ZERO + VTH + 0.5 for level in levels]
-    decisions[-1] = False
+    index = amplitudes.index(3)
+    decisions[index] = False
+    decided = swings(AMPLITUDES[:5])
+    decided[2] = 12.0
+    values, _, above = sensitivity.figures(waves(levels, amplitudes, decisions=decisions),
+                                           {"noise_mv": 2.0, "offset_mv": -0.5}, searches(decided=decided),
+                                           FIRST, 6, SUPPLY, 27)
+    assert above[2] == pytest.approx(12.0)
+
+
+def test_a_decision_on_the_wrong_side_of_the_decided_level_fails():
+    levels, amplitudes = pattern()
+    decisions = [level > ZERO + VTH + 0.5 for level in levels]
+    decisions[amplitudes.index(6)] = False
     with pytest.raises(sensitivity.MeasureError, match="decided"):
-        sensitivity.figures(waves(levels, amplitudes, decisions=decisions), {"noise_mv": 2.0, "offset_mv": -0.5}, FIRST, 6, SUPPLY, 27)
+        sensitivity.figures(waves(levels, amplitudes, decisions=decisions), {"noise_mv": 2.0, "offset_mv": -0.5},
+                            searches(), FIRST, 6, SUPPLY, 27)
+
+
+def test_a_searched_amplitude_missing_from_the_long_run_fails():
+    levels, amplitudes = pattern()
+    rows = searches()
+    rows[4, 0] = 5.0
+    with pytest.raises(sensitivity.MeasureError, match="no pulse of 5 mV"):
+        sensitivity.figures(waves(levels, amplitudes), {"noise_mv": 2.0, "offset_mv": -0.5}, rows, FIRST, 6, SUPPLY, 27)
 
 
 def test_main_prints_the_estimate(tmp_path, capsys):
@@ -166,7 +241,8 @@ def test_main_prints_the_estimate(tmp_path, capsys):
 
 def test_main_prints_no_estimate_when_the_zeros_fail(tmp_path, capsys):
     levels, amplitudes = pattern()
-    write(tmp_path, waves(levels, amplitudes, trip=ZERO + 4.0), scalars="noise_mv = 2.0\noffset_mv = 11.0\n")
+    write(tmp_path, waves(levels, amplitudes, trip=ZERO + 4.0),
+          scalars="noise_mv = 2.0\noffset_mv = 11.0\n" + search_lines(searches(trip=11.0)))
     assert run_main(tmp_path) == 1
     captured = capsys.readouterr()
     assert "sensitivity_mv" not in captured.out
@@ -197,9 +273,18 @@ def test_a_broken_waveform_file_fails(tmp_path, damage, capsys):
     assert "sensitivity:" in captured.err
 
 
-@pytest.mark.parametrize("scalars", ["", "noise_mv = 2.0\n", "noise_mv = 2.0\noffset_mv = abc\n",
-                                     "noise_mv = nan\noffset_mv = -0.5\n", "noise_mv = 2.0\noffset_mv = -0.5\nnoise_mv = 2.0\n",
-                                     "noise_mv = 2.0\noffset_mv = -0.5\nstray line\n", "noise_mv = 2.0\noffset_mv = 29.9\n"])
+GOOD_SEARCHES = search_lines(searches())
+
+
+@pytest.mark.parametrize("scalars", ["", "noise_mv = 2.0\n" + GOOD_SEARCHES, "noise_mv = 2.0\noffset_mv = abc\n" + GOOD_SEARCHES,
+                                     "noise_mv = nan\noffset_mv = -0.5\n" + GOOD_SEARCHES,
+                                     "noise_mv = 2.0\noffset_mv = -0.5\nnoise_mv = 2.0\n" + GOOD_SEARCHES,
+                                     "noise_mv = 2.0\noffset_mv = -0.5\nstray line\n" + GOOD_SEARCHES,
+                                     "noise_mv = 2.0\noffset_mv = 29.9\n" + GOOD_SEARCHES,
+                                     "noise_mv = 2.0\noffset_mv = -0.5\n",
+                                     "noise_mv = 2.0\noffset_mv = -0.5\n" + GOOD_SEARCHES.replace("search = 3 ", "search = 3 abc ", 1),
+                                     "noise_mv = 2.0\noffset_mv = -0.5\n" + GOOD_SEARCHES + "search = 8 1 2\n",
+                                     "noise_mv = 2.0\noffset_mv = -0.5\n" + GOOD_SEARCHES + "search =\n"])
 def test_a_broken_figure_file_fails(tmp_path, scalars, capsys):
     levels, amplitudes = pattern()
     write(tmp_path, waves(levels, amplitudes), scalars=scalars)
@@ -226,4 +311,4 @@ def test_a_pulse_in_the_zero_slot_fails():
     levels, amplitudes = pattern()
     amplitudes[0] = 2
     with pytest.raises(sensitivity.MeasureError, match="zero level"):
-        sensitivity.figures(waves(levels, amplitudes), {"noise_mv": 2.0, "offset_mv": -0.5}, FIRST, 6, SUPPLY, 27)
+        sensitivity.figures(waves(levels, amplitudes), {"noise_mv": 2.0, "offset_mv": -0.5}, searches(), FIRST, 6, SUPPLY, 27)
