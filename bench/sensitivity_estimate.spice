@@ -19,9 +19,9 @@ vsym sym 0 pwl
 + 110.01n 6m 119.99n 6m 120.01n 0 129.99n 0
 + 130.01n -8m 139.99n -8m 140.01n 0
 
-* one pulse of the size in vsingle in slot 2, for the threshold searches
+* one pulse of the size in vsingle in slot 1, for the threshold searches, each decided at the second edge
 vsingle single 0 dc 0
-vwindow window 0 pwl 0 0 19.99n 0 20.01n 1 29.99n 1 30.01n 0
+vwindow window 0 pwl 0 0 9.99n 0 10.01n 1 19.99n 1 20.01n 0
 
 * pulse source, emf twice the matched port amplitude
 vscale scale 0 2
@@ -110,7 +110,7 @@ repeat 9
   setplot const
   let middle = (low + high)/2
   alter vvth dc = $&middle
-  tran 10p 32n 0 10p
+  tran 10p 22n 0 10p
   let held = v(dout)[length(v(dout)) - 1]
   set decided = "$&held"
   setplot const
@@ -124,7 +124,7 @@ let trip = (low + high)/2
 let offset = 1e3*trip
 echo "offset_mv = $&offset" >> sensitivity.txt
 
-* the threshold at which the comparator decides a one with each pulse present in slot 2, by bisection
+* the threshold at which the comparator decides a one with each pulse present in slot 1, by bisection
 * from half to one and a half times the level read at the clock edge, so a garbled search ends on a bound
 let index = 0
 repeat 5
@@ -139,7 +139,7 @@ repeat 5
     setplot const
     let middle = (low + high)/2
     alter vvth dc = $&middle
-    tran 10p 32n 0 10p
+    tran 10p 22n 0 10p
     let held = v(dout)[length(v(dout)) - 1]
     set decided = "$&held"
     setplot const

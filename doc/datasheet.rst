@@ -40,7 +40,7 @@ Operating conditions
      -
      - ns
 
-The clock phase was set once, at tt, from the simulated peak of the filtered pulse at the comparator input, and it is held at every corner and mismatch sample. The pulse_peak bench gives that peak with CLK held low, 1.23 ns after the pulse centre at tt. The comparator's tail turns on about 50 ps after the CLK edge, so the sample falls about 1.15 ns after the pulse centre. VTH was set at tt from the noise at the comparator input (3.2 mV rms, detector_noise, sigma_uv) and the spread of the comparator's trip point over 16 mismatch samples. With the folded extraction that every run now simulates, the trip level of every sample lies at least 5.28 sigma of noise above its zero level at tt and 4.78 sigma at ss_hot (sensitivity_estimate, zero_margin_sigma).
+The clock phase was set once, at tt, from the simulated peak of the filtered pulse at the comparator input, and it is held at every corner and mismatch sample. The pulse_peak bench gives that peak with CLK held low, 1.23 ns after the pulse centre at tt. The comparator's tail turns on about 50 ps after the CLK edge, so the sample falls about 1.15 ns after the pulse centre. VTH was set at tt from the noise at the comparator input and the spread of the comparator's trip point over 16 mismatch samples, so that the trip level of a part at 3 sigma of offset lies 3.5 sigma of noise above its zeros, which needs about 18.8 mV at ss_cold. The comparator integrates after its edge, so it decides on 87% of the level at the edge at ff_hot_low and 109% at ss_hot (sensitivity_estimate, decided_to_edge_4mv); edges 0.2 and 0.4 ns earlier or later each lose signal at ff_hot_low or at ss_hot (see the design failures, Sensitivity as decided at the weak corners), so the clock phase stays 6.1 ns into the slot. The trip level of every sample lies at least 4.0 sigma of noise above its zero level at every corner (``signoff run signoff/tsumi.toml``, sensitivity_estimate, zero_margin_sigma).
 
 Corners
 -------
@@ -79,7 +79,7 @@ Corners
      - 85
      - low
 
-Mismatch samples are drawn with fixed seeds, 16 of them, at tt and, for the sensitivity estimate, also at ss_hot and ff_hot_low.
+Mismatch samples are drawn with fixed seeds, 16 of them, at tt and, for the sensitivity estimate, also at ss_hot, ff_hot_low and ss_cold.
 
 Summary
 -------
@@ -88,7 +88,7 @@ Every row of the three sign-off configurations, with the least, the typical and 
 
 .. include:: summary.rst
 
-Three budgets of the plan are missed and stand in the project's list of open items, each with its figure. No sign-off row stands on them, and the rows that they feed are met.
+One row of the project, the sensitivity estimate over 16 samples at the weak corners, is missed at ff_hot_low (4.13 mV, 3 of 16 samples above 4 mV) and stands in the project's list of open items with its figure and attempts. Two budgets of the plan are missed and stand there too. No sign-off row of the specification stands on them.
 
 .. list-table::
    :header-rows: 1
@@ -97,23 +97,19 @@ Three budgets of the plan are missed and stand in the project's list of open ite
      - Plan
      - Figure
      - Run
-   * - Spread of the signal at the comparator at the clock edge, 4 mV pulse, around tt
+   * - Spread of the signal at the comparator as decided, 4 mV pulse, around tt
      - within 3 dB
-     - -7.5 to +6.8 dB
-     - sensitivity_estimate, ``signoff run signoff/tsumi.toml --release``
-   * - Comparator offset sigma against the noise at its input (3.2 mV)
-     - at most a third, 1.07 mV
-     - 2.5 mV, mean -2.9 mV, 16 samples at tt
-     - decode, offset_mv, ``signoff run signoff/tsumi.toml --release``; the noise from detector_noise, sigma_uv, at tt
-   * - Least Vds - Vdsat in the baseband
-     - at least 100 mV
-     - 56 mV at ff_hot_low
-     - detector_noise, bb_headroom_mv (the signoff sim line of make datasheet)
+     - -7.3 to +6.5 dB
+     - sensitivity_estimate, decided_4mv_mv, ``signoff run signoff/tsumi.toml``
+   * - Comparator offset sigma against the noise at its input (3.4 mV at tt)
+     - at most a third, 1.13 mV
+     - 2.4 mV, mean -1.9 mV, 16 samples at tt
+     - decode, offset_mv, and sensitivity_estimate, sigma_mv, ``signoff run signoff/tsumi.toml``
 
 Results
 -------
 
-The tables below are written by ``doc/results.py``, with the commands of ``make datasheet``, from the release run ``signoff run signoff/tsumi.toml --release`` and from the ``detector_noise``, ``pulse_peak`` and ``block_power`` benches at the five corners (the ``signoff sim`` line of ``make datasheet``). The figures are those that the benches print.
+The tables below are written by ``doc/results.py``, with the commands of ``make datasheet``, from the sign-off run ``signoff run signoff/tsumi.toml`` and from the ``detector_noise``, ``pulse_peak`` and ``block_power`` benches at the five corners (the ``signoff sim`` line of ``make datasheet``). The figures are those that the benches print.
 
 .. list-table::
    :header-rows: 1
@@ -149,11 +145,13 @@ The tables below are written by ``doc/results.py``, with the commands of ``make 
    * - bb_headroom_mv
      - The least Vds - Vdsat of the baseband's pairs and tails at the operating point
    * - sensitivity_mv
-     - Peak input for a BER of 1e-3, solved from single pulses read at the clock edge, the noise and the part's own trip point (see below)
+     - Peak input for a BER of 1e-3, solved from the levels at which the comparator decides single pulses, the noise and the part's own trip point (see below)
    * - sigma_mv, comparator_noise_mv
      - Noise at the comparator input from .noise with the comparator's own estimate added, and that estimate alone
    * - zero_margin_sigma
      - The trip level above the zero level, VTH less the trip point, in units of sigma_mv
+   * - decided_4mv_mv, decided_to_edge_4mv
+     - The signal of a 4 mV pulse as the comparator decides it, and its ratio to INP-INN at the clock edge
    * - overshoot_pct, bw_mhz, rise_ps
      - Step response of the baseband driven from the squarer and loaded by the comparator: overshoot beyond the settled value, -3 dB bandwidth and 10 to 90% rise time
    * - delay_1mv_ns, delay_100uv_ns
@@ -162,6 +160,8 @@ The tables below are written by ``doc/results.py``, with the commands of ``make 
      - The model's peak input for a BER of 1e-3, and the model against the transistors on the filtered peak at INP-INN at 4 and 10 mV, the worse of the two
    * - noise_mv, model_noise_mv (model)
      - The ``.noise`` total at INP-INN with the comparator's own estimate, and the model's rms there over 4,000 empty slots
+   * - cmp_aperture, decided_to_edge_4mv (model)
+     - The comparator's aperture delay after the edge in seconds, fitted to the threshold search with a 4 mV pulse, and that pulse's decided level against the chain's level at the edge
    * - total_mw, lna_mw, squarer_mw, bbamp_mw, comparator_mw, bias_mw, split_error_pct
      - Mean power over the 10 mV pattern of the whole receiver and of each block from its own supply, and the blocks' sum against the total in percent
 
@@ -170,10 +170,11 @@ The tables below are written by ``doc/results.py``, with the commands of ``make 
 Sensitivity estimate
 --------------------
 
-The specification's sensitivity is judged on the receiver's model (below). The sensitivity_estimate bench stands beside it as an estimate on the transistors. One run sends single pulses of 1, 2, 3, 4, 6 and 8 mV, each after an empty slot, through the whole receiver with the clock running as in decode, and reads INP-INN at each rising CLK edge. The empty slot before the first pulse gives the zero level. The noise at INP-INN comes from .noise with CLK held low, and the comparator's own input noise is estimated as 4kT over the integral of its input pair's gm from the clock edge until its outputs leave reset. The part's trip point is found in the same run by a threshold search with no input. The BER is then [Q((T - z)/sigma) + Q((s(A) - T)/sigma)]/2, with s(A) interpolated in A squared, and the estimate is the A at which it equals 1e-3.
+The specification's sensitivity is judged on the receiver's model (below). The sensitivity_estimate bench stands beside it as an estimate on the transistors. One run sends single pulses of 1, 2, 3, 4, 6 and 8 mV, each after an empty slot, through the whole receiver with the clock running as in decode. The noise at INP-INN comes from .noise with CLK held low, and the comparator's own input noise is estimated as 4kT over the integral of its input pair's gm from the clock edge until its outputs leave reset.
 
-ngspice's devices are silent in a transient, so the estimate rests on .noise and says nothing of noise that the clock folds. Single pulses leave out the droop of the 50 ns input coupling under a stream of ones. Where the filtered pulse peaks early (ff_hot_low), the edge reads the pulse above the level that the comparator decides on. A part whose pulse is decided against its edge level gives no figure, as one earlier draw at ff_hot_low did, and none of the 48 samples now run does.
+The signal of each pulse is taken as the comparator decides it, not as INP-INN reads at the clock edge. In the same run, a threshold search with no input finds the VTH at which the part's comparator flips (its trip point), and a search with one pulse of 1, 2, 3, 4 or 6 mV present finds the VTH at which that pulse is decided a one. Each trial runs 22 ns with a 10 ps step limit and is decided at the second clock edge, after one empty slot. Each search bisects nine times for the trip point and eight times for a pulse, between half and one and a half times the level read at the edge. The signal s(A) is the second threshold less the trip point, and T - z is VTH less the trip point. The BER is then [Q((T - z)/sigma) + Q((s(A) - T)/sigma)]/2, with s(A) interpolated in A squared, and the estimate is the A at which it equals 1e-3. A search that ends on one of its bounds gives no figure, and so does a slot of the long run whose decision lies on the wrong side of its searched level by more than 2 mV and 10%. A slot whose level at the edge and decision disagree still gives a figure. The decided signal of a 4 mV pulse is 0.87 times its level at the edge at ff_hot_low, where the filtered pulse is falling while the comparator integrates, 0.97 times at tt and 1.09 times at ss_hot, where it is still rising.
 
+ngspice's devices are silent in a transient, so the estimate rests on .noise and says nothing of noise that the clock folds. Single pulses leave out the droop of the 50 ns input coupling under a stream of ones.
 Model
 -----
 
@@ -195,15 +196,15 @@ Model
      - Input-referred tanh limit, gain, a pole pair and a real pole, then the coupling's high-pass
      - AC and a DC sweep of the baseband with the comparator as its load, driven from an ideal DET-REF source
    * - Comparator
-     - Decision at the rising CLK edge (6.1 ns into the slot, as in decode) against VTH less the trip point, with its own noise
-     - The trip point by a threshold search with no input, and 4kT over the integral of its input pair's gm
+     - Decision on its input an aperture delay after the rising CLK edge (6.1 ns into the slot, as in decode), interpolated between steps, against VTH less the trip point, with its own noise
+     - The trip point by a threshold search with no input; the aperture delay as the time after the edge at which the 4 mV pulse of the chain runs, with CLK held low, reaches the level that a threshold search with that pulse present decides on; 4kT over the integral of its input pair's gm
    * - Noise
      - Seeded Gaussian sequences through four pole-zero sections each
      - .noise of DET-REF, and of the baseband alone referred to DET-REF; the LNA's at 4 GHz, referred to the port, while a pulse is present
 
-VTH is held at 18 mV. Random on-off keyed pulses of random polarity run through the model, and the sensitivity is found by bisection in log amplitude from 1.2 to 9.6 mV in five steps. A step stops at 20 errors, which puts its rate above 1e-3, or after 20,000 bits with fewer errors, which puts it below, so that about 20 errors decide each side of the crossing. The answer is the middle of the last bracket, within 3.3%. Before the search, the model runs 4,000 empty slots with its noise on, and the bench gives no figure unless the rms of INP-INN at the clock edges lies within 1 dB of the ``.noise`` total there. With the noise off, a pulse well above the threshold is decided a one and an empty slot a zero (``tests/test_model.py``). The bench gives no figure when a block run logs an error or an operating point that fell back to a transient one, when a fit does not converge, or when the comparator's trip point lies at the end of its search.
+VTH is held at 18 mV. Random on-off keyed pulses of random polarity run through the model, and the sensitivity is found by bisection in log amplitude from 1.2 to 9.6 mV in five steps. A step stops at 20 errors, which puts its rate above 1e-3, or after 20,000 bits with fewer errors, which puts it below, so that about 20 errors decide each side of the crossing. The answer is the middle of the last bracket, within 3.3%. Before the search, the model runs 4,000 empty slots with its noise on, and the bench gives no figure unless the rms of INP-INN at the clock edges lies within 1 dB of the ``.noise`` total there. With the noise off, a pulse well above the threshold is decided a one and an empty slot a zero (``tests/test_model.py``). The bench gives no figure when a block run logs an error or an operating point that fell back to a transient one, when a fit does not converge, when the comparator's trip point lies at the end of its search, when the search with a pulse present ends on a bound, or when the chain's pulse never reaches the decided level within 1 ns of the edge.
 
-The model's figures at the five corners are in the model table under Results, from ``signoff run signoff/tsumi.toml --release``: sensitivity_mv, detector_error_db, the ``.noise`` total at INP-INN with the comparator's estimate (noise_mv) and the model's own rms there with no pulses (model_noise_mv).
+The model's figures at the five corners are in the model table under Results, from ``signoff run signoff/tsumi.toml``: sensitivity_mv, detector_error_db, the ``.noise`` total at INP-INN with the comparator's estimate (noise_mv), the model's own rms there with no pulses (model_noise_mv), the fitted aperture delay (cmp_aperture: 350 ps at tt, 58 ps at ss_hot, 17 ps at ss_cold, 191 ps at ff_cold and 320 ps at ff_hot_low) and the decided level of the 4 mV pulse against its level at the edge (decided_to_edge_4mv).
 
 .. figure:: ber.png
 
@@ -214,24 +215,24 @@ The model is held to the transistors on the filtered peak at INP-INN for single 
 Power of each block
 -------------------
 
-The block_power bench runs the 31-bit pattern of decode at 10 mV through two copies of the receiver: ``tsumi_rx`` as decode runs it, for its total, and its five blocks wired alike, each from its own ideal supply, so that each block's mean power over the pattern can be read (``make datasheet``, the block_power table under Results). split_error_pct is the sum of the blocks against the whole receiver's total, 0.08 to 0.15% over the five corners; the split copy's supplies are ideal, where the receiver's come through bond wires. At tt the LNA with its balun draws 5.80 mW of the 7.73 mW, the baseband 1.06 mW, the bias 0.34 mW, the squarer 0.34 mW and the clocked comparator with its clock buffer and latch 0.19 mW. The bias block's figure includes the reference currents that its PMOS mirrors source into the diodes of the LNA, the balun and the squarer (sized for 80, 50 and 10 uA), while the baseband's 20 uA reference is sunk by the bias block and so counts in the baseband.
+The block_power bench runs the 31-bit pattern of decode at 10 mV through two copies of the receiver: ``tsumi_rx`` as decode runs it, for its total, and its five blocks wired alike, each from its own ideal supply, so that each block's mean power over the pattern can be read (``make datasheet``, the block_power table under Results). split_error_pct is the sum of the blocks against the whole receiver's total, 0.08 to 0.14% over the five corners; the split copy's supplies are ideal, where the receiver's come through bond wires. At tt the LNA with its balun draws 5.46 mW of the 7.40 mW, the baseband 1.08 mW, the squarer 0.34 mW, the bias 0.33 mW and the clocked comparator with its clock buffer and latch 0.20 mW. The bias block's figure includes the reference currents that its PMOS mirrors source into the diodes of the LNA, the balun and the squarer (sized for 70, 50 and 10 uA), while the baseband's 20 uA reference is sunk by the bias block and so counts in the baseband.
 
 Offsets and mismatch
 --------------------
 
-The comparator's trip point over 16 samples at tt spreads from -8.7 to +0.6 mV (decode, offset_mv), a sigma of 2.5 mV about a mean of -2.9 mV, against 3.2 mV of noise at its input. Every sample decodes the 10 mV pattern without error, and the sensitivity estimate over the same seeds lies between 2.17 and 2.66 mV (``signoff run signoff/tsumi.toml --release``, as are the figures below). At ss_hot it lies between 3.12 and 3.94 mV and at ff_hot_low between 3.32 and 3.81 mV. The offset's sigma stays above the third of the noise that the plan asked for.
+The comparator's trip point over 16 samples at tt spreads from -8.3 to +1.7 mV (decode, offset_mv), a sigma of 2.4 mV about a mean of -1.9 mV, against 3.4 mV of noise at its input. Every sample decodes the 10 mV pattern without error and draws 7.16 to 7.76 mW (decode, power_mw), and the sensitivity estimate over the same seeds lies between 2.24 and 2.82 mV (``signoff run signoff/tsumi.toml``, as are the figures below). At ss_hot it lies between 3.12 and 3.94 mV, at ss_cold between 2.69 and 3.60 mV and at ff_hot_low between 3.33 and 4.13 mV, where 3 of the 16 samples need more than 4 mV. At ff_hot_low the trip point spreads with a sigma of 3.7 mV against 2.2 mV of noise, so the offset sets the worst parts there. The offset's sigma stays above the third of the noise that the plan asked for. The largest sources are the StrongARM's cross-coupled PMOS, its input pair and the baseband's first stage, through the way the baseband answers the comparator's kick (see the design failures, Comparator offset sources).
 
 Crossings
 ---------
 
-The shortest benches, the decode and the sensitivity estimate were run once more where the specification's ranges cross (``make crossings``): passives against transistors at 27 C and 1.8 V (ff_passives_high and ss_passives_low), slow and hot at the lowest supply with low resistors (ss_hot_lowres) and slow and cold at the highest supply with high resistors (ss_cold_high). The 5 mV decode and the power rows hold at tt alone, so their figures at the crossings are printed but are no fault. Every row that applies at every corner holds at the four crossings. The sensitivity estimate is at most 2.89 mV there (ff_passives_high), the least baseband margin is 132 mV (ss_hot_lowres), and the receiver draws up to 9.84 mW at ss_passives_low, where the low resistors raise every bias current.
+The shortest benches, the decode and the sensitivity estimate were run once more where the specification's ranges cross (``make crossings``): passives against transistors at 27 C and 1.8 V (ff_passives_high and ss_passives_low), slow and hot at the lowest supply with low resistors (ss_hot_lowres) and slow and cold at the highest supply with high resistors (ss_cold_high). The 5 mV decode and the power rows hold at tt alone, so their figures at the crossings are printed but are no fault. Every row that applies at every corner holds at the four crossings. The sensitivity estimate is at most 2.98 mV there (ff_passives_high), and at ss_cold_high, where the noise is highest, it lies between 1.87 and 2.42 mV over 16 samples. The least baseband margin is 124 mV (ss_hot_lowres), and the receiver draws up to 9.35 mW at ss_passives_low, where the low resistors raise every bias current.
 
 .. include:: crossings.rst
 
 Layout
 ------
 
-The drawn core is written by ``layout/core.py`` (``make layout``). Each cell is a stack of device rows with vertical metal3 trunks on its left, and every port is labelled on metal3 in the top cell. The squarer's signal and replica pairs share one row in common centroid with dummy fingers at both ends, the tails are interleaved a b b a, and the RC and coupling capacitors sit side by side. The balun pair is interleaved a b b a with dummies, and M1 is drawn as nine groups of ten fingers with substrate ties between the groups and its gate contacted at both ends. Both cells are clean in KLayout's and Magic's DRC and match their schematics in LVS (``signoff run signoff/squarer.toml`` and ``signoff/lna_core.toml``). The squarer covers 9279 um2 and the LNA core 13649 um2 (their bounding boxes).
+The drawn core is written by ``layout/core.py`` (``make layout``). Each cell is a stack of device rows with vertical metal3 trunks on its left, and every port is labelled on metal3 in the top cell. The squarer's signal and replica pairs share one row in common centroid with dummy fingers at both ends, the tails are interleaved a b b a, and the RC and coupling capacitors sit side by side. The balun pair is interleaved a b b a with dummies, and M1 is drawn as nine groups of ten fingers with substrate ties between the groups and its gate contacted at both ends. Both cells are clean in KLayout's and Magic's DRC and match their schematics in LVS (``signoff run signoff/squarer.toml`` and ``signoff/lna_core.toml``). The squarer covers 9588 um2 and the LNA core 13649 um2 (their bounding boxes).
 
 .. figure:: lna_core_layout.png
 
@@ -261,4 +262,4 @@ What the figures leave out
 
 The IP has no synthesised logic: the comparator's latch and clock buffer are transistor schematics in ``spice/comparator.spice``. So no OpenROAD flow is run, and there is no Liberty or timing view; DOUT's timing is the comparator_delay row and the signal interface of the README.
 
-ngspice's devices are silent in a transient, so bit_errors, eye_mv and offset_mv carry no noise, and the sensitivity estimate takes its noise from ``.noise``. The model's noise comes from the same ``.noise`` runs, with the comparator's own noise estimated from its input pair, so the specification's sensitivity is an estimate too. The model leaves out the comparator's kick and its aperture, and samples INP-INN at the CLK edge. The extraction is capacitance only, so the source and drain strips' resistance in the drawn core is not simulated. The power row holds at tt, where the receiver draws 7.73 mW; it draws 9.73 mW at ff_cold and 8.99 mW at ff_hot_low (decode, power_mw, ``signoff run signoff/tsumi.toml --release``), where the specification sets no limit.
+ngspice's devices are silent in a transient, so bit_errors, eye_mv and offset_mv carry no noise, and the sensitivity estimate takes its noise from ``.noise``. The model's noise comes from the same ``.noise`` runs, with the comparator's own noise estimated from its input pair, so the specification's sensitivity is an estimate too. The model takes the comparator's aperture as one delay fitted at one amplitude, and leaves out the kick, whose effect on the decision that delay carries only at 4 mV. The extraction is capacitance only, so the source and drain strips' resistance in the drawn core is not simulated. The power row holds at tt, where the receiver draws 7.40 mW; it draws 9.33 mW at ff_cold and 8.59 mW at ff_hot_low (decode, power_mw, ``signoff run signoff/tsumi.toml``), where the specification sets no limit.

@@ -234,3 +234,33 @@ The bias and threshold changes were given, with the specification alone, to a re
      - Minor
      - No fault: decode sums VDD and VDDD, 7.27 mW at tt.
      - Row power
+
+Review of the drawn receiver
+----------------------------
+
+The receiver with its core drawn was measured against its margins by simulation at the sign-off corners and over mismatch samples, each finding with its failing case. R38, R40 and R41 are closed or listed below. R39 and R42 (supply rejection and readiness after power-up), R43 to R47 (layout repairs for the next redraw of both cells) and the later findings on burst mode and synchronisation are open, for the work that builds those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R38
+     - One 4 mV pulse at ff_hot_low reads 31.6 mV above its zero level at the clock edge, but the comparator decides on 26.8 mV. The estimate read at the edge flatters the fast corners, and a sample whose slot 2.2 mV above its trip level at the edge was decided a zero gave no figure.
+     - Serious
+     - The estimate finds the threshold at which the comparator decides a one with each pulse present, against the same search on an empty slot, and a sample whose edge read and decision disagree gives a figure. The model's comparator decides on its input an aperture delay after the edge, fitted at each corner to such a search with a 4 mV pulse. The worst sample at ff_hot_low is 4.13 mV as decided (``signoff run signoff/tsumi.toml``), and that row is listed open (see the design failures, Sensitivity as decided at the weak corners).
+     - tests/test_sensitivity.py and tests/test_model.py; rows sensitivity_estimate, sensitivity_estimate_mismatch, sensitivity_estimate_mismatch_extremes, sensitivity and model_match
+   * - R40
+     - The estimate over samples ran at ss_hot and ff_hot_low, while the noise at the comparator is highest at ss_cold (3.5 mV rms) and at the crossing ss_cold_high.
+     - Moderate
+     - ss_cold joins the corners of the extremes row, and ``make crossings`` runs the estimate at ss_cold_high over 16 samples. The samples give 2.69 to 3.60 mV at ss_cold (``signoff run signoff/tsumi.toml``) and 1.87 to 2.42 mV at ss_cold_high (``make crossings``).
+     - Row sensitivity_estimate_mismatch_extremes; ``make crossings``, recorded in the crossings of the datasheet
+   * - R41
+     - Receive power passed on the nominal draw only: 7.73 mW nominal, 7.44 to 8.14 mW over the 16 decode samples at tt.
+     - Moderate
+     - A row on the 16 samples. IBLNA at 70 uA and the squarer's bias resistor in place of more squarer current give 7.40 mW nominal and 7.16 to 7.76 mW over the samples (``signoff run signoff/tsumi.toml``).
+     - Row power_mismatch

@@ -116,7 +116,7 @@ The balun's gain is its gm over its load capacitance, so it fell 1.8 dB at ss_co
 Baseband headroom at ff_hot_low
 -------------------------------
 
-At ff_hot_low the first baseband pair had 23 mV of Vds - Vdsat and the baseband gain fell to 8.3 (detector_noise), so a 4 mV pulse gave 11 mV at the comparator against 25 mV at tt. A first pair at L = 0.35 um with 25% lower loads lost gain at every corner (11.2 at tt, 4.4 at ff_hot_low), because the pairs' output resistance is what limits the gain. Three changes were kept. The squarer's gate bias resistor went from 34 to 49 um, so DET sits near 0.63 V instead of 0.50 V. The baseband tails moved to the PTAT loop. The first-stage loads rose to 4.8 kOhm, so that the second pair keeps its Vds. The least Vds - Vdsat in the baseband was then 124 mV at ff_hot_low and 186 mV at ss_hot (detector_noise, bb_headroom_mv). The smaller squarer pairs drawn later need more gate-source voltage, so DET sits lower, and the margin is now 56 mV at ff_hot_low and 169 mV at ss_hot (detector_noise in make datasheet), below the 100 mV that the second review asked for. The decode and sensitivity rows hold there. First-stage loads of 5.4 kOhm put the first pair back near triode at ff_hot_low and gave 3.84 mV of sensitivity there against 3.42 mV (sensitivity_estimate, trial copy).
+At ff_hot_low the first baseband pair had 23 mV of Vds - Vdsat and the baseband gain fell to 8.3 (detector_noise), so a 4 mV pulse gave 11 mV at the comparator against 25 mV at tt. A first pair at L = 0.35 um with 25% lower loads lost gain at every corner (11.2 at tt, 4.4 at ff_hot_low), because the pairs' output resistance is what limits the gain. Three changes were kept. The squarer's gate bias resistor went from 34 to 49 um, so DET sits near 0.63 V instead of 0.50 V. The baseband tails moved to the PTAT loop. The first-stage loads rose to 4.8 kOhm, so that the second pair keeps its Vds. The least Vds - Vdsat in the baseband was then 124 mV at ff_hot_low and 186 mV at ss_hot (detector_noise, bb_headroom_mv). The smaller squarer pairs drawn later need more gate-source voltage, so DET sits lower, and the margin is now 56 mV at ff_hot_low and 169 mV at ss_hot (detector_noise in make datasheet), below the 100 mV that the second review asked for. The decode and sensitivity rows hold there. First-stage loads of 5.4 kOhm put the first pair back near triode at ff_hot_low and gave 3.84 mV of sensitivity there against 3.42 mV (sensitivity_estimate, trial copy). The squarer's bias resistor now lifts DET by about 0.1 V at the same current (see Sensitivity as decided at the weak corners), and the least margin is 124 mV at ff_hot_low and at the crossing ss_hot_lowres (detector_noise, the ``signoff sim`` line of ``make datasheet``, and ``make crossings``).
 
 Threshold below the offset window
 ---------------------------------
@@ -127,6 +127,11 @@ Comparator offset against the noise
 -----------------------------------
 
 The trip point of 16 samples spreads with a sigma of 3.2 mV (sensitivity_estimate, tt), while the noise at the comparator input is 3.2 mV rms. The plan asks for an offset sigma at most a third of the noise, and for VTH at least 3.5 sigma of noise above the zero level of a part at 3 sigma of offset, which would need 20.7 mV. At that VTH a part at -3 sigma of offset would decide at 30 mV above its zeros at ff_hot_low, about the 33 mV that a 4 mV pulse gives there, so it would not reach 4 mV. The gain added in front of the comparator raised the noise there from 2.5 to 3.2 mV and left the offset unchanged. The 16 samples meet the sensitivity rows at VTH 18 mV, and the budget stays open. Closing it needs about three times the gain in front of the input coupling, or a larger comparator pair with its speed cost.
+
+Comparator offset sources
+-------------------------
+
+A gate source on one device at a time, in a trial bench of the comparator behind the baseband at tt, ranked the sources of the trip point's spread. The cross-coupled PMOS moved the trip point by 0.31 mV per mV and, at 1.2 um2, gave 2.4 mV of sigma. The input pair gave 1.5 mV. The first pair and loads of the baseband gave 1.3 mV, because their output offset changes how the baseband outputs answer the 0.45 V common-mode kick at each decision. The NMOS latch gave 0.4 mV, and every other device, the coupling resistors and the coupling capacitors less than 0.1 mV each. The cross-coupled PMOS went from 8 to 16 um (2.4 um2), and the trip point of 16 samples then spread by 2.1 mV at tt and 2.5 mV at ff_hot_low, against 2.5 and 2.7 mV before, with 0.95 ns at ss_cold (trial runs of the trip search and comparator_delay). Wider devices (24 and 32 um) gave 0.99 and 1.02 ns at ss_cold, high-Vt devices 1.30 ns and L = 0.3 um 2.38 ns, and a 12 um tail or a 60 um2 pair gave 1.11 to 1.31 ns, all past the 1 ns row. 100 fF from INP and INN to VSS removed the baseband's share and sped the decision to 0.90 ns at ss_cold, but the baseband bandwidth fell from 269 to 214 MHz at tt and the sensitivity estimate rose from 3.47 to 4.18 mV at ss_hot (bb_stability, sensitivity_estimate), so those capacitors were taken out. The offset stays well above a third of the noise, because the 1 ns delay at ss_cold leaves no room for larger devices. A preamplifier or an offset-cancelling phase would change the block diagram and has not been tried.
 
 Comparator delay at 0.1 mV
 --------------------------
@@ -152,6 +157,8 @@ Decision level read at the clock edge
 -------------------------------------
 
 The sensitivity estimate reads INP-INN at the rising CLK edge. Where the filtered pulse peaks early (1.06 ns after the pulse centre at ff_hot_low against 1.21 ns at tt, pulse_peak), the pulse is already falling while the comparator integrates, so the edge reads high. One of 16 samples at ff_hot_low was decided a zero with its 4 mV pulse 2.9 mV above its trip level at the edge, and the bench's side check gave no figure (signoff run signoff/tsumi.toml, row sensitivity_estimate_mismatch_extremes). Weighting INP-INN by the input pair's gm over the integration window read every slot low instead, because the comparator's own kick moves INP-INN in that window (trial copy of the post script). Folding each transistor's fingers into one device (see CI time below) gives every device one mismatch draw in place of one a finger, so the 16 seeds at each corner now draw other parts. With those, all 32 samples give a figure, from 3.12 to 3.94 mV (signoff run signoff/tsumi.toml), and the row is met. The edge read itself is unchanged. A part whose pulse falls steeply through the edge can still be decided against its edge level, and the bench's side check will then refuse its figure again. Finding each pulse's decision level by a threshold search with the pulse present would remove that, at about nine times the bench's run time.
+
+The estimate now finds each pulse's decision level by such a search, and the side check compares the long run's decisions with the searched levels instead (see Threshold search with a pulse present).
 
 Second baseband stage at L = 0.5 um
 -----------------------------------
@@ -192,3 +199,31 @@ Noise fit stopped on its evaluation limit
 -----------------------------------------
 
 Reading the model bench again showed that no least-squares fit was checked for convergence. On the planted fault lna_bias_mirror_half at tt, the fit of the DET-REF noise spectrum stopped on scipy's default limit of 900 evaluations, unconverged, and the bench took its parameters as they stood (``signoff run signoff/tsumi.toml --release``, fault runs: 3.51 mV at tt, and 4.85 to 5.53 mV at ss_hot, ss_cold and ff_hot_low, where the fault was caught). Every fit of the clean circuit at the five corners had converged, in at most 693 evaluations (the fits rerun on the release run's block data). Each fit now fails the bench unless it converges, and the noise fit, with its nine free parameters, may take 5,000 evaluations. The faulted fit at tt then converges in 1,892, its spectrum error stays at 0.904 dB, and the model gives the same 3.51 mV (``signoff sim signoff/tsumi.toml model --corner tt`` on a copy with the fault patched). The clean fits stop where they stopped before, so their figures do not move.
+
+Threshold search with a pulse present
+-------------------------------------
+
+The first search deck limited its step to 50 ps, as the trip search with no input had, and found a 4 mV pulse decided at 65.5 mV at tt against 74.1 mV with a 10 ps limit (``signoff sim signoff/tsumi.toml sensitivity_estimate --corner tt --samples 0`` on trial copies). The decision integrates the pulse over a few hundred picoseconds, which a 50 ps step does not resolve, and breakpoints from a source ticking over the pulse alone changed nothing. Every search now runs with a 10 ps limit. A search decided at the first clock edge after the operating point read the same pulse at 77.5 mV, 4% above a decision at the third edge, because no decision had kicked the coupling before it. A decision at the second edge, one empty slot after the first, reads within 0.8% of the third and costs a third less, so each trial now runs 22 ns.
+
+Sensitivity as decided at the weak corners
+------------------------------------------
+
+With the decision level found by the comparator, the estimate over 16 samples spans 3.56 to 4.23 mV at ff_hot_low, with 6 of 16 above 4 mV, 3.04 to 3.75 mV at ss_hot and 2.55 to 3.35 mV at ss_cold (``signoff sim signoff/tsumi.toml sensitivity_estimate --corner ss_hot,ff_hot_low,ss_cold --samples 16``, on the receiver as it was before this entry). At ff_hot_low the comparator decides on 80 to 90% of the level at the clock edge, the noise there is 1.8 mV rms, and the trip points spread from -9.6 to +0.6 mV, so the offset, not the noise, sets the worst parts. Each attempt below ran the same command.
+
+- The 16 um cross-coupled PMOS of Comparator offset sources: 3.57 to 4.25 mV at ff_hot_low, 5 of 16 above 4 mV, 3.04 to 3.72 at ss_hot and 2.55 to 3.35 at ss_cold.
+- The same with the cut of Receive power over mismatch in its first form (65 uA for the LNA, a 12.5 uA squarer reference and wider PTAT mirrors): 3.58 to 4.34 mV at ff_hot_low, 3.27 to 4.04 at ss_hot and 2.86 to 3.76 at ss_cold. The trip points at ff_hot_low spread with a sigma of 3.4 mV.
+- The 16 um PMOS, the squarer's bias resistor at 59 um in place of 49 um, which lifts DET by about 0.1 V at the same 10 uA and raises the least baseband margin at ff_hot_low from 56 to 124 mV (detector_noise), wider PTAT mirrors and 70 uA for the LNA: 3.33 to 4.13 mV at ff_hot_low, with 3 of 16 above 4 mV, 3.12 to 3.94 at ss_hot and 2.69 to 3.60 at ss_cold. This is the design now.
+
+Two other levers were measured and not kept. Moving the clock edge to 5.7, 5.9, 6.3 or 6.5 ns into the slot, in place of 6.1 ns, lost signal at ss_hot or at ff_hot_low (nominal draw: 3.89, 3.65, 3.99 and 4.46 mV at ff_hot_low and 4.37, 3.84, 3.58 and 3.65 mV at ss_hot, against 3.70 and 3.60 mV at 6.1 ns, ``--at clk_edge=...``). A lower VTH helps the ones everywhere, and the estimates of the last attempt recomputed for VTH at 16 mV give 4.00 mV at ff_hot_low. But VTH must stay at least 3.5 sigma of noise above the zeros of a part at 3 sigma of offset, which needs 18.8 mV at ss_cold, so it stays at 18 mV. The worst sample at ff_hot_low stays above 4 mV, and the row is listed open with 4.13 mV. Closing it needs the offset at the comparator brought near the 1.8 mV of noise at ff_hot_low, which resizing cannot do within the 1 ns delay, or about 1 dB more signal at ff_hot_low, which the power row leaves no current for.
+
+Receive power over mismatch
+---------------------------
+
+The receiver drew 7.73 mW at tt and 7.44 to 8.14 mW over 16 mismatch samples (decode), and one sample exceeded 8 mW. Most of the spread is M1, whose current spans 1.82 to 2.13 mA over the samples, from the 80 uA reference and the four-finger diode in the LNA core. Each current was first cut alone, with the estimate read at the clock edge at tt, ss_hot, ss_cold and ff_hot_low (trial copies of bias.spice and bbamp.spice, before the estimate took the comparator's decision):
+
+- IBLNA at 70 uA: 7.32 mW, and 2.57, 3.77, 3.29 and 3.64 mV, against 2.40, 3.47, 3.02 and 3.43 mV before.
+- IBBAL at 40 uA: 7.27 mW, and 2.70, 3.88, 3.46 and 3.75 mV.
+- Both baseband tails at 225 uA: 7.47 mW, and 2.67, 3.84, 3.48 and 3.47 mV.
+- One baseband tail at 250 uA: 7.64 mW, and 2.47 to 3.58 mV (second stage) or 2.50 to 3.59 mV (first stage).
+
+M1 costs least, about 0.75 mV at ss_hot for each mW saved, against 0.9 for the balun and 1.3 for the baseband. More current in the first baseband stage put its pair near triode at ff_hot_low (4.52 mV there). A squarer reference of 15 uA raised DET by about 0.11 V and bought 0.18 mV at ss_hot and 0.30 mV at ff_hot_low, but pushed its PMOS source into triode at ss_hot and ff_hot_low. The squarer's bias resistor now lifts DET instead, at the same current, the PTAT mirrors are twice as wide for a lower Vdsat, and IBLNA is 70 uA, about 1.8 mA in M1 at tt. The receiver then draws 7.40 mW at tt and 7.16 to 7.76 mW over 16 samples (``signoff sim signoff/tsumi.toml decode --corner tt --samples 16``). The 0.3 mW of a delay line would leave the highest sample at 8.06 mW, so that budget is still short by about 0.1 mW.

@@ -21,10 +21,11 @@ BENCHES = {
     "decode": ("bit_errors", "eye_mv", "offset_mv", "dout_delay_ns", "power_mw"),
     "decode_long": ("bit_errors", "eye_mv", "dout_delay_ns", "power_mw"),
     "detector_noise": ("sigma_uv", "noise_to_threshold", "det_sigma_uv", "bb_input_uv", "bb_gain_20mhz", "bb_headroom_mv"),
-    "sensitivity_estimate": ("sensitivity_mv", "sigma_mv", "comparator_noise_mv", "offset_mv", "zero_margin_sigma"),
+    "sensitivity_estimate": ("sensitivity_mv", "sigma_mv", "comparator_noise_mv", "offset_mv", "zero_margin_sigma",
+                             "decided_4mv_mv", "decided_to_edge_4mv"),
     "bb_stability": ("overshoot_pct", "bw_mhz", "rise_ps"),
     "comparator_delay": ("delay_1mv_ns", "delay_100uv_ns"),
-    "model": ("sensitivity_mv", "detector_error_db", "noise_mv", "model_noise_mv"),
+    "model": ("sensitivity_mv", "detector_error_db", "noise_mv", "model_noise_mv", "cmp_aperture", "decided_to_edge_4mv"),
     "block_power": ("total_mw", "lna_mw", "squarer_mw", "bbamp_mw", "comparator_mw", "bias_mw", "split_error_pct"),
 }
 

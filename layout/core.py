@@ -326,7 +326,7 @@ def squarer(layout):
     RC = 15.0                                       # xcd, xcr
     RES_W = 0.35
     RF, RP, RN = 200.0, 200.0, 200.0                # xrf, xrp, xrn, eight segments each
-    RQ = 49.0                                       # xrq, two segments
+    RQ = 59.0                                       # xrq, two segments
 
     sheet = Sheet(layout, "squarer")
     x0 = 0.0

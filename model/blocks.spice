@@ -12,12 +12,12 @@ tsumi model block runs
 * single pulses of 2, 4, 6 and 10 mv at the port, centred at 35, 65, 95 and 125 ns
 vsym sym 0 pwl 0 0 19.99n 0 20.01n 2m 49.99n 2m 50.01n -4m 79.99n -4m 80.01n 6m 109.99n 6m 110.01n -10m
 vscale scale 0 2
-* and one pulse of the size in vsingle in slot 2, centred at 25 ns, for the comparator's aperture
+* and one pulse of the size in vsingle in slot 1, centred at 15 ns, for the comparator's aperture
 vsingle single 0 dc 0
-vwindow window 0 pwl 0 0 19.99n 0 20.01n 1 29.99n 1 30.01n 0
+vwindow window 0 pwl 0 0 9.99n 0 10.01n 1 19.99n 1 20.01n 0
 bemf emf 0 v = v(scale) * v(sym) * exp(-pulse_a * (time - 30n*floor((time + 10n)/30n) - 5n)^2)
 + * cos(2*pi*4e9*(time - 30n*floor((time + 10n)/30n) - 5n))
-+ + 2 * v(single) * v(window) * exp(-pulse_a * (time - 25n)^2) * cos(2*pi*4e9*(time - 25n))
++ + 2 * v(single) * v(window) * exp(-pulse_a * (time - 15n)^2) * cos(2*pi*4e9*(time - 15n))
 vnoise emf emfac dc 0 ac 1
 rsrc emfac rfin 50 $ antenna
 
@@ -124,7 +124,7 @@ repeat 9
   setplot const
   let middle = (low + high)/2
   alter vvth dc = $&middle
-  tran 10p 32n 0 10p
+  tran 10p 22n 0 10p
   let held = v(dout)[length(v(dout)) - 1]
   set decided = "$&held"
   setplot const
@@ -138,7 +138,7 @@ let trip = (low + high)/2
 let trip_mv = 1e3*trip
 echo "trip_mv = $&trip_mv" >> scalars.txt
 
-* the threshold at which a 4 mv pulse in slot 2 is decided a one, bracketed about the chain's level
+* the threshold at which a 4 mv pulse in slot 1 is decided a one at the second edge, bracketed about the chain's level
 alter vsingle dc = 4e-3
 let low = trip + 0.5*$chain_level - 2e-3
 let high = trip + 1.5*$chain_level + 2e-3
@@ -148,7 +148,7 @@ repeat 9
   setplot const
   let middle = (low + high)/2
   alter vvth dc = $&middle
-  tran 10p 32n 0 10p
+  tran 10p 22n 0 10p
   let held = v(dout)[length(v(dout)) - 1]
   set decided = "$&held"
   setplot const

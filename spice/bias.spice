@@ -11,8 +11,8 @@ xmp2 pbg pbg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=
 xmn3 nbgp nbgp VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ weak inversion at 5 ua
 xmn4 pbgp nbgp rptat VSS sky130_fd_pr__nfet_01v8 w=320 l=1 nf=32 ad=92.8 as=92.8 pd=658.56 ps=658.56 $ eight times mn3, n ut ln(8) across r2
 xr2 rptat VSS VSS sky130_fd_pr__res_high_po w=0.69 l=31.38 $ sets 5 ua
-xmp3 nbgp pbgp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of mp1 at half the current
-xmp4 pbgp pbgp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches mp3
+xmp3 nbgp pbgp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ as wide as mp1 at half the current, low vdsat for the ptat outputs
+xmp4 pbgp pbgp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ matches mp3
 
 * start-up
 xms1 st VSS stpull VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up, well under 1 ua
@@ -25,10 +25,10 @@ xms7 stp nbgp VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=8
 xms8 pbgp stp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls pbgp low while stp is high
 
 * outputs
-xmp5 IBLNA pbg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28 $ eight times mp2 for 80 ua, so the lna diode can have four fingers
-xmp6 IBBAL pbgp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ ten times mp4 for 50 ua ptat, whose 1/r holds the capacitively loaded balun better than constant gm
-xmp7 IBSQ pbgp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ twice mp4 for 10 ua
-xmp8 nsink pbgp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ four times mp4 for 20 ua ptat, less load drop in the baseband at low resistance
+xmp5 IBLNA pbg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=140 l=2 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12 $ seven times mp2 for 70 ua, about 1.8 ma in m1 at tt
+xmp6 IBBAL pbgp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ ten times mp4 for 50 ua ptat, whose 1/r holds the capacitively loaded balun better than constant gm
+xmp7 IBSQ pbgp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ twice mp4 for 10 ua
+xmp8 nsink pbgp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ four times mp4 for 20 ua ptat, less load drop in the baseband at low resistance
 xmn6 nsink nsink VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ low overdrive so that ibbb can sit near 0.3 v
 xmn5 IBBB nsink VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matches mn6
 

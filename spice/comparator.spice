@@ -14,8 +14,8 @@ xmc3p clkn CLK VDDD VDDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32
 xmt tail clkn VDDD VDDD sky130_fd_pr__pfet_01v8 w=40.0 l=0.15 nf=4 ad=11.6 as=11.6 pd=80.16 ps=80.16 $ evaluates while clk is high, keeps the tail near vddd under the wide pair
 xmip xp INP tail VDDD sky130_fd_pr__pfet_01v8 w=120.0 l=0.25 nf=20 ad=34.8 as=34.8 pd=251.6 ps=251.6 $ 30 um2 for the offset, short and wide so the drains slew within 200 ps at ss
 xmin xn INN tail VDDD sky130_fd_pr__pfet_01v8 w=120.0 l=0.25 nf=20 ad=34.8 as=34.8 pd=251.6 ps=251.6 $ matches xmip
-xmlp outp outn xp VDDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ minimum l for regeneration speed
-xmln outn outp xn VDDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matches xmlp
+xmlp outp outn xp VDDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 2.4 um2 for the offset at minimum l; longer l was worse
+xmln outn outp xn VDDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ matches xmlp
 xmnp outp outn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vt joins the regeneration earlier
 xmnn outn outp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmnp
 xmr1 outp clkn VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clears outp within the low half cycle

@@ -5,7 +5,7 @@ xcin GIN gate sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pf dc block, large agai
 xrbias IBLNA gate VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kohm, keeps the bias branch off the input
 xm1 drain1 gate SRC VSS sky130_fd_pr__nfet_01v8 w=279 l=0.15 nf=90 ad=80.91 as=80.91 pd=331.2 ps=331.2 $ cgs for lg near 5 nh, fingers as wide as those of m3
 xm2 LOUT VDD drain1 VSS sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=40 ad=40.6 as=40.6 pd=163.2 ps=163.2 $ half of m1 to keep lout light, gate at vdd leaves m1 0.9 v
-xm3 IBLNA IBLNA VSS VSS sky130_fd_pr__nfet_01v8 w=12.4 l=0.15 nf=4 ad=3.6 as=3.6 pd=14.72 ps=14.72 $ four fingers of m1 for matching, 80 ua sets about 2.0 ma
+xm3 IBLNA IBLNA VSS VSS sky130_fd_pr__nfet_01v8 w=12.4 l=0.15 nf=4 ad=3.6 as=3.6 pd=14.72 ps=14.72 $ four fingers of m1 for matching, 70 ua sets about 1.8 ma
 
 * load de-q
 xrdq VDD LOUT VSS sky130_fd_pr__res_high_po w=1.41 l=2.05 $ about 740 ohm, with the loss of ld a 500 ohm tank that sets the stage gain and holds mu above 1

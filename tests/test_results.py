@@ -86,7 +86,8 @@ def test_a_subset_of_benches(tmp_path, capsys):
 def test_a_sample_whose_post_script_declined_shows_without_a_figure(tmp_path):
     for sample, value in ((1, 3.1), (2, 3.6)):
         run(tmp_path, "sensitivity_estimate", f"ss_hot_sample_{sample}",
-            [f"sensitivity_mv = {value}", "sigma_mv = 3", "comparator_noise_mv = 0.1", "offset_mv = 1", "zero_margin_sigma = 5"])
+            [f"sensitivity_mv = {value}", "sigma_mv = 3", "comparator_noise_mv = 0.1", "offset_mv = 1", "zero_margin_sigma = 5",
+             "decided_4mv_mv = 30", "decided_to_edge_4mv = 0.9"])
     run(tmp_path, "sensitivity_estimate", "ss_hot_sample_3", ["sigma_mv = 3"])
     run(tmp_path, "sensitivity_estimate", "ss_hot_sample_3", ["sensitivity: no estimate, the zeros alone give a BER of 0.003"], log="post.log")
     lines = results.rows(results.collect([tmp_path], "sensitivity_estimate"), ["sensitivity_mv"])

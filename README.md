@@ -22,7 +22,7 @@ The comparator inputs are AC-coupled from the baseband with a 50 ns time constan
 
 ## Key results
 
-The LNA core and the squarer are drawn (`layout/core.py`), and every figure below simulates their extraction (capacitance only) with the other blocks as schematics, from the release run `signoff run signoff/tsumi.toml --release` (see Release below). The two model rows come from the model bench of the same run at the five corners. The limits are those of the specification, and the rows marked as the project's are its own. The datasheet in [doc/datasheet.rst](doc/datasheet.rst) has each corner.
+The LNA core and the squarer are drawn (`layout/core.py`), and every figure below simulates their extraction (capacitance only) with the other blocks as schematics, from the sign-off run `signoff run signoff/tsumi.toml` on the working tree of the commit that brought the decision-level estimate (see Sign-off state below). The two model rows come from the model bench of the same run at the five corners. The limits are those of the specification, and the rows marked as the project's are its own. The datasheet in [doc/datasheet.rst](doc/datasheet.rst) has each corner.
 
 | Parameter | Condition | Limit | Worst over corners | At |
 |---|---|---|---|---|
@@ -30,22 +30,23 @@ The LNA core and the squarer are drawn (`layout/core.py`), and every figure belo
 | Bit errors, 16 mismatch samples | 10 mV peak | 0 | 0 | tt |
 | Bit errors | 5 mV peak | 0 | 0 | tt |
 | Bit errors, 40 ones then 10 zeros (project) | 10 mV peak | 0 | 0 | ff_cold |
-| Receive power | 10 mV pattern | at most 8 mW | 7.73 mW | tt |
-| Gain, input port to squarer input | 3.5 to 4.5 GHz | at least 10 dB | 28.1 dB | ss_cold |
-| Noise figure | 3.5 to 4.5 GHz, 290 K | at most 6 dB | 4.58 dB | ss_hot |
+| Receive power | 10 mV pattern | at most 8 mW | 7.40 mW | tt |
+| Receive power, 16 mismatch samples (project) | 10 mV pattern | at most 8 mW | 7.76 mW | tt |
+| Gain, input port to squarer input | 3.5 to 4.5 GHz | at least 10 dB | 27.4 dB | ss_cold |
+| Noise figure | 3.5 to 4.5 GHz, 290 K | at most 6 dB | 4.84 dB | ss_hot |
 | S11 | 3.5 to 4.5 GHz | at most -6 dB | -7.55 dB | ff_hot_low |
 | Stability factor mu | 0.1 to 20 GHz | at least 1 | 1.08 | ss_hot |
-| Baseband step overshoot | every corner | at most 20% | 6.7% | ss_cold |
-| Baseband step overshoot, 16 mismatch samples | | at most 20% | 3.1% | tt |
-| Bias start-up settling, both loops | 1 us ramp, and from zero current | at most 2 us | 1.39 us | ss_cold |
-| CLK to DOUT at 1 mV overdrive (project) | | at most 1 ns | 0.96 ns | ss_cold |
-| Sensitivity estimate, BER 1e-3 (project) | transistors, noise from .noise | at most 4 mV | 3.47 mV | ss_hot |
-| Sensitivity estimate, 16 mismatch samples (project) | | at most 4 mV | 2.66 mV | tt |
-| Sensitivity estimate, 16 samples at ss_hot and ff_hot_low (project) | | at most 4 mV | 3.94 mV | ss_hot |
-| Sensitivity, BER 1e-3 (model) | worst corner | at most 4 mV | 3.51 mV | ss_hot, ff_hot_low |
-| Model against transistors | filtered detector peak, 4 and 10 mV | within 1.5 dB | +1.28 dB | ss_cold |
+| Baseband step overshoot | every corner | at most 20% | 7.0% | ss_cold |
+| Baseband step overshoot, 16 mismatch samples | | at most 20% | 3.6% | tt |
+| Bias start-up settling, both loops | 1 us ramp, and from zero current | at most 2 us | 1.43 us | ss_cold |
+| CLK to DOUT at 1 mV overdrive (project) | | at most 1 ns | 0.95 ns | ss_cold |
+| Sensitivity estimate, BER 1e-3 (project) | transistors, as the comparator decides, noise from .noise | at most 4 mV | 3.59 mV | ff_hot_low |
+| Sensitivity estimate, 16 mismatch samples (project) | | at most 4 mV | 2.82 mV | tt |
+| Sensitivity estimate, 16 samples at ss_hot, ff_hot_low and ss_cold (project) | | at most 4 mV | 4.13 mV, missed and listed | ff_hot_low |
+| Sensitivity, BER 1e-3 (model) | worst corner | at most 4 mV | 3.74 mV | ff_hot_low |
+| Model against transistors | filtered detector peak, 4 and 10 mV | within 1.5 dB | +1.10 dB | ss_cold |
 
-The sensitivity estimate is not the specification's row, which the receiver's model will judge. ngspice's devices are silent in a transient, so the estimate takes single pulses through the transistors, reads the comparator input at the clock edge, and takes the noise from `.noise` with the comparator's own noise estimated from its input pair. `signoff/lna_core.toml` and `signoff/squarer.toml` hold the gain and the 10 mV decode with each drawn block, with DRC in KLayout and Magic and LVS on both cells.
+The sensitivity estimate is not the specification's row, which the receiver's model judges. ngspice's devices are silent in a transient, so the estimate takes single pulses through the transistors and finds the level at which the comparator itself decides each one, by a threshold search with the pulse present against the same search on an empty slot. The noise comes from `.noise`, with the comparator's own noise estimated from its input pair. The model's comparator decides on its input an aperture delay after the clock edge, fitted at each corner to the same kind of search. Over the 16 samples at ff_hot_low, 3 of 16 parts need more than 4 mV as decided (worst 4.13 mV), because the comparator's trip point there spreads with a sigma of 3.7 mV against 2.2 mV rms of noise. `signoff/lna_core.toml` and `signoff/squarer.toml` hold the gain and the 10 mV decode with each drawn block, with DRC in KLayout and Magic and LVS on both cells.
 
 ## Signal interface
 
@@ -54,7 +55,7 @@ The sensitivity estimate is not the specification's row, which the receiver's mo
 | RFIN | input | RF | 50 Ohm antenna input, DC-blocked inside |
 | CLK | input | VDDD | 100 MHz sampling clock, 1.8 V CMOS; the comparator samples on the rising edge |
 | VTH | input | VSS | Decision threshold, 0 to 100 mV; no DC current; 18 mV, set once at tt |
-| DOUT | output | VDDD | Received bit, valid from 1 ns after a rising CLK edge until the next rising edge, for at least 1 mV of overdrive at the comparator input (0.96 ns at ss_cold); at 0.1 mV it settles 1.15 ns after the edge at ss_cold (comparator_delay) |
+| DOUT | output | VDDD | Received bit, valid from 1 ns after a rising CLK edge until the next rising edge, for at least 1 mV of overdrive at the comparator input (0.95 ns at ss_cold, comparator_delay) |
 | VDD | supply | | Analog supply, 1.62 to 1.98 V, 105 pF of decoupling inside |
 | VDDD | supply | | Comparator, latch and clock buffer supply, same voltage as VDD, 24 pF inside |
 | VSS | ground | | |
@@ -68,26 +69,26 @@ make        # the decode bench at tt (10 mV and 5 mV), then the detector noise e
 make test   # the unit tests, then signoff run on every configuration in signoff/
 ```
 
-`signoff` is the project's sign-off command, and only a run whose last line reads SIGNOFF PASS is signed off. Other targets are `make layout` (the GDS of the drawn core), `make corners` (every small-signal, start-up and noise bench at the five corners), `make crossings` (the shortest benches, the decode and the estimate at the four crossings in `bench/crossings.toml`), `make model` (the model bench at tt), `make datasheet`, which runs those, a whole sign-off of every configuration and the noise, pulse and block power benches, and writes the datasheet's tables, and `make plots`, which runs the small-signal benches and the model at the five corners and the decode and block power benches at tt, and redraws the PNG plots in `doc/` (about 15 minutes, most of it the model's bit error rate curves in Icarus).
+`signoff` is the project's sign-off command, and only a run whose last line reads SIGNOFF PASS is signed off. Other targets are `make layout` (the GDS of the drawn core), `make corners` (every small-signal, start-up and noise bench at the five corners), `make crossings` (the shortest benches, the decode and the estimate at the four crossings in `bench/crossings.toml`, and the estimate over 16 samples at ss_cold_high), `make model` (the model bench at tt), `make datasheet`, which runs those, a whole sign-off of every configuration and the noise, pulse and block power benches, and writes the datasheet's tables, and `make plots`, which runs the small-signal benches and the model at the five corners and the decode and block power benches at tt, and redraws the PNG plots in `doc/` (about 15 minutes, most of it the model's bit error rate curves in Icarus).
 
-### Release
+### Sign-off state
 
-`signoff run --release` was run once on each configuration, on the working tree of the commit that brought `make plots` and the block power bench, and each ended with SIGNOFF PASS. The receiver that decode drives was moved into `bench/receiver_rig.spice` after those runs, so that the block power bench shares it; decode and block_power at tt gave the same figures before and after (`signoff sim signoff/tsumi.toml decode block_power --corner tt --samples 0`).
+`signoff run` was run on each configuration on the working tree of the commit that brought the decision-level estimate. The two drawn blocks end with SIGNOFF PASS. The receiver's configuration ends with SIGNOFF OPEN, because one of its project rows is missed and listed in `signoff/pending`, so no release run was made and none is claimed.
 
 | Configuration | Verdict | Wall time | CPU time (user and system) |
 |---|---|---|---|
-| `signoff/tsumi.toml` | SIGNOFF PASS: spec 18 of 18, goals 2 of 2 (model_to_estimate 1.010), faults 3 of 3 | 22.8 min | 108.1 min |
-| `signoff/lna_core.toml` | SIGNOFF PASS: spec 2 of 2, DRC and LVS; no fault is listed | 0.3 min | 0.4 min |
-| `signoff/squarer.toml` | SIGNOFF PASS: spec 2 of 2, DRC and LVS, fault 1 of 1 | 1.5 min | 4.2 min |
+| `signoff/tsumi.toml` | SIGNOFF OPEN: spec 18 of 19 (sensitivity_estimate_mismatch_extremes open, 4.13 mV at ff_hot_low), goals 2 of 2 (model_to_estimate 1.041), faults 3 of 3 | 15.0 min, without the model fault | 114.5 min, without the model fault |
+| `signoff/lna_core.toml` | SIGNOFF PASS: spec 2 of 2, DRC and LVS; no fault is listed | 0.1 min | 0.3 min |
+| `signoff/squarer.toml` | SIGNOFF PASS: spec 2 of 2, DRC and LVS, fault 1 of 1 | 0.6 min | 2.5 min |
 
-The times were measured with `/usr/bin/time` around each release run on this machine's 8 cores, the two block configurations while the receiver's fault runs went on beside them. `make test`, and so `.ci/run`, prints the same three figures for each configuration it signs off. tsumi's time is about half its specification rows (11.8 min, most of it the mismatch samples and the model at five corners) and half its faults (11.0 min, most of it the model fault, which refits and searches the model at the five corners two at a time).
+The times were measured with `/usr/bin/time` around each run on this machine's 8 cores. In that run the model fault's patch no longer applied to the bias block and was refreshed; the three faults were then run alone (`signoff run signoff/tsumi.toml --only faults`), and each was caught. `make test`, and so `.ci/run`, prints the same three figures for each configuration it signs off.
 
-What still stands in `signoff/pending`, and why. It holds no row of the specification: every row is met, and the 2 mV stretch row of the model's sensitivity, which gates nothing, is missed and printed (3.51 mV at ss_hot). It holds three budgets of the plan, the project's own rows, which no sign-off check judges; the rows that they feed all hold. Each has at least three attempts recorded in `doc/failures.rst`, under the sections named below, with the analysis of what closing it would take:
-- gain_spread_budget: the signal at the comparator at the clock edge for a 4 mV pulse spans -7.5 dB (ff_hot_low) to +6.8 dB (ff_cold) around tt, against 3 dB (recomputed from the sensitivity_estimate runs of the tsumi release run). Attempts: "Constant-gm core on short devices" (the spread grew), "Balun on the constant-gm current" (the balun's tail on the PTAT loop, kept; M1 on it lost 2 dB at ff_hot_low and was not kept), "Gain spread over the corners". Neither M1 in moderate inversion nor the weak-inversion baseband pairs keep gm times their load constant when the bias current follows the corner.
-- offset_budget: the comparator's trip point over 16 samples at tt has a sigma of 2.5 mV about a mean of -2.9 mV (decode, offset_mv, the same release run), against a third of the 3.2 mV of noise at its input (detector_noise, sigma_uv, at tt). Attempts: "Comparator offset" (a 40 and a 48 um2 pair, longer cross-coupled devices, four times the latch area), "Comparator kick" (two ways of cancelling the kick, both worse), "Comparator offset against the noise". Closing it needs about three times the gain in front of the input coupling, or a larger pair with its speed cost, or a trim.
-- baseband_headroom: the least Vds - Vdsat in the baseband is 56 mV at ff_hot_low (detector_noise, bb_headroom_mv, the `signoff sim` line of `make datasheet`), against 100 mV. Attempts: "Baseband headroom at ff_hot_low" (a shorter first pair with lower loads lost gain at every corner; DET raised, tails on the PTAT loop and higher first loads gave 124 mV before the squarer was drawn; 5.4 kOhm loads cost 0.4 mV of sensitivity at ff_hot_low).
+What still stands in `signoff/pending`, and why. It holds no row of the specification: every row is met, and the 2 mV stretch row of the model's sensitivity, which gates nothing, is missed and printed (3.74 mV at ff_hot_low). It holds one row of the project's own configuration and two budgets of the plan, each with its attempts recorded in `doc/failures.rst` under the sections named below:
+- sensitivity_estimate_mismatch_extremes: over 16 samples at ff_hot_low the estimate as decided reaches 4.13 mV, and 3 of 16 samples exceed 4 mV; ss_hot (3.94 mV) and ss_cold (3.60 mV) hold. Attempts: "Sensitivity as decided at the weak corners" (larger cross-coupled devices, the first power cut, the raised detector level with the second power cut; the clock phase and VTH measured and not moved). The trip point at ff_hot_low spreads with a sigma of 3.7 mV against 2.2 mV rms of noise. Closing it needs an offset-cancelling comparator or a preamplifier, a change to the block diagram, or about 1 dB more signal at ff_hot_low, for which the power row leaves no current.
+- gain_spread_budget: the signal for a 4 mV pulse as the comparator decides it spans -7.3 dB (ff_hot_low) to +6.5 dB (ff_cold) around tt, against 3 dB. Attempts: "Constant-gm core on short devices", "Balun on the constant-gm current", "Gain spread over the corners". Neither M1 in moderate inversion nor the weak-inversion baseband pairs keep gm times their load constant when the bias current follows the corner.
+- offset_budget: the comparator's trip point over 16 samples at tt has a sigma of 2.4 mV about a mean of -1.9 mV (decode, offset_mv), against a third of the 3.4 mV of noise at its input. Attempts: "Comparator offset", "Comparator kick", "Comparator offset against the noise", "Comparator offset sources" (the cross-coupled PMOS, the largest source, doubled; larger devices miss the 1 ns delay row).
 
-These are misses of the plan's budgets, not rows of the specification, so the release verdict does not rest on them; whether any of them is marked out of reach is for the lock's owner.
+The baseband headroom budget of the plan is now met: the least Vds - Vdsat in the baseband is 124 mV, at ff_hot_low, over the five corners (detector_noise, bb_headroom_mv, the `signoff sim` line of `make datasheet`), since the squarer's bias resistor lifts DET by about 0.1 V.
 
 Magic extracts every finger of a drawn transistor as its own device, which made one decode run about five times slower than on the schematic, so `make pex` folds parallel fingers into one kit device with m and mult (`layout/fingers.py`) and every configuration simulates that netlist, with all of Magic's wiring capacitance.
 
@@ -109,4 +110,4 @@ Magic extracts every finger of a drawn transistor as its own device, which made 
 
 `xschem/tsumi_rx.sym` places the receiver in an xschem schematic. Its pins are those of the signal interface, in the order of the subcircuit in `spice/tsumi_rx.spice`, which the netlist of the schematic above it must include together with the SKY130 models (`.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`). The input and load coils are models in `spice/coil.spice` and stay outside the drawn core. VTH is driven by a quiet DC source set once at 18 mV.
 
-Pulse synchronisation and burst-mode power gating with a fast wake-up are planned beyond this receiver.
+Pulse synchronisation and burst-mode power gating with a fast wake-up are planned beyond this receiver. The receive power leaves 0.24 mW under 8 mW for the highest of the 16 samples, short of the 0.3 mW that a delay line will need.
