@@ -116,7 +116,7 @@ The balun's gain is its gm over its load capacitance, so it fell 1.8 dB at ss_co
 Baseband headroom at ff_hot_low
 -------------------------------
 
-At ff_hot_low the first baseband pair had 23 mV of Vds - Vdsat and the baseband gain fell to 8.3 (detector_noise), so a 4 mV pulse gave 11 mV at the comparator against 25 mV at tt. A first pair at L = 0.35 um with 25% lower loads lost gain at every corner (11.2 at tt, 4.4 at ff_hot_low), because the pairs' output resistance is what limits the gain. Three changes were kept. The squarer's gate bias resistor went from 34 to 49 um, so DET sits near 0.63 V instead of 0.50 V. The baseband tails moved to the PTAT loop. The first-stage loads rose to 4.8 kOhm, so that the second pair keeps its Vds. The least Vds - Vdsat in the baseband was then 124 mV at ff_hot_low and 186 mV at ss_hot (detector_noise, bb_headroom_mv). The smaller squarer pairs drawn later need more gate-source voltage, so DET sits lower, and the margin is now 56 mV at ff_hot_low and 169 mV at ss_hot (detector_noise in make datasheet), below the 100 mV that the second review asked for. The decode and sensitivity rows hold there. First-stage loads of 5.4 kOhm put the first pair back near triode at ff_hot_low and gave 3.84 mV of sensitivity there against 3.42 mV (sensitivity_estimate, trial copy). The squarer's bias resistor now lifts DET by about 0.1 V at the same current (see Sensitivity as decided at the weak corners), and the least margin is 124 mV at ff_hot_low and at the crossing ss_hot_lowres (detector_noise, the ``signoff sim`` line of ``make datasheet``, and ``make crossings``).
+At ff_hot_low the first baseband pair had 23 mV of Vds - Vdsat and the baseband gain fell to 8.3 (detector_noise), so a 4 mV pulse gave 11 mV at the comparator against 25 mV at tt. A first pair at L = 0.35 um with 25% lower loads lost gain at every corner (11.2 at tt, 4.4 at ff_hot_low), because the pairs' output resistance is what limits the gain. Three changes were kept. The squarer's gate bias resistor went from 34 to 49 um, so DET sits near 0.63 V instead of 0.50 V. The baseband tails moved to the PTAT loop. The first-stage loads rose to 4.8 kOhm, so that the second pair keeps its Vds. The least Vds - Vdsat in the baseband was then 124 mV at ff_hot_low and 186 mV at ss_hot (detector_noise, bb_headroom_mv). The smaller squarer pairs drawn later need more gate-source voltage, so DET sits lower, and the margin is now 56 mV at ff_hot_low and 169 mV at ss_hot (detector_noise in make datasheet), below the 100 mV that the second review asked for. The decode and sensitivity rows hold there. First-stage loads of 5.4 kOhm put the first pair back near triode at ff_hot_low and gave 3.84 mV of sensitivity there against 3.42 mV (sensitivity_estimate, trial copy). The squarer's bias resistor now lifts DET by about 80 mV at tt at the same current (see Sensitivity as decided at the weak corners), and the least margin is 124 mV at ff_hot_low and at the crossing ss_hot_lowres (detector_noise, the ``signoff sim`` line of ``make datasheet``, and ``make crossings``).
 
 Threshold below the offset window
 ---------------------------------
@@ -212,7 +212,7 @@ With the decision level found by the comparator, the estimate over 16 samples sp
 
 - The 16 um cross-coupled PMOS of Comparator offset sources: 3.57 to 4.25 mV at ff_hot_low, 5 of 16 above 4 mV, 3.04 to 3.72 at ss_hot and 2.55 to 3.35 at ss_cold.
 - The same with the cut of Receive power over mismatch in its first form (65 uA for the LNA, a 12.5 uA squarer reference and wider PTAT mirrors): 3.58 to 4.34 mV at ff_hot_low, 3.27 to 4.04 at ss_hot and 2.86 to 3.76 at ss_cold. The trip points at ff_hot_low spread with a sigma of 3.4 mV.
-- The 16 um PMOS, the squarer's bias resistor at 59 um in place of 49 um, which lifts DET by about 0.1 V at the same 10 uA and raises the least baseband margin at ff_hot_low from 56 to 124 mV (detector_noise), wider PTAT mirrors and 70 uA for the LNA: 3.33 to 4.13 mV at ff_hot_low, with 3 of 16 above 4 mV, 3.12 to 3.94 at ss_hot and 2.69 to 3.60 at ss_cold. This is the design now.
+- The 16 um PMOS, the squarer's bias resistor at 59 um in place of 49 um, which lifts DET by about 80 mV at tt at the same 10 uA (0.573 to 0.653 V, operating point of the decode deck at tt with the resistor at each length) and raises the least baseband margin at ff_hot_low from 56 to 124 mV (detector_noise), wider PTAT mirrors and 70 uA for the LNA: 3.33 to 4.13 mV at ff_hot_low, with 3 of 16 above 4 mV, 3.12 to 3.94 at ss_hot and 2.69 to 3.60 at ss_cold. This is the design now.
 
 Two other levers were measured and not kept. Moving the clock edge to 5.7, 5.9, 6.3 or 6.5 ns into the slot, in place of 6.1 ns, lost signal at ss_hot or at ff_hot_low (nominal draw: 3.89, 3.65, 3.99 and 4.46 mV at ff_hot_low and 4.37, 3.84, 3.58 and 3.65 mV at ss_hot, against 3.70 and 3.60 mV at 6.1 ns, ``--at clk_edge=...``). A lower VTH helps the ones everywhere, and the estimates of the last attempt recomputed for VTH at 16 mV give 4.00 mV at ff_hot_low. But VTH must stay at least 3.5 sigma of noise above the zeros of a part at 3 sigma of offset, which needs 18.8 mV at ss_cold, so it stays at 18 mV. The worst sample at ff_hot_low stays above 4 mV, and the row is listed open with 4.13 mV. Closing it needs the offset at the comparator brought near the 1.8 mV of noise at ff_hot_low, which resizing cannot do within the 1 ns delay, or about 1 dB more signal at ff_hot_low, which the power row leaves no current for.
 
@@ -227,3 +227,18 @@ The receiver drew 7.73 mW at tt and 7.44 to 8.14 mW over 16 mismatch samples (de
 - One baseband tail at 250 uA: 7.64 mW, and 2.47 to 3.58 mV (second stage) or 2.50 to 3.59 mV (first stage).
 
 M1 costs least, about 0.75 mV at ss_hot for each mW saved, against 0.9 for the balun and 1.3 for the baseband. More current in the first baseband stage put its pair near triode at ff_hot_low (4.52 mV there). A squarer reference of 15 uA raised DET by about 0.11 V and bought 0.18 mV at ss_hot and 0.30 mV at ff_hot_low, but pushed its PMOS source into triode at ss_hot and ff_hot_low. The squarer's bias resistor now lifts DET instead, at the same current, the PTAT mirrors are twice as wide for a lower Vdsat, and IBLNA is 70 uA, about 1.8 mA in M1 at tt. The receiver then draws 7.40 mW at tt and 7.16 to 7.76 mW over 16 samples (``signoff sim signoff/tsumi.toml decode --corner tt --samples 16``). The 0.3 mW of a delay line would leave the highest sample at 8.06 mW, so that budget is still short by about 0.1 mW.
+
+Squarer reference near triode at ff_hot_low
+-------------------------------------------
+
+The squarer's bias resistor lifts the IBSQ node with DET, to 1.42 V at ff_hot_low, and leaves the PTAT mirror that sources it (mp7) 10 mV of Vds - Vdsat there and 56 mV at ss_hot, against 287 mV at tt (operating point of a probe deck through ``signoff sim``, not kept). Its current is then 1.84 times that of mp4 at ff_hot_low and 1.87 times at ss_hot, against 1.97 at tt, so the squarer's tails run about 7% short at ff_hot_low. Every row was simulated with this operating point and holds at ff_hot_low, apart from the listed estimate over samples. It is not mended yet: a lower Vdsat needs the PTAT mirror widened again, and the start-up row checked with its larger gate capacitance, or the reference taken from a cascoded source.
+
+Estimate without a look at its log
+----------------------------------
+
+The estimate makes some 50 operating points and transients in one run, and each threshold trial reads the last DOUT of its transient. A trial whose operating point fell back to a transient one, or whose transient stopped short, would still leave a DOUT to read, and the post script did not read ngspice's log. No run of ``signoff run signoff/tsumi.toml`` showed either in its log, so no figure moves. The post script now refuses a run whose log shows an error, an aborted run or a transient operating point, with the same test as the model bench's block runs, which moved into ``measure/decode.py`` for both.
+
+Detector level in the squarer's comments
+----------------------------------------
+
+The comment beside the squarer's bias resistor put DET near 0.73 V and the documents said the longer resistor lifts it by about 0.1 V. The operating point at tt gives 0.653 V, against 0.573 V with the resistor at its old length, a lift of 80 mV, and 0.76 V at ff_hot_low. The comment and the documents now give those figures.

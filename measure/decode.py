@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
@@ -12,6 +13,13 @@ COLUMNS = ("time", "v(dout)", "v(clk)", "v(sym)", "v(xdut.xcmp.inp)", "v(xdut.xc
 
 class MeasureError(Exception):
     pass
+
+
+def run_failed(log):
+    """ngspice's log shows an error or an aborted run, or an operating point that fell back to a transient one,
+    which leaves the comparator's latch metastable and the bias where the fallback happened to stop."""
+    failed = r"^\s*error|simulation\(s\) aborted|timestep too small|singular matrix|transient op"
+    return re.search(failed, log, re.IGNORECASE | re.MULTILINE) is not None
 
 
 def read_waves(path, columns=COLUMNS):

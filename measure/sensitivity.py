@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 from scipy.stats import norm
 
 import decode
-from decode import MeasureError, rising_edges, sample
+from decode import MeasureError, rising_edges, run_failed, sample
 
 SLOT = 10e-9
 TARGET_BER = 1e-3
@@ -66,6 +66,15 @@ def read_scalars(path, names=SCALARS, rows=None):
     return values, np.array(table, dtype=float).reshape(-1, rows[1])
 
 
+def check_search(amplitude, low, high, level):
+    """A threshold bisection that ended on one of its bounds found no level: the comparator never flipped within it."""
+    room = BOUND_FRACTION * (high - low)
+    if not high > low or not low + room < level < high - room:
+        raise MeasureError(f"the threshold search with a {amplitude:g} mV pulse ended at {level:.3f} mV, "
+                           f"on a bound of {low:.3f} to {high:.3f} mV")
+    return level
+
+
 def decided_swings(searches, trip):
     """Each search row is the pulse amplitude, the bounds of its threshold bisection, the threshold found and the level
     read at the clock edge of the long run, all in mV. The signal as the comparator decides it is the threshold found
@@ -74,11 +83,19 @@ def decided_swings(searches, trip):
         raise MeasureError(f"expected a threshold search for each pulse amplitude, found {len(searches)}")
     amplitudes, first, last, decided, edge = searches.T
     for amplitude, low, high, level in zip(amplitudes, first, last, decided):
-        room = BOUND_FRACTION * (high - low)
-        if not high > low or not low + room < level < high - room:
-            raise MeasureError(f"the threshold search with a {amplitude:g} mV pulse ended at {level:.3f} mV, "
-                               f"on a bound of {low:.3f} to {high:.3f} mV")
+        check_search(amplitude, low, high, level)
     return amplitudes, decided - trip, edge
+
+
+def check_log(path):
+    """Some 50 operating points and transients make one run, and a search trial that fell back to a transient
+    operating point or stopped short still leaves a last DOUT to read, so the run's log must be clean."""
+    try:
+        text = open(path, errors="replace").read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if run_failed(text):
+        raise MeasureError(f"{path} shows an error, an aborted run or a transient operating point")
 
 
 def read_slots(waves, first_slot, supply):
@@ -192,6 +209,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--waves", default=os.path.join(folder, "sensitivity.dat"))
     parser.add_argument("--scalars", default=os.path.join(folder, "sensitivity.txt"))
+    parser.add_argument("--log", default=os.path.join(folder, "run.log"))
     parser.add_argument("--first-slot", type=int, required=True)
     parser.add_argument("--pulses", type=int, required=True)
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
@@ -202,6 +220,7 @@ def main(argv=None):
             raise MeasureError("no supply voltage given")
         if not math.isfinite(args.temp):
             raise MeasureError("no temperature given")
+        check_log(args.log)
         scalars, searches = read_scalars(args.scalars, rows=("search", SEARCH_FIELDS))
         values, amplitudes, swings = figures(read_waves(args.waves), scalars, searches,
                                              args.first_slot, args.pulses, args.vdd, args.temp)

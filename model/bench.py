@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT / "measure"))
 sys.path.insert(0, str(ROOT / "model"))
 import ber  # noqa: E402
 import fit  # noqa: E402
-from decode import MeasureError, read_waves, rising_edges  # noqa: E402
-from sensitivity import BOUND_FRACTION, SEARCH_LIMIT_MV, comparator_noise_mv, read_scalars  # noqa: E402
+from decode import MeasureError, read_waves, rising_edges, run_failed  # noqa: E402
+from sensitivity import SEARCH_LIMIT_MV, check_search, comparator_noise_mv, read_scalars  # noqa: E402
 
 DT = 100e-12
 CHAIN_CENTRES = (35e-9, 65e-9, 95e-9, 125e-9)
@@ -48,13 +48,6 @@ def wrappers():
         text.extend(line for line in (ROOT / "spice" / name).read_text().splitlines()
                     if not line.lower().startswith(".include"))
     return "\n".join(text) + "\n"
-
-
-def run_failed(log):
-    """ngspice's log of the block runs shows an error or an aborted run. An operating point that fell back to a
-    transient one is refused too, because the detector level and the tail current of the lone baseband come from it."""
-    failed = r"^\s*error|simulation\(s\) aborted|timestep too small|singular matrix|transient op"
-    return re.search(failed, log, re.IGNORECASE | re.MULTILINE) is not None
 
 
 def run_blocks(folder, header, netlist):
@@ -139,14 +132,9 @@ def fit_blocks(folder, supply, temperature):
 
 
 def searched_level(values):
-    """The threshold at which the comparator decides the 4 mV pulse a one; a bisection that ended on one of its
-    bounds found no level."""
-    low, high, level = values["search_first_mv"], values["search_last_mv"], values["search_decided_mv"]
-    room = BOUND_FRACTION * (high - low)
-    if not high > low or not low + room < level < high - room:
-        raise BenchError(f"the threshold search with a {APERTURE_AMPLITUDE:g} mV pulse ended at {level:.3f} mV, "
-                         f"on a bound of {low:.3f} to {high:.3f} mV")
-    return level
+    """The threshold at which the comparator decides the 4 mV pulse a one."""
+    return check_search(APERTURE_AMPLITUDE, values["search_first_mv"], values["search_last_mv"],
+                        values["search_decided_mv"])
 
 
 def trip_point(trip_mv):

@@ -1,7 +1,7 @@
 .subckt squarer SQP SQN DET REF IBSQ VDD VSS
 
 * gate bias
-xrq IBSQ nb VSS sky130_fd_pr__res_high_po w=0.35 l=59 $ 0.6 v above the mirror gate puts det near 0.73 v, headroom for the baseband input pair at ff_hot_low
+xrq IBSQ nb VSS sky130_fd_pr__res_high_po w=0.35 l=59 $ 0.59 v above the mirror gate puts det near 0.65 v at tt, headroom for the baseband input pair at ff_hot_low
 xm0 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ one tail unit at 10 ua
 xrf IBSQ vgf VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ filters bias noise before the replica gates
 xcf VSS vgf VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=5.8 as=5.8 pd=20.6 ps=20.6 $ 1.7 pf mos cap, corner near 500 khz

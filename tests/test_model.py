@@ -228,7 +228,7 @@ SEARCH = {"trip_mv": -0.41, "cmp_noise_mv": 3.2, "search_first_mv": 37.7, "searc
 
 @pytest.mark.parametrize("decided_mv", [37.7, 37.75, 121.88, 121.9, 150.0])
 def test_a_search_with_a_pulse_that_ended_on_its_bound_gives_no_figure(decided_mv):
-    with pytest.raises(bench.BenchError, match="bound"):
+    with pytest.raises(bench.MeasureError, match="bound"):
         bench.searched_level({**SEARCH, "search_decided_mv": decided_mv})
     assert bench.searched_level(SEARCH) == 77.07
 
@@ -254,3 +254,12 @@ def test_the_model_decides_on_its_input_an_aperture_after_the_edge(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert run(tmp_path, "+amp_mv=10", "+bits=40", "+noise=0", "+pattern=1100", "+pattern_bits=4", "+warmup=20") == (40, 20)
+
+
+def test_the_comparator_interpolates_its_input_an_aperture_after_the_edge(tmp_path):
+    # instances from the first bit: no aperture above and below 61 mV, 250 ps above and below 63.5 mV
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "comparator.vvp"), str(ROOT / "model/comparator.sv"),
+                           str(ROOT / "tests/cases/comparator_tb.sv")], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    done = subprocess.run(["vvp", "-n", str(tmp_path / "comparator.vvp")], capture_output=True, text=True, timeout=60)
+    assert "decisions = 0101" in done.stdout, done.stdout + done.stderr

@@ -76,10 +76,13 @@ def write(folder, data, scalars="noise_mv = 2.0\noffset_mv = -0.5\n" + search_li
     names = list(sensitivity.COLUMNS)
     np.savetxt(folder / "sensitivity.dat", np.column_stack([data[name] for name in names]), header=" ".join(names), comments="")
     (folder / "sensitivity.txt").write_text(scalars)
+    (folder / "run.log").write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+                                    "edge_zero           =  -1.831575e-02\n")
 
 
 def run_main(folder, pulses=len(AMPLITUDES)):
     return sensitivity.main(["--waves", str(folder / "sensitivity.dat"), "--scalars", str(folder / "sensitivity.txt"),
+                             "--log", str(folder / "run.log"),
                              "--first-slot", str(FIRST), "--pulses", str(pulses), "--vdd", "1.8", "--temp", "27"])
 
 
@@ -302,7 +305,8 @@ def test_a_missing_figure_file_fails(tmp_path):
 def test_missing_supply_or_temperature_fails(tmp_path):
     levels, amplitudes = pattern()
     write(tmp_path, waves(levels, amplitudes))
-    common = ["--waves", str(tmp_path / "sensitivity.dat"), "--scalars", str(tmp_path / "sensitivity.txt"), "--first-slot", "2", "--pulses", "6"]
+    common = ["--waves", str(tmp_path / "sensitivity.dat"), "--scalars", str(tmp_path / "sensitivity.txt"),
+              "--log", str(tmp_path / "run.log"), "--first-slot", "2", "--pulses", "6"]
     assert sensitivity.main(common + ["--vdd", "nan", "--temp", "27"]) == 1
     assert sensitivity.main(common + ["--vdd", "1.8", "--temp", "nan"]) == 1
 
@@ -312,3 +316,16 @@ def test_a_pulse_in_the_zero_slot_fails():
     amplitudes[0] = 2
     with pytest.raises(sensitivity.MeasureError, match="zero level"):
         sensitivity.figures(waves(levels, amplitudes), {"noise_mv": 2.0, "offset_mv": -0.5}, searches(), FIRST, 6, SUPPLY, 27)
+
+
+@pytest.mark.parametrize("log", ["Note: Transient op started\nNote: Transient op finished successfully\n",
+                                 "Error: no such vector v(dout)\n", "doAnalyses: TRAN:  Timestep too small\n", None])
+def test_a_run_whose_log_shows_a_fallback_an_error_or_nothing_fails(tmp_path, log, capsys):
+    levels, amplitudes = pattern()
+    write(tmp_path, waves(levels, amplitudes))
+    if log is None:
+        (tmp_path / "run.log").unlink()
+    else:
+        (tmp_path / "run.log").write_text(log)
+    assert run_main(tmp_path) == 1
+    assert "sensitivity_mv" not in capsys.readouterr().out

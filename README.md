@@ -88,7 +88,7 @@ What still stands in `signoff/pending`, and why. It holds no row of the specific
 - gain_spread_budget: the signal for a 4 mV pulse as the comparator decides it spans -7.3 dB (ff_hot_low) to +6.5 dB (ff_cold) around tt, against 3 dB. Attempts: "Constant-gm core on short devices", "Balun on the constant-gm current", "Gain spread over the corners". Neither M1 in moderate inversion nor the weak-inversion baseband pairs keep gm times their load constant when the bias current follows the corner.
 - offset_budget: the comparator's trip point over 16 samples at tt has a sigma of 2.4 mV about a mean of -1.9 mV (decode, offset_mv), against a third of the 3.4 mV of noise at its input. Attempts: "Comparator offset", "Comparator kick", "Comparator offset against the noise", "Comparator offset sources" (the cross-coupled PMOS, the largest source, doubled; larger devices miss the 1 ns delay row).
 
-The baseband headroom budget of the plan is now met: the least Vds - Vdsat in the baseband is 124 mV, at ff_hot_low, over the five corners (detector_noise, bb_headroom_mv, the `signoff sim` line of `make datasheet`), since the squarer's bias resistor lifts DET by about 0.1 V.
+The baseband headroom budget of the plan is now met: the least Vds - Vdsat in the baseband is 124 mV, at ff_hot_low, over the five corners (detector_noise, bb_headroom_mv, the `signoff sim` line of `make datasheet`), since the squarer's bias resistor lifts DET by about 80 mV at tt.
 
 Magic extracts every finger of a drawn transistor as its own device, which made one decode run about five times slower than on the schematic, so `make pex` folds parallel fingers into one kit device with m and mult (`layout/fingers.py`) and every configuration simulates that netlist, with all of Magic's wiring capacitance.
 
