@@ -34,13 +34,13 @@ pex: layout
 	for cell in lna_core squarer; do $(PYTHON) layout/fingers.py build/extracted/$$cell.spice build/pex/$$cell.spice || exit 1; done
 
 corners: $(VENV)/ready pex
-	signoff sim signoff/tsumi.toml lna_gain lna_s11 lna_noise lna_stability startup detector_noise --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --out build/corners
+	signoff sim signoff/tsumi.toml lna_gain lna_s11 lna_noise lna_stability startup detector_noise readiness supply_rejection --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --out build/corners
 
 # rows that hold only at tt (decode_5mv, power) report misses here, so the exit status is not used, and
 # doc/results.py fails instead where a run printed no figures; ss_cold_high, where the noise is highest, also
 # runs the estimate over 16 mismatch samples
 crossings: $(VENV)/ready pex
-	-signoff sim bench/crossings.toml lna_gain lna_s11 lna_noise lna_stability startup detector_noise bb_stability comparator_delay --corner ff_passives_high,ss_passives_low,ss_hot_lowres,ss_cold_high --out build/crossings
+	-signoff sim bench/crossings.toml lna_gain lna_s11 lna_noise lna_stability startup detector_noise bb_stability comparator_delay readiness supply_rejection --corner ff_passives_high,ss_passives_low,ss_hot_lowres,ss_cold_high --out build/crossings
 	-signoff sim bench/crossings.toml decode sensitivity_estimate --corner ff_passives_high,ss_passives_low,ss_hot_lowres,ss_cold_high --samples 0 --out build/crossings_decode
 	-signoff sim bench/crossings.toml sensitivity_estimate --corner ss_cold_high --samples 16 --out build/crossings_mismatch
 
@@ -49,13 +49,13 @@ datasheet: crossings
 	for config in $(CONFIGS); do signoff run $$config $(RUN_FLAGS) || exit 1; done
 	signoff sim signoff/tsumi.toml detector_noise pulse_peak block_power --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --out build/noise
 	$(VENV)/bin/python doc/results.py build/signoff/tsumi build/noise > doc/results.rst
-	$(VENV)/bin/python doc/results.py build/crossings build/crossings_decode build/crossings_mismatch --benches lna_gain,lna_s11,lna_noise,lna_stability,startup,detector_noise,bb_stability,comparator_delay,decode,sensitivity_estimate > doc/crossings.rst
+	$(VENV)/bin/python doc/results.py build/crossings build/crossings_decode build/crossings_mismatch --benches lna_gain,lna_s11,lna_noise,lna_stability,startup,detector_noise,bb_stability,comparator_delay,readiness,supply_rejection,decode,sensitivity_estimate > doc/crossings.rst
 	for config in $(CONFIGS); do $(VENV)/bin/python doc/summary.py $$config build/signoff/$$(basename $$config .toml)/spec/values.csv --run "signoff run $$config $(RUN_FLAGS)" --extracted "LNA core and squarer" || exit 1; done > doc/summary.rst
 
-# the curves of the datasheet: gain, S11, noise figure and the model's bit error rate at the five corners,
+# the curves of the datasheet: gain, S11, noise figure, supply rejection and the model's bit error rate at the five corners,
 # the decode pattern and one pulse through each stage at tt, and the layout of the core
 plots: $(VENV)/ready pex
-	signoff sim signoff/tsumi.toml lna_gain lna_s11 lna_noise model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --out build/plots
+	signoff sim signoff/tsumi.toml lna_gain lna_s11 lna_noise supply_rejection model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --samples 0 --out build/plots
 	signoff sim signoff/tsumi.toml decode block_power --corner tt --samples 0 --out build/plots_tt
 	$(VENV)/bin/python doc/plots.py build/plots build/plots_tt
 	$(PYTHON_EXE) doc/layout_plot.py build/gds doc

@@ -17,11 +17,11 @@ rsourcen sqn 0 700
 * squarer, baseband, comparator with the clock held low, bias
 vth vth 0 18m
 vclk clk 0 0
-xsq sqp sqn det ref ibsq vdd 0 squarer
+xsq sqp sqn det ref ibsq settleb vdd 0 squarer
 xbb det ref bbp bbn ibbb vdd 0 bbamp
 xcmp bbp bbn vth clk dout vdd 0 comparator
 cload dout 0 10f $ receiving gate
-xbias 0 0 ibsq ibbb vdd 0 bias $ lna and balun mirrors sunk to ground
+xbias 0 0 ibsq ibbb settle settleb vdd 0 bias $ lna and balun mirrors sunk to ground
 
 .control
 set num_threads=1

@@ -17,11 +17,11 @@ vp_sq vdd_sq 0 {vdd}
 vp_bb vdd_bb 0 {vdd}
 vp_cmp vdd_cmp 0 {vdd}
 vp_bias vdd_bias 0 {vdd}
-xlna rfin_split sqp sqn iblna ibbal vdd_lna 0 lna
-xsq sqp sqn det ref ibsq vdd_sq 0 squarer
+xlna rfin_split sqp sqn iblna ibbal settle settleb vdd_lna 0 lna
+xsq sqp sqn det ref ibsq settleb vdd_sq 0 squarer
 xbb det ref bbp bbn ibbb vdd_bb 0 bbamp
 xcmp bbp bbn vth clk_split dout_split vdd_cmp 0 comparator
-xbias iblna ibbal ibsq ibbb vdd_bias 0 bias
+xbias iblna ibbal ibsq ibbb settle settleb vdd_bias 0 bias
 cload_split dout_split 0 10f
 
 .control

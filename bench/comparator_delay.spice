@@ -12,9 +12,9 @@ tsumi comparator delay from the clock edge at 1 mV and 0.1 mV of overdrive
 .subckt chain VTH CLK DOUT VDD VDDD VSS
 rsourcep sqp VSS 700
 rsourcen sqn VSS 700
-xsq sqp sqn det ref ibsq VDD VSS squarer
+xsq sqp sqn det ref ibsq settleb VDD VSS squarer
 xbb det ref bbp bbn ibbb VDD VSS bbamp
-xbias VSS VSS ibsq ibbb VDD VSS bias $ lna and balun mirrors sunk to ground
+xbias VSS VSS ibsq ibbb settle settleb VDD VSS bias $ lna and balun mirrors sunk to ground
 xcmp bbp bbn VTH CLK DOUT VDDD VSS comparator
 cload DOUT VSS 10f $ receiving gate and wire
 .ends chain

@@ -7,12 +7,12 @@ lna input match
 vdd vdd 0 {vdd}
 vemf emf 0 dc 0 ac 1
 rsource emf rfin 50
-xdut rfin sqp sqn iblna ibbal vdd 0 lna
+xdut rfin sqp sqn iblna ibbal settle settleb vdd 0 lna
 
 * squarer load, its baseband load and the bias
-xsq sqp sqn det ref ibsq vdd 0 squarer
+xsq sqp sqn det ref ibsq settleb vdd 0 squarer
 xbb det ref bbp bbn ibbb vdd 0 bbamp
-xbias iblna ibbal ibsq ibbb vdd 0 bias
+xbias iblna ibbal ibsq ibbb settle settleb vdd 0 bias
 
 .control
 set num_threads=1

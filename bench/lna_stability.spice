@@ -5,15 +5,15 @@ lna stability, input port to lna output
 .include ../spice/bias.spice
 
 vdd vdd 0 {vdd}
-xdut rfin sqp sqn iblna ibbal vdd 0 lna
+xdut rfin sqp sqn iblna ibbal settle settleb vdd 0 lna
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 port2 0 dc 0 ac 1 portnum 2 z0 50
 cblock port2 xdut.lout 10n $ keeps the port off the lout bias
 
 * squarer load, its baseband load and the bias
-xsq sqp sqn det ref ibsq vdd 0 squarer
+xsq sqp sqn det ref ibsq settleb vdd 0 squarer
 xbb det ref bbp bbn ibbb vdd 0 bbamp
-xbias iblna ibbal ibsq ibbb vdd 0 bias
+xbias iblna ibbal ibsq ibbb settle settleb vdd 0 bias
 
 .control
 set num_threads=1

@@ -22,13 +22,13 @@ def polarities(count, seed=5):
 
 
 def pwl(symbols, lead=2):
-    points = ["0 0", f"{lead * SLOT - EDGE:.5g} 0"]
+    points = ["0 0", f"{lead * SLOT - EDGE:.7g} 0"]
     for index, symbol in enumerate(symbols):
         start = (lead + index) * SLOT
-        points.append(f"{start + EDGE:.5g} {symbol}")
-        points.append(f"{start + SLOT - EDGE:.5g} {symbol}")
+        points.append(f"{start + EDGE:.7g} {symbol}")
+        points.append(f"{start + SLOT - EDGE:.7g} {symbol}")
     end = (lead + len(symbols)) * SLOT
-    points.append(f"{end:.5g} 0")
+    points.append(f"{end:.7g} 0")
     lines = []
     for first in range(0, len(points), 6):
         lines.append("+ " + " ".join(points[first:first + 6]))
@@ -37,8 +37,9 @@ def pwl(symbols, lead=2):
 
 if __name__ == "__main__":
     name = sys.argv[1] if len(sys.argv) > 1 else "prbs5"
+    lead = int(sys.argv[2]) if len(sys.argv) > 2 else 2
     bits = prbs5() if name == "prbs5" else [1] * 40 + [0] * 10
     signs = polarities(len(bits))
     print(f"* {name} symbols")
     print("vsym sym 0 pwl")
-    print(pwl([bit * sign for bit, sign in zip(bits, signs)]))
+    print(pwl([bit * sign for bit, sign in zip(bits, signs)], lead))

@@ -6,6 +6,8 @@
 .param clk_edge=6.1n
 .param pulse_a=1.2636e19
 .param pulse_f=4e9
+.param ripple_mv=0
+.param ripple_f=13meg
 .csparam stop_time={10n*(first_slot + bits + 1) + clk_edge + 1n}
 
 * pulse source, emf twice the matched port amplitude
@@ -17,8 +19,8 @@ rsrc emf rfin 50 $ antenna
 vclk clksrc 0 pulse(0 {vdd} {clk_edge - 50p} 100p 100p 4.9n 10n)
 rclk clksrc clk 50 $ clock line
 
-* supplies through bond wires
-vvdd vddsrc 0 {vdd}
+* supplies through bond wires, the analog one with ripple_mv of peak ripple at ripple_f, none unless asked
+vvdd vddsrc 0 dc {vdd} sin({vdd} {1e-3*ripple_mv} {ripple_f})
 lvdd vddsrc vddwire 1n
 rvdd vddwire vdd 0.5
 vvddd vdddsrc 0 {vdd}

@@ -40,7 +40,7 @@ Operating conditions
      -
      - ns
 
-The clock phase was set once, at tt, from the simulated peak of the filtered pulse at the comparator input, and it is held at every corner and mismatch sample. The pulse_peak bench gives that peak with CLK held low, 1.23 ns after the pulse centre at tt. The comparator's tail turns on about 50 ps after the CLK edge, so the sample falls about 1.15 ns after the pulse centre. VTH was set at tt from the noise at the comparator input and the spread of the comparator's trip point over 16 mismatch samples, so that the trip level of a part at 3 sigma of offset lies 3.5 sigma of noise above its zeros, which needs about 18.8 mV at ss_cold. The comparator integrates after its edge, so it decides on 87% of the level at the edge at ff_hot_low and 109% at ss_hot (sensitivity_estimate, decided_to_edge_4mv); edges 0.2 and 0.4 ns earlier or later each lose signal at ff_hot_low or at ss_hot (see the design failures, Sensitivity as decided at the weak corners), so the clock phase stays 6.1 ns into the slot. The trip level of every sample lies at least 4.0 sigma of noise above its zero level at every corner (``signoff run signoff/tsumi.toml``, sensitivity_estimate, zero_margin_sigma).
+The clock phase was set once, at tt, from the simulated peak of the filtered pulse at the comparator input, and it is held at every corner and mismatch sample. The pulse_peak bench gives that peak with CLK held low, 1.23 ns after the pulse centre at tt. The comparator's tail turns on about 50 ps after the CLK edge, so the sample falls about 1.15 ns after the pulse centre. VTH was set at tt from the noise at the comparator input and the spread of the comparator's trip point over 16 mismatch samples, so that the trip level of a part at 3 sigma of offset lies 3.5 sigma of noise above its zeros, which needs about 18.8 mV at ss_cold. The comparator integrates after its edge, so it decides on 87% of the level at the edge at ff_hot_low and 109% at ss_hot (sensitivity_estimate, decided_to_edge_4mv); edges 0.2 and 0.4 ns earlier or later each lose signal at ff_hot_low or at ss_hot (see the design failures, Sensitivity as decided at the weak corners), so the clock phase stays 6.1 ns into the slot. The trip level of every sample lies at least 3.4 sigma of noise above its zero level at every sign-off corner (``signoff run signoff/tsumi.toml``, sensitivity_estimate, zero_margin_sigma, least at ss_hot).
 
 Corners
 -------
@@ -88,7 +88,7 @@ Every row of the three sign-off configurations, with the least, the typical and 
 
 .. include:: summary.rst
 
-One row of the project, the sensitivity estimate over 16 samples at the weak corners, is missed at ff_hot_low (4.13 mV, 3 of 16 samples above 4 mV) and stands in the project's list of open items with its figure and attempts. Two budgets of the plan are missed and stand there too. No sign-off row of the specification stands on them.
+One row of the project, the sensitivity estimate over 16 samples at the weak corners, is missed at ff_hot_low (4.12 mV, 3 of 16 samples above 4 mV) and stands in the project's list of open items with its figure and attempts. Two budgets of the plan and one crossing are missed and stand there too. No sign-off row of the specification stands on them.
 
 .. list-table::
    :header-rows: 1
@@ -99,11 +99,11 @@ One row of the project, the sensitivity estimate over 16 samples at the weak cor
      - Run
    * - Spread of the signal at the comparator as decided, 4 mV pulse, around tt
      - within 3 dB
-     - -7.3 to +6.5 dB
+     - -7.1 to +6.6 dB
      - sensitivity_estimate, decided_4mv_mv, ``signoff run signoff/tsumi.toml``
    * - Comparator offset sigma against the noise at its input (3.4 mV at tt)
-     - at most a third, 1.13 mV
-     - 2.4 mV, mean -1.9 mV, 16 samples at tt
+     - at most a third, 1.12 mV
+     - 2.8 mV, mean -0.7 mV, 16 samples at tt
      - decode, offset_mv, and sensitivity_estimate, sigma_mv, ``signoff run signoff/tsumi.toml``
 
 Results
@@ -204,7 +204,7 @@ Model
 
 VTH is held at 18 mV. Random on-off keyed pulses of random polarity run through the model, and the sensitivity is found by bisection in log amplitude from 1.2 to 9.6 mV in five steps. A step stops at 20 errors, which puts its rate above 1e-3, or after 20,000 bits with fewer errors, which puts it below, so that about 20 errors decide each side of the crossing. The answer is the middle of the last bracket, within 3.3%. Before the search, the model runs 4,000 empty slots with its noise on, and the bench gives no figure unless the rms of INP-INN at the clock edges lies within 1 dB of the ``.noise`` total there. With the noise off, a pulse well above the threshold is decided a one and an empty slot a zero (``tests/test_model.py``). The bench gives no figure when a block run logs an error or an operating point that fell back to a transient one, when a fit does not converge, when the comparator's trip point lies at the end of its search, when the search with a pulse present ends on a bound, or when the chain's pulse never reaches the decided level within 1 ns of the edge.
 
-The model's figures at the five corners are in the model table under Results, from ``signoff run signoff/tsumi.toml``: sensitivity_mv, detector_error_db, the ``.noise`` total at INP-INN with the comparator's estimate (noise_mv), the model's own rms there with no pulses (model_noise_mv), the fitted aperture delay (cmp_aperture: 350 ps at tt, 58 ps at ss_hot, 17 ps at ss_cold, 191 ps at ff_cold and 320 ps at ff_hot_low) and the decided level of the 4 mV pulse against its level at the edge (decided_to_edge_4mv).
+The model's figures at the five corners are in the model table under Results, from ``signoff run signoff/tsumi.toml``: sensitivity_mv, detector_error_db, the ``.noise`` total at INP-INN with the comparator's estimate (noise_mv), the model's own rms there with no pulses (model_noise_mv), the fitted aperture delay (cmp_aperture: 348 ps at tt, 56 ps at ss_hot, 17 ps at ss_cold, 189 ps at ff_cold and 322 ps at ff_hot_low) and the decided level of the 4 mV pulse against its level at the edge (decided_to_edge_4mv).
 
 .. figure:: ber.png
 
@@ -217,30 +217,126 @@ Power of each block
 
 The block_power bench runs the 31-bit pattern of decode at 10 mV through two copies of the receiver: ``tsumi_rx`` as decode runs it, for its total, and its five blocks wired alike, each from its own ideal supply, so that each block's mean power over the pattern can be read (``make datasheet``, the block_power table under Results). split_error_pct is the sum of the blocks against the whole receiver's total, 0.08 to 0.14% over the five corners; the split copy's supplies are ideal, where the receiver's come through bond wires. At tt the LNA with its balun draws 5.46 mW of the 7.40 mW, the baseband 1.08 mW, the squarer 0.34 mW, the bias 0.33 mW and the clocked comparator with its clock buffer and latch 0.20 mW. The bias block's figure includes the reference currents that its PMOS mirrors source into the diodes of the LNA, the balun and the squarer (sized for 70, 50 and 10 uA), while the baseband's 20 uA reference is sunk by the bias block and so counts in the baseband.
 
+Supply rejection
+----------------
+
+The squarer's signal pair takes its gates from SQP and SQN, whose balun loads hang from VDD, so supply ripple reaches DET through the balun's common mode. The replica pair's gates take the supply through a copy of the signal pair's gate network, coupled from VDD through 310 Ohm, which delays it as the balun's load delays SQP, and trimmed by 0.19 pF to VSS to the 0.91 of the ripple that reaches the balun's common mode. Ripple then reaches DET and REF alike, and no capacitance is added on SQP or SQN. Half the 105 pF of decoupling sits behind 4 Ohm, which damps the bond wire's resonance near 490 MHz with the rest and passes no supply current.
+
+The supply_rejection bench drives the VDD pin through the 1 nH wire of decode from an AC source, with CLK held low and no input, and reads |INP-INN| per volt on the pin from 1 MHz to 1 GHz. It does the same for the VDDD pin. The table gives the figures at each corner from ``signoff run signoff/tsumi.toml``; the supply_rejection table under Results has them all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 MHz (V/V)
+     - 10 MHz
+     - 100 MHz
+     - 1 GHz
+     - Peak, 1 MHz to 1 GHz
+     - Peak at (MHz)
+     - VDDD pin, peak
+   * - tt
+     - 0.29
+     - 0.25
+     - 0.124
+     - 0.008
+     - 0.49
+     - 2.6
+     - 0.007
+   * - ss_hot
+     - 0.45
+     - 0.27
+     - 0.126
+     - 0.007
+     - 0.63
+     - 2.1
+     - 0.009
+   * - ss_cold
+     - 0.44
+     - 0.31
+     - 0.186
+     - 0.010
+     - 0.66
+     - 2.3
+     - 0.004
+   * - ff_cold
+     - 0.19
+     - 0.25
+     - 0.098
+     - 0.009
+     - 0.41
+     - 3.2
+     - 0.007
+   * - ff_hot_low
+     - 0.14
+     - 0.16
+     - 0.056
+     - 0.002
+     - 0.27
+     - 3.0
+     - 0.027
+
+The peak lies at 2 to 4 MHz at every corner, where the balun's bias filter moves its common mode and the replica's gates, filtered alike, do not follow it exactly. From 10 MHz to 1 GHz it is at most 0.34 V/V (ss_cold, near 310 MHz, where the bond wire rings with the decoupling), about the design target of 0.3 V/V. Over 16 mismatch samples at tt the peak is 0.44 to 0.54 V/V. At the four crossings of ``make crossings`` it is at most 0.78 V/V, and 0.89 V/V for the worst of 16 samples at ss_cold_high. The 31-bit pattern at 10 mV with 3 mV peak of 13 MHz ripple on the VDD pin decodes without error at tt, with an eye of 32.8 mV against 32.7 mV without ripple (decode_ripple).
+
+.. figure:: supply.png
+
+   |INP-INN| per volt on the VDD pin at the five corners (``make plots``). The dashed line is the row's limit and the dotted one the design target.
+
+Power-up
+--------
+
+Three filters set the receiver's bias with 200 kOhm resistors: the squarer's gate bias filter and its two gate networks, and the balun's tail filter in the LNA core. They keep the bias circuits' noise out of the detector, and they take microseconds to charge. The bias block therefore opens a power-up window. A node is charged from VDD through 2.2 MOhm of poly onto 1 pF once both bias loops run, and while it stays below the first inverter's threshold SETTLE is high and SETTLEB low. They close a low-Vt NMOS across the balun's tail filter and PMOS switches across the squarer's filter and gate resistors, so the filter capacitors charge from their references directly. When the node crosses the threshold, it is snapped to VDD, the window closes within about a nanosecond, and each switch leaves its capacitor at the settled bias. The switch across the tail filter has a dummy of half its width on the opposite edge, and the signal and replica gates each have a switch sized to their capacitance, so that the charge left behind is small and common to both pairs. The window draws no current once it is closed.
+
+The readiness bench ramps both supplies from zero over 1 us through the bond wires, runs CLK from the start with no input, and reads INP-INN at each rising CLK edge. It prints the time from the end of the ramp until the reading stays within 1 mV of its settled value, which is the median of the last 0.5 us of a 6 us run, and gives no figure if the readings still spread by more than 0.25 mV there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ready after the ramp (us)
+     - INP-INN from its settled value 2 us after the ramp (mV)
+   * - tt
+     - 1.22
+     - +0.02
+   * - ss_hot
+     - 1.04
+     - -0.06
+   * - ss_cold
+     - 1.71
+     - -0.08
+   * - ff_cold
+     - 1.04
+     - +0.03
+   * - ff_hot_low
+     - 0.92
+     - +0.01
+
+The window closes later where the poly is high, at the slow corners, whose references settle last. Ramps of 3 and 10 us, run on probe copies of the bench outside CI, gave 0.67 to 2.08 us and 0.38 to 2.10 us over the five corners, and the crossings gave at most 1.90 us (ss_cold_high). The 31-bit pattern at 10 mV whose first pulse arrives 2 us after a 1 us ramp decodes without error at tt (readiness_decode, eye 32.8 mV).
+
 Offsets and mismatch
 --------------------
 
-The comparator's trip point over 16 samples at tt spreads from -8.3 to +1.7 mV (decode, offset_mv), a sigma of 2.4 mV about a mean of -1.9 mV, against 3.4 mV of noise at its input. Every sample decodes the 10 mV pattern without error and draws 7.16 to 7.76 mW (decode, power_mw), and the sensitivity estimate over the same seeds lies between 2.24 and 2.82 mV (``signoff run signoff/tsumi.toml``, as are the figures below). At ss_hot it lies between 3.12 and 3.94 mV, at ss_cold between 2.69 and 3.60 mV and at ff_hot_low between 3.33 and 4.13 mV, where 3 of the 16 samples need more than 4 mV. At ff_hot_low the trip point spreads with a sigma of 3.7 mV against 2.2 mV of noise, so the offset sets the worst parts there. The offset's sigma stays above the third of the noise that the plan asked for. The largest sources are the StrongARM's cross-coupled PMOS, its input pair and the baseband's first stage, through the way the baseband answers the comparator's kick (see the design failures, Comparator offset sources).
+The comparator's trip point over 16 samples at tt spreads from -5.6 to +5.3 mV (decode, offset_mv), a sigma of 2.8 mV about a mean of -0.7 mV, against 3.4 mV of noise at its input. Every sample decodes the 10 mV pattern without error and draws 7.06 to 7.83 mW (decode, power_mw), and the sensitivity estimate over the same seeds lies between 2.30 and 2.78 mV (``signoff run signoff/tsumi.toml``, as are the figures below). At ss_hot it lies between 3.29 and 3.96 mV, at ss_cold between 2.77 and 3.59 mV and at ff_hot_low between 3.26 and 4.12 mV, where 3 of the 16 samples need more than 4 mV. At ff_hot_low the trip point spreads with a sigma of 4.3 mV against 2.2 mV of noise, so the offset sets the worst parts there. The offset's sigma stays above the third of the noise that the plan asked for. The largest sources are the StrongARM's cross-coupled PMOS, its input pair and the baseband's first stage, through the way the baseband answers the comparator's kick (see the design failures, Comparator offset sources). The seeds are those of earlier revisions, but the power-up window and the replica's network added devices, so each seed now draws a different part.
 
 Crossings
 ---------
 
-The shortest benches, the decode and the sensitivity estimate were run once more where the specification's ranges cross (``make crossings``): passives against transistors at 27 C and 1.8 V (ff_passives_high and ss_passives_low), slow and hot at the lowest supply with low resistors (ss_hot_lowres) and slow and cold at the highest supply with high resistors (ss_cold_high). The 5 mV decode and the power rows hold at tt alone, so their figures at the crossings are printed but are no fault. Every row that applies at every corner holds at the four crossings. The sensitivity estimate is at most 2.98 mV there (ff_passives_high), and at ss_cold_high, where the noise is highest, it lies between 1.87 and 2.42 mV over 16 samples. The least baseband margin is 124 mV (ss_hot_lowres), and the receiver draws up to 9.35 mW at ss_passives_low, where the low resistors raise every bias current.
+The shortest benches, the decode and the sensitivity estimate were run once more where the specification's ranges cross (``make crossings``): passives against transistors at 27 C and 1.8 V (ff_passives_high and ss_passives_low), slow and hot at the lowest supply with low resistors (ss_hot_lowres) and slow and cold at the highest supply with high resistors (ss_cold_high). The 5 mV decode and the power rows hold at tt alone, so their figures at the crossings are printed but are no fault. Every row that applies at every corner holds at the four crossings. The sensitivity estimate is at most 3.06 mV there (ff_passives_high). At ss_cold_high, where the noise is highest, it lies between 1.91 and 2.40 mV over 15 of 16 samples, and the sixteenth, whose trip point lies at +5.8 mV, gives no estimate because its zeros alone exceed a BER of 1e-3 (listed in the project's open items). Supply rejection and readiness hold at the four crossings (at most 0.78 V/V, 0.89 V/V over 16 samples at ss_cold_high, and 1.90 us). The least baseband margin is 124 mV (ss_hot_lowres), and the receiver draws up to 9.35 mW at ss_passives_low, where the low resistors raise every bias current.
 
 .. include:: crossings.rst
 
 Layout
 ------
 
-The drawn core is written by ``layout/core.py`` (``make layout``). Each cell is a stack of device rows with vertical metal3 trunks on its left, and every port is labelled on metal3 in the top cell. The squarer's signal and replica pairs share one row in common centroid with dummy fingers at both ends, the tails are interleaved a b b a, and the RC and coupling capacitors sit side by side. The balun pair is interleaved a b b a with dummies, and M1 is drawn as nine groups of ten fingers with substrate ties between the groups and its gate contacted at both ends. Both cells are clean in KLayout's and Magic's DRC and match their schematics in LVS (``signoff run signoff/squarer.toml`` and ``signoff/lna_core.toml``). The squarer covers 9588 um2 and the LNA core 13649 um2 (their bounding boxes).
+The drawn core is written by ``layout/core.py`` (``make layout``). Each cell is a stack of device rows with vertical metal3 trunks on its left, and every port is labelled on metal3 in the top cell. The squarer's signal and replica pairs share one row in common centroid with dummy fingers at both ends, the tails are interleaved a b b a, and the RC and coupling capacitors sit side by side. The signal pair's gate networks (the switches of gp and gn, the coupling capacitors and the bias resistors) sit next to the pairs, and the replica's capacitors and resistors above them, because every femtofarad on gp or gn costs about 0.045 dB of gain at 4 GHz (see the design failures, Gain lost to the squarer's redraw). The balun pair is interleaved a b b a with dummies, and M1 is drawn as nine groups of ten fingers with substrate ties between the groups and its gate contacted at both ends. The power-up switches are drawn with their gates contacted from below, the squarer's in n wells and the LNA core's with the low-Vt implant. Both cells are clean in KLayout's and Magic's DRC and match their schematics in LVS (``signoff run signoff/squarer.toml`` and ``signoff/lna_core.toml``). The squarer covers 16789 um2 and the LNA core 14750 um2 (their bounding boxes).
 
 .. figure:: lna_core_layout.png
 
-   The drawn LNA core, 66 by 206 um (``make plots``). From the bottom: the tail filter capacitor, the balun tail, the tail filter resistor, the balun pair, the loads, the balun coupling capacitor, M2, the two rows of M1, the bias mirror, the gate bias resistor and the input capacitor.
+   The drawn LNA core, 69 by 213 um (``make plots``). From the bottom: the tail filter capacitor, the balun tail, the tail filter resistor, its power-up switch, the balun pair, the loads, the balun coupling capacitor, M2, the two rows of M1, the bias mirror, the gate bias resistor and the input capacitor.
 
 .. figure:: squarer_layout.png
 
-   The drawn squarer, 69 by 135 um (``make plots``). From the bottom: the RC capacitors, the tails, the signal and replica pairs, the coupling capacitors, the bias resistors and the filter capacitor.
+   The drawn squarer, 86 by 196 um (``make plots``). From the bottom: the RC capacitors, the tails, the signal and replica pairs, the power-up switches of gp and gn, the coupling capacitors, the other power-up switches, the signal pair's bias resistors, the replica's coupling capacitors and resistors, and the filter capacitor.
 
 Curves
 ------
@@ -263,3 +359,5 @@ What the figures leave out
 The IP has no synthesised logic: the comparator's latch and clock buffer are transistor schematics in ``spice/comparator.spice``. So no OpenROAD flow is run, and there is no Liberty or timing view; DOUT's timing is the comparator_delay row and the signal interface of the README.
 
 ngspice's devices are silent in a transient, so bit_errors, eye_mv and offset_mv carry no noise, and the sensitivity estimate takes its noise from ``.noise``. The model's noise comes from the same ``.noise`` runs, with the comparator's own noise estimated from its input pair, so the specification's sensitivity is an estimate too. The model takes the comparator's aperture as one delay fitted at one amplitude, and leaves out the kick, whose effect on the decision that delay carries only at 4 mV. The extraction is capacitance only, so the source and drain strips' resistance in the drawn core is not simulated. The power row holds at tt, where the receiver draws 7.40 mW; it draws 9.33 mW at ff_cold and 8.59 mW at ff_hot_low (decode, power_mw, ``signoff run signoff/tsumi.toml``), where the specification sets no limit.
+
+The supply rejection comes from a small-signal run with CLK held low, so it leaves out the clocked comparator, whose ripple the ripple decode covers at one frequency. The power-up window serves power-up alone: it re-arms only when a bias loop stops, and it does not yet follow an enable input.

@@ -238,7 +238,7 @@ The bias and threshold changes were given, with the specification alone, to a re
 Review of the drawn receiver
 ----------------------------
 
-The receiver with its core drawn was measured against its margins by simulation at the sign-off corners and over mismatch samples, each finding with its failing case. R38, R40 and R41 are closed or listed below. R39 and R42 (supply rejection and readiness after power-up), R43 to R47 (layout repairs for the next redraw of both cells) and the later findings on burst mode and synchronisation are open, for the work that builds those parts.
+The receiver with its core drawn was measured against its margins by simulation at the sign-off corners and over mismatch samples, each finding with its failing case. R38 to R42 are closed or listed below. R43 to R47 (layout repairs: M1's gate and source fed through narrow straps and single cuts, single cuts carrying up to twice the kit's current, every net routed through one channel function, dummies on islands of their own, no substrate ring around M1 or the squarer and no shield under the input capacitor) are open, for the burst-mode redraw of both cells, and so are the later findings on burst mode and synchronisation (R49 to R52).
 
 .. list-table::
    :header-rows: 1
@@ -254,6 +254,11 @@ The receiver with its core drawn was measured against its margins by simulation 
      - Serious
      - The estimate finds the threshold at which the comparator decides a one with each pulse present, against the same search on an empty slot, and a sample whose edge read and decision disagree gives a figure. The model's comparator decides on its input an aperture delay after the edge, fitted at each corner to such a search with a 4 mV pulse. The worst sample at ff_hot_low is 4.13 mV as decided (``signoff run signoff/tsumi.toml``), and that row is listed open (see the design failures, Sensitivity as decided at the weak corners).
      - tests/test_sensitivity.py and tests/test_model.py; rows sensitivity_estimate, sensitivity_estimate_mismatch, sensitivity_estimate_mismatch_extremes, sensitivity and model_match
+   * - R39
+     - Ripple on the VDD pin behind its 1 nH wire reached INP-INN at 13.1 V/V at 10 MHz and 20.8 V/V at its peak near 476 MHz at tt (supply_rejection on the extracted receiver before the change), because the signal pair's gates follow SQP and SQN while the replica's sat on a VSS-referred filter.
+     - Serious
+     - The replica's gate network copies the signal pair's, coupled from VDD through 310 Ohm that delays it as the balun's load delays SQP, and is trimmed to the balun's common mode (0.91 of VDD). Half the decoupling sits behind 4 Ohm, which damps the bond wire's resonance. A patch that returns the replica's network to VSS fails the row (fault replica_gates_on_vss). The figures are in the datasheet, Supply rejection; the design target of 0.3 V/V is not reached near 2 to 4 MHz (see the design failures, Supply ripple at the detector).
+     - Rows supply_rejection, supply_rejection_mismatch and decode_ripple; fault replica_gates_on_vss
    * - R40
      - The estimate over samples ran at ss_hot and ff_hot_low, while the noise at the comparator is highest at ss_cold (3.5 mV rms) and at the crossing ss_cold_high.
      - Moderate
@@ -264,3 +269,78 @@ The receiver with its core drawn was measured against its margins by simulation 
      - Moderate
      - A row on the 16 samples. IBLNA at 70 uA and the squarer's bias resistor in place of more squarer current give 7.40 mW nominal and 7.16 to 7.76 mW over the samples (``signoff run signoff/tsumi.toml``).
      - Row power_mismatch
+   * - R42
+     - INP-INN came within 1 mV of its settled value 3.99 us after a 1 us supply ramp at tt (readiness on the extracted receiver before the change).
+     - Serious
+     - A power-up window from the bias block closes switches across the balun's tail filter and the squarer's filter and gate resistors until about 1 us after the ramp at tt, later where the poly is high, and the replica's gate network, copied from the signal pair's, makes the filter's charge common to both pairs. The figures are in the datasheet, Power-up; the attempts are in the design failures, Readiness after power-up.
+     - Rows readiness and readiness_decode
+
+Review of the plan for margins, burst mode and synchronisation
+--------------------------------------------------------------
+
+The plan's own review of its revision after the drawn receiver (the plan's design review, Review of the plan for margins, burst mode and synchronisation) was worked by hand by one reviewer with no part in the plan. Of its findings, R48 concerns the supply rejection built here; R49 to R52 concern burst mode and synchronisation and are open, for the work that builds those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R48
+     - A capacitive common-mode tap on SQP and SQN loads each side in full for the differential signal, and would cost 8 to 15 dB at the squarer's input.
+     - Serious
+     - No capacitance is added on SQP or SQN: the replica's gates take the supply through their own network from VDD. The gain row holds on the extraction at every corner (lna_core, ``signoff run signoff/lna_core.toml``) and the 5 mV decode counts no errors at tt (``signoff run signoff/tsumi.toml``).
+     - Rows gain, decode_5mv and decode_10mv
+
+Review of the supply rejection and power-up window
+--------------------------------------------------
+
+The change that built R39 and R42 adds the power-up window to the block diagram: the bias block drives SETTLE to the LNA core and SETTLEB to the squarer. Before it was built, one reviewer with no part in it read the specification, the plan and the change, worked the cases by hand with small ngspice runs of its own on the kit's devices, and reported the findings below against the change as first written (an RC window from the supply's start, 1 um switches, REF's capacitor larger than DET's for the lag, and a 3 Ohm feed for the analog supply). Each is covered by the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The window is timed from the supply's start, blind to the references: on a 3 us or 10 us ramp it would end before VDD is up, and a dip that stops the references would not re-arm it.
+     - Serious
+     - The window's node is held at VSS while the start-up node of either bias loop is high, so it is re-armed whenever a loop stops. Ramps of 3 and 10 us give 0.67 to 2.08 us and 0.38 to 2.10 us over the five corners (readiness probe decks with those ramps, ``signoff sim``), against 0.92 to 1.71 us for 1 us. A dip that leaves both loops running does not re-arm the window.
+     - Row readiness; the ramp checks are recorded here and not run in CI
+   * - C2
+     - With REF's capacitor larger than DET's, a step common to both, such as burst mode's wake, would become signal at the comparator.
+     - Serious
+     - DET and REF have equal capacitors, and the lag sits in the replica's supply path (310 Ohm). The noise at INP-INN on the extraction is 3.36 mV rms at tt and 2.19 mV at ff_hot_low, against 3.40 and 2.19 mV before the change (detector_noise, the ``signoff sim`` line of ``make datasheet``); the resistor's own noise is lost in the change's other moves.
+     - Rows supply_rejection, supply_rejection_mismatch and the sensitivity rows
+   * - C3
+     - A 3 Ohm feed for the whole analog supply makes each wake in burst mode a 12 to 14 mV supply step, which the 2 to 4 MHz rejection peak passes.
+     - Moderate
+     - Half the decoupling sits behind 4 Ohm in place of the feed, so no supply current passes a resistor. The peak moved from 0.49 to 0.65 V/V to 0.49 to 0.66 V/V over the five corners (supply_rejection, each form), and the sensitivity estimate at ff_hot_low improved from 3.71 to 3.66 mV with the headroom that the feed took.
+     - Rows supply_rejection and sensitivity_estimate
+   * - C4
+     - The low-Vt switch across the tail filter has 67 to 350 kOhm at ss_cold with its source at 0.85 to 0.90 V, no faster than the resistor.
+     - Moderate
+     - The switch is 4 um wide, with a 2 um dummy. Readiness at ss_cold is 1.71 us.
+     - Row readiness
+   * - C5
+     - The window ignores EN, so a part powered up asleep would recharge its filters at the first wake.
+     - Moderate
+     - Open for burst mode, which must hold full reference current and its hold switches closed until the window ends.
+     - Open, for the burst-mode rows
+   * - C6
+     - The trim's arithmetic gave 0.935, not 0.91, and each 10 fF on the replica's gate moves the figure by about 0.1 V/V.
+     - Moderate
+     - The trim, 0.19 pF, was set on the extraction with the gates' own load, and the 16 samples were run at ss_cold as well as at tt: 0.57 to 0.77 V/V at ss_cold (``signoff sim signoff/tsumi.toml supply_rejection --corner ss_cold --samples 16``) and 0.44 to 0.54 V/V at tt (``signoff run signoff/tsumi.toml``).
+     - Row supply_rejection_mismatch
+   * - C7
+     - The tail switch leaves charge on the tail filter with no counterpart on the replica's side.
+     - Minor
+     - A dummy half the switch's width on the opposite edge, and sharp window edges. The readiness bench runs at least 3 us past the window's end.
+     - Row readiness

@@ -242,3 +242,35 @@ Detector level in the squarer's comments
 ----------------------------------------
 
 The comment beside the squarer's bias resistor put DET near 0.73 V and the documents said the longer resistor lifts it by about 0.1 V. The operating point at tt gives 0.653 V, against 0.573 V with the resistor at its old length, a lift of 80 mV, and 0.76 V at ff_hot_low. The comment and the documents now give those figures.
+
+Supply ripple at the detector
+-----------------------------
+
+The squarer's signal pair takes its gates from SQP and SQN, whose balun loads hang from VDD, while the replica pair's gates sat on a filter returned to VSS. Ripple on the VDD pin, through its 1 nH wire, reached INP-INN at 13.1 V/V at 10 MHz and 20.8 V/V at its peak near 476 MHz at tt, where the wire rings with the decoupling (supply_rejection at tt on the extracted receiver before this entry). DET-REF alone moved 0.73 V/V, and the baseband multiplies it by about 18. Each attempt below is ``signoff sim signoff/tsumi.toml supply_rejection --corner tt`` on a trial netlist, on the schematics unless said.
+
+- The squarer's gate filter returned to VDD by a 1.7 pF MIM capacitor, as the plan suggested: 4.4 V/V at the peak and 1.2 V/V from 10 to 100 MHz. The replica's gates then follow VDD, but the common mode of SQP and SQN follows VDD at 0.91 only. The LNA's output node follows at 0.965, because M1's current moves with its drain through the cascode and drops across the coil's resistance, and above 16 MHz the balun's driven gate follows that node through its coupling capacitor while the other gate sits on VDD, so SQN moves at 0.83 and SQP at 1.01 (probe decks, ratios from an AC run at the five corners).
+- A replica gate network that copies the signal pair's, 2 pF from VDD and 100 kOhm from the filter: 4.5 V/V, for the same reason.
+- A resistive tap of the common mode of SQP and SQN, 2 kOhm a side, feeding the replica's coupling capacitors: 2.7 V/V at the peak and 0.13 V/V at 10 MHz. The tap's pole with the replica's gate leaves a phase error near the wire's resonance, and its thermal noise, about 4 nV per root hertz at 1 kOhm, would add about 1.4 mV rms at INP-INN against 3.4 mV there, so it was not kept.
+- The copied network trimmed to the balun's common mode by 0.13 pF from the replica's gate to VSS, and REF given 0.61 pF against 0.45 pF on DET, so that REF lags DET as SQP lags VDD: 2.6 V/V, now at the wire's resonance. A 3 Ohm poly feed ahead of the decoupling then took the peak to 0.62 V/V at tt and 0.82 V/V at ss_cold on the extraction, 0.51 to 0.71 V/V over 16 samples. The review of the change found that unequal DET and REF capacitors turn any step common to both into signal, which burst mode's wake would make, so the lag moved into the replica's supply path (below).
+
+The design now copies the signal pair's gate network for the replica, coupled from VDD through 310 Ohm, which delays it by about the 60 ps by which SQP lags VDD through the balun's load, and trims it with 0.19 pF to VSS to the share of the ripple that reaches the balun's common mode. DET and REF keep equal capacitors. The trims were set on the extraction. No capacitance is added on SQP or SQN.
+
+The MOS decoupling capacitors had been drawn long for a series resistance that would damp the bond wire, but the kit's model gives a MOS capacitor no channel resistance, so lengthening them changed the peak by 7% (4.38 to 4.05 V/V); their comment now says so. The first damping fed the whole analog supply through 3 Ohm, which dropped 12 mV at 4 mA and cost signal at ff_hot_low, where the baseband's headroom is least (sensitivity estimate 3.71 mV against 3.66 mV, ``signoff sim ... --corner ff_hot_low --samples 0`` on each trial), and whose IR step at each wake the review of the change found a hazard for burst mode. With the replica's lag in place the peak barely depends on the damping (0.49 to 0.66 V/V over the five corners with the feed, with half the decoupling behind 4 Ohm, or with 103 pF more behind 3 Ohm), so half the decoupling now sits behind 4 Ohm and no supply current passes a resistor. The figures of the design are in the datasheet, Supply rejection. The peak lies at 2 to 4 MHz, where the balun's bias filter moves its common mode, and stays above the design target of 0.3 V/V there.
+
+Readiness after power-up
+------------------------
+
+After a 1 us ramp of both supplies, INP-INN read at each clock edge came within 1 mV of its settled value 3.99 us after the ramp at tt (readiness at tt on the extracted receiver before this entry). The squarer's gate filter, 200 kOhm onto 1.7 pF and the gate networks behind it, charges with about 1 us from its 10 uA reference, and the balun's tail filter in the LNA core, 200 kOhm onto 1.7 pF, moves SQP and SQN by about 3.5 mV for each mV of its gate for a microsecond after the bias starts, which the signal pair's gates pass and the replica's do not. A 20 kOhm tail filter would settle fast but raised the noise at INP-INN from 3.39 to 4.71 mV rms at tt (detector_noise on a trial netlist), so the filters stay and are bypassed at power-up. Each attempt below ran the readiness bench or a probe copy of it through ``signoff sim``.
+
+- The replica's gate network copied from the signal pair's, alone: 3.37 us at tt on the extraction.
+- An NMOS switch across the balun's tail filter resistor, closed by an ideal window that ends 1.8 us after the start (schematics): 1.55 us at tt but 2.79 us at ss_cold, where the PTAT loop and the balun's reference node settle until about 1.85 us and the switch, its source near 0.85 V, has little overdrive.
+- A window from a PTAT-mirror current onto a capacitor closed before 1.5 us at tt, because the start-up circuit pulls the mirror's gate low and the capacitor charges early.
+- A window from 2.2 MOhm of poly onto 1 pF and two inverters, a low-Vt NMOS across the tail filter and PMOS switches across the squarer's filter and gate resistors: 0.49 to 1.23 us on the schematics, but 0.71 to 2.05 us on the extraction. The window's edge took some 200 ns, and in that slow regime the switches on the signal and replica gates left them 1.2 mV apart at ss_hot.
+- The same without the switches on the gates: 2.21 us at ss_hot, because the balun's common mode, which falls about 0.5 V as the bias starts, reaches the signal pair's gates and not the replica's.
+
+The design now snaps the window's node to VDD once it crosses the first inverter's threshold, so its edges take about a nanosecond and each switch splits its charge evenly. It holds the window open until both bias loops run, the switch across the tail filter is 4 um wide with a 2 um dummy on the opposite edge, and the signal and replica gates each have their switch. The figures are in the datasheet, Power-up.
+
+Gain lost to the squarer's redraw
+---------------------------------
+
+The first drawing of the changed squarer put the replica's coupling capacitors between the signal pair's and the bias resistors, and the power-up switches above everything, so the trunks of gp and gn ran the height of the cell. The gain from the input port to the squarer input fell by 0.8 dB at 4 GHz at tt (31.67 to 30.87 dB, lna_gain on the extraction), and the model's sensitivity at ff_hot_low rose to 4.26 mV, over the specification's 4 mV, in a working ``signoff run signoff/tsumi.toml``. Each femtofarad on gp or gn costs about 0.045 dB there, because the balun's in-band gain is its gm over the load at SQP and SQN, which the gates load through the 1 pF coupling capacitors. The drawing now keeps the signal pair's gate networks next to each other (pairs, the switches of gp and gn in a short row, coupling capacitors, the other switches, resistors) and puts the replica's capacitors and the filter capacitor above them. The replica's resistors also moved into a band of their own, so that no lane runs beside those of gp and gn. The gain at 4 GHz is now 31.47 dB at tt against 31.67 dB before the change (lna_gain, ``signoff run signoff/tsumi.toml``), and the switches on gp and gn with their wiring cost about 0.15 dB of that (gain decks on the extracted cells with and without them). They stay, because without them readiness took 3.1 us at ss_hot. The model's sensitivity is 3.74 mV at ff_hot_low again.

@@ -53,6 +53,22 @@ def lna():
     figure.savefig(OUT / "lna.png", dpi=90)
 
 
+def supply():
+    """|INP - INN| per volt on the VDD pin at the five corners (supply_rejection bench)."""
+    figure, axis = plt.subplots(figsize=(5.5, 3.4), constrained_layout=True)
+    for corner in CORNERS:
+        frequency, value = curve("supply_rejection", corner)
+        shown = frequency <= 1.0
+        axis.loglog(1e3 * frequency[shown], value[shown], label=corner)
+    axis.axhline(1.0, color="k", linestyle="--", linewidth=0.8)
+    axis.axhline(0.3, color="k", linestyle=":", linewidth=0.8)
+    axis.set_xlabel("ripple frequency on the VDD pin (MHz)")
+    axis.set_ylabel("|INP - INN| per volt (V/V)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8)
+    figure.savefig(OUT / "supply.png", dpi=90)
+
+
 def pattern():
     run = TT_RUNS / "decode" / "tt_amp_mv_5" / "decode.dat"
     waves = decode.read_waves(run)
@@ -150,6 +166,7 @@ def stages():
 
 if __name__ == "__main__":
     lna()
+    supply()
     pattern()
     stages()
     ber()

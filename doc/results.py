@@ -7,7 +7,8 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^([a-z]\w*) = (-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$")
 DECLINED = re.compile(r"^[a-z]\w*: \S", re.MULTILINE)
-POINT = re.compile(r"^(?P<corner>[a-z]\w*?)(?:_amp_mv_(?P<amp>[\d.]+))?(?:_sample_(?P<sample>\d+))?$")
+POINT = re.compile(r"^(?P<corner>[a-z]\w*?)(?:_amp_mv_(?P<amp>[\d.]+))?(?:_ripple_mv_(?P<ripple>[\d.]+))?"
+                   r"(?:_sample_(?P<sample>\d+))?$")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot_low", "ff_passives_high", "ss_passives_low", "ss_hot_lowres",
            "ss_cold_high")
 
@@ -27,6 +28,10 @@ BENCHES = {
     "comparator_delay": ("delay_1mv_ns", "delay_100uv_ns"),
     "model": ("sensitivity_mv", "detector_error_db", "noise_mv", "model_noise_mv", "cmp_aperture", "decided_to_edge_4mv"),
     "block_power": ("total_mw", "lna_mw", "squarer_mw", "bbamp_mw", "comparator_mw", "bias_mw", "split_error_pct"),
+    "supply_rejection": ("vdd_peak_vv", "vdd_peak_mhz", "vdd_1mhz_vv", "vdd_10mhz_vv", "vdd_100mhz_vv", "vdd_1ghz_vv",
+                         "vddd_peak_vv"),
+    "readiness": ("ready_us", "error_2us_mv", "settled_mv"),
+    "readiness_decode": ("bit_errors", "eye_mv", "power_mw"),
 }
 
 
@@ -61,7 +66,10 @@ def collect(runs, bench):
             match = POINT.match(folder.name)
             if not folder.is_dir() or not match:
                 continue
-            key = (match["corner"], match["amp"] or "", int(match["sample"] or 0))
+            amp = f"{match['amp']} mV" if match["amp"] else ""
+            if match["ripple"]:
+                amp += f" with {match['ripple']} mV of ripple"
+            key = (match["corner"], amp, int(match["sample"] or 0))
             found = figures(folder)
             missing = [name for name in BENCHES[bench] if name not in found and name != "dout_delay_ns"]
             if missing and key[2] > 0 and declined(folder):
@@ -86,7 +94,7 @@ def rows(points, names):
     lines = []
     for corner, amp, mismatch in sorted(groups, key=lambda key: (order.get(key[0], len(order)), key[0], key[1], key[2])):
         members = groups[corner, amp, mismatch]
-        label = corner + (f", {amp} mV" if amp else "") + (f", {len(members)} mismatch samples" if mismatch else "")
+        label = corner + (f", {amp}" if amp else "") + (f", {len(members)} mismatch samples" if mismatch else "")
         without = sum(1 for found in members if not found)
         if without:
             label += f", {without} without a figure"

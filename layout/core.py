@@ -8,7 +8,7 @@ LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
     "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
     "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
-    "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13),
+    "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13), "nwell": (64, 20), "lvtn": (125, 44),
 }
 PORT_LABEL = (70, 5)
 
@@ -20,6 +20,8 @@ TAP_GAP = 0.40
 TAP_W = 0.50
 BUS_H = 0.40
 BUS_PITCH = 0.80
+# a gate contact keeps 0.235 um from p+ diffusion, 0.05 um further out than from n+
+PAD_OUT = {"n": 0.0, "nlvt": 0.0, "p": 0.05}
 TRUNK_W = 0.6
 TRUNK_PITCH = 1.6
 LANE_PITCH = 2.4
@@ -71,15 +73,21 @@ def column(sheet, x1, x2, y1, y2, m1=None):
     sheet.rect("m1", xc - 0.13, my1 - 0.06, xc + 0.13, my2 + 0.06)
 
 
-def fet(sheet, x0, y0, w, l, gates, regions, straps, buses, under=None, up=None, taps=(True, True)):
+def fet(sheet, x0, y0, w, l, gates, regions, straps, buses, under=None, up=None, taps=(True, True), kind="n",
+        below_only=False):
     """One diffusion island of fingers. gates: net of each finger; regions: net of each diffusion between them.
     straps: net: (y1, y2) of the m2 straps over the diffusion; buses: net: (y1, y2) of m2 gate buses above,
-    under: the same below for fingers contacted at both ends; up: region index: net whose m1 runs up to its bus."""
+    under: the same below for fingers contacted at both ends, or at the lower end alone with below_only, which
+    leaves the space above to regions whose m1 runs up to its bus (up: region index: net).
+    kind: "n", "nlvt" or "p"; a p island's ties are n taps on the VDD strap, and its n well is drawn by the band."""
     pitch = SD + l
     width = len(gates) * l + len(regions) * SD
     x1, x2 = x0, x0 + width
+    implant, tie_implant, tie_net = ("psdm", "nsdm", "VDD") if kind == "p" else ("nsdm", "psdm", "VSS")
     sheet.rect("diff", x1, y0, x2, y0 + w)
-    sheet.rect("nsdm", x1 - 0.125, y0 - 0.125, x2 + 0.125, y0 + w + 0.125)
+    sheet.rect(implant, x1 - 0.125, y0 - 0.125, x2 + 0.125, y0 + w + 0.125)
+    if kind == "nlvt":
+        sheet.rect("lvtn", x1 - 0.18, y0 - 0.18, x2 + 0.18, y0 + w + 0.18)
 
     # source and drain columns
     cy1, cy2 = y0 + 0.14, y0 + w - 0.14
@@ -98,16 +106,17 @@ def fet(sheet, x0, y0, w, l, gates, regions, straps, buses, under=None, up=None,
 
     # gates, contacted above and, where under is given, also below
     pad_w = max(l, 0.33)
-    ends = [(1, y0 + w, buses)] + ([(-1, y0, under)] if under else [])
+    out = PAD_OUT[kind]
+    ends = ([] if below_only else [(1, y0 + w, buses)]) + ([(-1, y0, under)] if under else [])
     for index, net in enumerate(gates):
         fx = x0 + SD + index * pitch
         xc = fx + l / 2
-        top = y0 + w + 0.48
-        bottom = y0 - 0.48 if under else y0 - 0.13
+        top = y0 + w + (0.13 if below_only else 0.48 + out)
+        bottom = y0 - 0.48 - out if under else y0 - 0.13
         sheet.rect("poly", fx, bottom, fx + l, top)
         for side, edge, rails in ends:
-            sheet.rect("poly", xc - pad_w / 2, edge + side * 0.15, xc + pad_w / 2, edge + side * 0.48)
-            ly1, ly2 = sorted((edge + side * 0.23, edge + side * 0.40))
+            sheet.rect("poly", xc - pad_w / 2, edge + side * 0.15, xc + pad_w / 2, edge + side * (0.48 + out))
+            ly1, ly2 = sorted((edge + side * (0.23 + out), edge + side * (0.40 + out)))
             sheet.cuts("licon", xc - pad_w / 2 + 0.08, ly1, xc + pad_w / 2 - 0.08, ly2)
             sheet.rect("li", xc - pad_w / 2 + 0.08, ly1 - 0.08, xc + pad_w / 2 - 0.08, ly2 + 0.08)
             sheet.rect("mcon", xc - 0.085, ly1, xc + 0.085, ly2)
@@ -120,15 +129,15 @@ def fet(sheet, x0, y0, w, l, gates, regions, straps, buses, under=None, up=None,
             sheet.cuts("via1", xc - 0.075, by1 + 0.06, xc + 0.075, by2 - 0.06)
     for side, edge, _ in ends:
         overhang = 0.1 + (pad_w - l) / 2
-        sheet.rect("npc", x1 + SD - overhang, edge + side * 0.13, x2 - SD + overhang, edge + side * 0.50)
+        sheet.rect("npc", x1 + SD - overhang, edge + side * 0.13, x2 - SD + overhang, edge + side * (0.50 + out))
 
     # substrate ties at the ends
     for present, tx in zip(taps, (x1 - TAP_GAP - TAP_W, x2 + TAP_GAP)):
         if not present:
             continue
         sheet.rect("tap", tx, y0, tx + TAP_W, y0 + w)
-        sheet.rect("psdm", tx - 0.125, y0 - 0.125, tx + TAP_W + 0.125, y0 + w + 0.125)
-        sy1, sy2 = straps["VSS"]
+        sheet.rect(tie_implant, tx - 0.125, y0 - 0.125, tx + TAP_W + 0.125, y0 + w + 0.125)
+        sy1, sy2 = straps[tie_net]
         column(sheet, tx, tx + TAP_W, cy1, cy2, (sy1, sy2))
         xc = tx + TAP_W / 2
         sheet.cuts("via1", xc - 0.075, sy1 + 0.06, xc + 0.075, sy2 - 0.06)
@@ -137,9 +146,9 @@ def fet(sheet, x0, y0, w, l, gates, regions, straps, buses, under=None, up=None,
     return left, right
 
 
-def fet_band(sheet, x0, y0, w, islands, strap_nets, bus_nets, under_nets=(), gap=1.0):
+def fet_band(sheet, x0, y0, w, islands, strap_nets, bus_nets, under_nets=(), gap=1.0, kind="n"):
     """Fingers in one row. Each island is (l, gates, regions, options); the straps and buses span the row.
-    Returns the y above the buses."""
+    A p row sits in one n well. Returns the y above the buses."""
     # a strap keeps its distance from a lone gate bus that lies over the pads
     low = 0.45 if len(under_nets) == 1 else 0.14
     high = 0.45 if len(bus_nets) == 1 else 0.14
@@ -152,15 +161,19 @@ def fet_band(sheet, x0, y0, w, islands, strap_nets, bus_nets, under_nets=(), gap
     if len(bus_nets) == 1:
         buses = {bus_nets[0]: (y0 + w + 0.17, y0 + w + 0.46)}
     if len(under_nets) == 1:
-        under = {under_nets[0]: (y0 - 0.46, y0 - 0.17)}
+        out = PAD_OUT[kind]
+        under = {under_nets[0]: (y0 - 0.46 - out, y0 - 0.17 - out)}
     x = x0
     for l, gates, regions, options in islands:
         taps = options.get("taps", (True, True))
         x += TAP_GAP + TAP_W if taps[0] else 0
         _, right = fet(sheet, x, y0, w, l, gates, regions, straps, buses,
-                       under if options.get("under") else None, options.get("up"), taps)
+                       under if options.get("under") else None, options.get("up"), taps, kind,
+                       options.get("below_only", False))
         x = right + gap
     end = x - gap + 0.3
+    if kind == "p":
+        sheet.rect("nwell", x0 - 0.2, y0 - 0.2, end - 0.1, y0 + w + 0.2)
     for rails in (straps, buses, under):
         for net, (y1, y2) in rails.items():
             sheet.line(net, "m2", x0, y1, end, y2)
@@ -228,6 +241,8 @@ def resistor_band(sheet, x0, y, strings):
     above = iter([(top + k * 0.8, top + k * 0.8 + 0.4) for k in range(len(strings))])
     x = x0 + 2.0
     for w, segment, count, first_net, last_net in strings:
+        # a wide body keeps its rpm 0.84 um from the last
+        x += max(0.0, max(w / 2 + 0.2, 0.635) - 1.0)
         first, last, right = resistor_string(sheet, x, res_y, w, segment, count, max(1.2, w + 0.4))
         for head, net, side in ((first, first_net, -1), (last, last_net, 1 if count % 2 else -1)):
             lane = next(lanes) if side < 0 else next(above)
@@ -292,7 +307,7 @@ def channel(sheet, order, x_right, ports):
 
 
 def interleave_quad(nf):
-    """Gate and diffusion nets of the signal pair (gp, gn) and the replica pair (vgf), common centroid in one row.
+    """Gate and diffusion nets of the signal pair (gp, gn) and the replica pair (gr), common centroid in one row.
     Slots of two fingers share a source and the second half mirrors the first. The dummy finger at each end
     has gate, drain and source on VDD."""
     assert nf % 2 == 0
@@ -301,7 +316,7 @@ def interleave_quad(nf):
         if j % 2 == 0:
             half.append(("DET", ("gp", "gn") if j % 4 == 0 else ("gn", "gp")))
         else:
-            half.append(("REF", ("vgf", "vgf")))
+            half.append(("REF", ("gr", "gr")))
     slots = half + [(source, pair[::-1]) for source, pair in reversed(half)]
     gates, regions = ["VDD"], ["VDD", "VDD"]
     for source, pair in slots:
@@ -323,10 +338,13 @@ def squarer(layout):
     TAIL = 20.0, 1.0, 10                            # xm5, xm6; nf even; xm0 is one finger of these
     CF = 20.0, 10.0, 2                              # xcf
     COUPLING = 22.4                                 # xcp, xcn
+    REPLICA, TRIM = 21.6, 9.8                       # xcr3, xcr4; xcx
     RC = 15.0                                       # xcd, xcr
+    LAG_W, LAG_L = 2.85, 1.5                        # xrlag
     RES_W = 0.35
-    RF, RP, RN = 200.0, 200.0, 200.0                # xrf, xrp, xrn, eight segments each
+    RF, RP, RN, RR = 200.0, 200.0, 200.0, 200.0     # xrf, xrp, xrn, xrr3 and xrr4, eight segments each
     RQ = 59.0                                       # xrq, two segments
+    SWITCH = 1.0, 0.15                              # xsf, xsp, xsn, each finger of xsr; w l
 
     sheet = Sheet(layout, "squarer")
     x0 = 0.0
@@ -349,22 +367,42 @@ def squarer(layout):
     w, l, nf = PAIR
     gates, regions = interleave_quad(nf)
     y = fet_band(sheet, x0 + 1.0, y, w / nf, [(l, gates, regions, {})],
-                 ["DET", "VDD", "REF", "VSS"], ["gp", "vgf", "gn", "VDD"]) + 2.0
+                 ["DET", "VDD", "REF", "VSS"], ["gp", "gr", "gn", "VDD"]) + 2.0
 
-    # coupling capacitors, side by side; top plates are the gates
+    # power-up switches xsp and xsn in a short row of their own, in an n well, gates from below, drains and sources up
+    # to their buses; next to the pairs, so that little wire hangs on gp and gn
+    w, l = SWITCH
+    islands = [(l, ["SETTLEB"], [gate, "vgf"], {"taps": taps, "up": {0: gate, 1: "vgf"}, "under": True,
+                                                "below_only": True})
+               for gate, taps in (("gp", (True, False)), ("gn", (False, True)))]
+    y = fet_band(sheet, x0 + 1.0, y + 1.0, w, islands, ["VDD"], ["gp", "vgf", "gn"], ["SETTLEB"], kind="p") + 2.0
+
+    # coupling capacitors, side by side; lower plates are the gates
     y = cap_row(sheet, x0, y, (COUPLING, COUPLING), [("SQP", "gp"), ("SQN", "gn")])
 
-    # bias resistors
+    # power-up switches xsf and xsr in one n well, gate from below, drain and source up to their buses
+    islands = [(l, ["SETTLEB"], ["IBSQ", "vgf"], {"taps": (True, False), "up": {0: "IBSQ", 1: "vgf"}, "under": True,
+                                                  "below_only": True}),
+               (l, ["SETTLEB"] * 2, ["gr", "vgf", "gr"], {"taps": (False, True), "up": {0: "gr", 1: "vgf", 2: "gr"},
+                                                          "under": True, "below_only": True})]
+    y = fet_band(sheet, x0 + 1.0, y + 1.0, w, islands, ["VDD"], ["IBSQ", "vgf", "gr"], ["SETTLEB"], kind="p") + 2.0
+
+    # bias resistors of the signal pair, whose gp and gn lanes stay outermost
     y = resistor_band(sheet, x0, y, [(RES_W, RQ, 2, "IBSQ", "nb"), (RES_W, RF, 8, "IBSQ", "vgf"),
                                      (RES_W, RP, 8, "vgf", "gp"), (RES_W, RN, 8, "vgf", "gn")])
+
+    # the replica's coupling capacitors, lower plates on its gate, and its resistors
+    y = cap_row(sheet, x0, y, (REPLICA, REPLICA, TRIM), [("vlag", "gr"), ("vlag", "gr"), ("VSS", "gr")])
+    y = resistor_band(sheet, x0, y, [(RES_W, RR, 8, "vgf", "gr"), (RES_W, RR, 8, "vgf", "gr"),
+                                     (LAG_W, LAG_L, 1, "VDD", "vlag")])
 
     # filter mos capacitor
     w, l, nf = CF
     fet_band(sheet, x0 + 1.0, y, w / nf, [(l, ["vgf"] * nf, ["VSS"] * (nf + 1), {})], ["VSS"], ["vgf"])
 
     # channel of trunks on the left
-    order = ["gp", "VSS", "gn", "SQP", "VDD", "SQN", "DET", "REF", "vgf", "nb", "IBSQ"]
-    channel(sheet, order, x0 - 1.0, ["SQP", "SQN", "DET", "REF", "IBSQ", "VDD", "VSS"])
+    order = ["gp", "VSS", "gn", "SQP", "VDD", "SQN", "DET", "REF", "gr", "vlag", "vgf", "nb", "IBSQ", "SETTLEB"]
+    channel(sheet, order, x0 - 1.0, ["SQP", "SQN", "DET", "REF", "IBSQ", "SETTLEB", "VDD", "VSS"])
     return sheet.cell
 
 
@@ -382,6 +420,7 @@ def lna_core(layout):
     RES_W = 0.35
     RBIAS, RBAL = 20.0, 20.0                            # xrbias, xrbal, two segments each
     RTF = 200.0                                         # xrtf, sixteen segments
+    SWITCH = 1.0, 0.15                                  # each finger of xstf, xstd
     LOAD_W, RDQ, RL = 1.41, 2.05, 1.86                  # xrdq, xrlp, xrln
 
     sheet = Sheet(layout, "lna_core")
@@ -402,6 +441,17 @@ def lna_core(layout):
 
     # tail filter resistor
     y = resistor_band(sheet, x0, y, [(RES_W, RTF, 16, "IBBAL", "tailgate")])
+
+    # power-up switch across it, four fingers, and a two-finger dummy on the opposite edge, low vt, gates from below
+    w, l = SWITCH
+    islands = [(l, ["SETTLE"] * 4, ["IBBAL", "tailgate"] * 2 + ["IBBAL"],
+                {"up": dict(enumerate(["IBBAL", "tailgate"] * 2 + ["IBBAL"])), "under": True, "below_only": True,
+                 "taps": (True, False)}),
+               (l, ["SETTLEB"] * 2, ["tailgate"] * 3,
+                {"up": {0: "tailgate", 1: "tailgate", 2: "tailgate"}, "under": True, "below_only": True,
+                 "taps": (False, True)})]
+    y = fet_band(sheet, x0 + 1.0, y + 1.0, w, islands, ["VSS"], ["IBBAL", "tailgate"], ["SETTLE", "SETTLEB"],
+                 kind="nlvt") + 2.0
 
     # balun pair as a b b a, xm4 (a) driven, xm5 (b) at the reference gate; dummies on islands of their own
     w, l, nf = BALUN
@@ -447,8 +497,9 @@ def lna_core(layout):
 
     # channel of trunks on the left
     order = ["SQP", "VDD", "SQN", "LOUT", "balgate", "drain1", "gate", "SRC", "GIN", "tail", "VSS", "tailgate",
-             "IBBAL", "IBLNA"]
-    channel(sheet, order, x0 - 1.0, ["GIN", "SRC", "LOUT", "SQP", "SQN", "IBLNA", "IBBAL", "VDD", "VSS"])
+             "IBBAL", "IBLNA", "SETTLE", "SETTLEB"]
+    channel(sheet, order, x0 - 1.0, ["GIN", "SRC", "LOUT", "SQP", "SQN", "IBLNA", "IBBAL", "SETTLE", "SETTLEB", "VDD",
+                                     "VSS"])
     return sheet.cell
 
 

@@ -22,6 +22,28 @@ def run_failed(log):
     return re.search(failed, log, re.IGNORECASE | re.MULTILINE) is not None
 
 
+def check_log(path):
+    """A run whose log shows an error, an aborted run or a transient operating point gives no figure."""
+    try:
+        text = open(path, errors="replace").read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if run_failed(text):
+        raise MeasureError(f"{path} shows an error, an aborted run or a transient operating point")
+
+
+def report(tool, compute):
+    """Prints the figures that compute returns as 'name = value' lines, or why there are none."""
+    try:
+        values = compute()
+    except MeasureError as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def read_waves(path, columns=COLUMNS):
     try:
         with open(path) as handle:
@@ -115,17 +137,13 @@ def main(argv=None):
     parser.add_argument("--bits", type=int, required=True)
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     args = parser.parse_args(argv)
-    try:
+
+    def compute():
         if not args.vdd > 0:
             raise MeasureError("no supply voltage given")
-        values = figures(read_waves(args.file), args.first_slot, args.bits, args.vdd)
-    except MeasureError as error:
-        print(f"decode: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return figures(read_waves(args.file), args.first_slot, args.bits, args.vdd)
 
+    return report("decode", compute)
 
 if __name__ == "__main__":
     sys.exit(main())

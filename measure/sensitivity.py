@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 from scipy.stats import norm
 
 import decode
-from decode import MeasureError, rising_edges, run_failed, sample
+from decode import MeasureError, check_log, rising_edges, sample
 
 SLOT = 10e-9
 TARGET_BER = 1e-3
@@ -85,17 +85,6 @@ def decided_swings(searches, trip):
     for amplitude, low, high, level in zip(amplitudes, first, last, decided):
         check_search(amplitude, low, high, level)
     return amplitudes, decided - trip, edge
-
-
-def check_log(path):
-    """Some 50 operating points and transients make one run, and a search trial that fell back to a transient
-    operating point or stopped short still leaves a last DOUT to read, so the run's log must be clean."""
-    try:
-        text = open(path, errors="replace").read()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error}") from None
-    if run_failed(text):
-        raise MeasureError(f"{path} shows an error, an aborted run or a transient operating point")
 
 
 def read_slots(waves, first_slot, supply):

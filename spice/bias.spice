@@ -1,4 +1,4 @@
-.subckt bias IBLNA IBBAL IBSQ IBBB VDD VSS
+.subckt bias IBLNA IBBAL IBSQ IBBB SETTLE SETTLEB VDD VSS
 
 * constant-gm core
 xmn1 nbg nbg VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong inversion, about 0.35 v overdrive at 10 ua
@@ -31,5 +31,23 @@ xmp7 IBSQ pbgp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6
 xmp8 nsink pbgp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ four times mp4 for 20 ua ptat, less load drop in the baseband at low resistance
 xmn6 nsink nsink VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ low overdrive so that ibbb can sit near 0.3 v
 xmn5 IBBB nsink VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matches mn6
+
+* power-up window
+* settle is high from power-up until tw, charged from vdd through the poly once both loops run, reaches the first
+* inverter's threshold, about 1 us after a 1 us ramp at tt and later where the poly is high. xmwf then snaps tw to
+* vdd, so that the edges are sharp and the switches behind them split their charge evenly
+xrt VDD tw VSS sky130_fd_pr__res_xhigh_po w=0.35 l=300 $ 2.2 mohm
+xct tw VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pf
+xmwh1 tw st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the window open until both loops run
+xmwh2 tw stp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmw1p w1 tw VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmw1n w1 tw VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmwf tw w1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmw2p w2 w1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmw2n w2 w1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmw3p SETTLE w2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmw3n SETTLE w2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmw4p SETTLEB SETTLE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmw4n SETTLEB SETTLE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends bias

@@ -1,4 +1,4 @@
-.subckt lna_core GIN SRC LOUT SQP SQN IBLNA IBBAL VDD VSS
+.subckt lna_core GIN SRC LOUT SQP SQN IBLNA IBBAL SETTLE SETTLEB VDD VSS
 
 * input stage
 xcin GIN gate sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pf dc block, large against cgs of m1
@@ -22,5 +22,7 @@ xm6 tail tailgate VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=25 ad=29 as=29 
 xm7 IBBAL IBBAL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ one finger of m6
 xrtf IBBAL tailgate VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ about 200 kohm
 xctf VSS tailgate VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=5.8 as=5.8 pd=20.6 ps=20.6 $ 1.7 pf, with xrtf a 500 khz corner
+xstf IBBAL SETTLE tailgate VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ charges xctf in the power-up window; low vt and wide, as its source sits near 0.9 v at ss_cold
+xstd tailgate SETTLEB tailgate VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=4.58 $ half of xstf on the opposite edge takes back the charge that xstf leaves on xctf
 
 .ends lna_core

@@ -82,7 +82,9 @@ DECK = """\
 fingers against magic's extraction
 .lib {lib} tt
 .include {netlist}
-xdut gin 0 lout sqp sqn iblna ibbal vdd 0 lna_core
+xdut gin 0 lout sqp sqn iblna ibbal settle settleb vdd 0 lna_core
+vsettle settle 0 0
+vsettleb settleb 0 1.8
 vdd vdd 0 1.8
 vld vdd lout 0
 iblna vdd iblna 80u

@@ -29,8 +29,8 @@ def test_post_script_figures_join_the_deck_figures(tmp_path):
     run(tmp_path, "decode", "tt_amp_mv_10", ["offset_mv = -0.5"])
     run(tmp_path, "decode", "tt_amp_mv_10", ["bit_errors = 0", "eye_mv = 19.7", "power_mw = 6.4"], log="post.log")
     points = results.collect([tmp_path], "decode")
-    assert points[("tt", "10", 0)]["offset_mv"] == -0.5
-    assert points[("tt", "10", 0)]["power_mw"] == 6.4
+    assert points[("tt", "10 mV", 0)]["offset_mv"] == -0.5
+    assert points[("tt", "10 mV", 0)]["power_mw"] == 6.4
 
 
 @pytest.mark.parametrize("first, second", [(3.0, -2.0), (-2.0, 3.0)])
@@ -105,3 +105,13 @@ def test_a_sample_that_stopped_without_saying_why_still_fails(tmp_path):
     run(tmp_path, "sensitivity_estimate", "ss_hot_sample_1", ["sigma_mv = 3"])
     with pytest.raises(results.ResultError, match="no sensitivity_mv"):
         results.collect([tmp_path], "sensitivity_estimate")
+
+
+def test_a_ripple_run_keeps_its_own_row(tmp_path):
+    run(tmp_path, "decode", "tt_amp_mv_10", ["offset_mv = -0.5", "bit_errors = 0", "eye_mv = 19.7", "power_mw = 6.4"])
+    run(tmp_path, "decode", "tt_amp_mv_10_ripple_mv_3.0",
+        ["offset_mv = -0.5", "bit_errors = 0", "eye_mv = 17.1", "power_mw = 6.4"])
+    points = results.collect([tmp_path], "decode")
+    assert points[("tt", "10 mV with 3.0 mV of ripple", 0)]["eye_mv"] == 17.1
+    labels = [line[0] for line in results.rows(points, ("eye_mv",))]
+    assert labels == ["tt, 10 mV", "tt, 10 mV with 3.0 mV of ripple"]

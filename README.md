@@ -15,14 +15,15 @@ A plain squarer loses its conversion gain for small inputs, so receivers of this
      +=== PMOS stage 1 === PMOS stage 2 === BBP/BBN ===||=== PMOS StrongARM --- NOR latch --- DOUT
                                                      VTH --+              CLK --+
 
- bias: constant-gm reference with start-up for the LNA, and a PTAT loop with start-up for the balun, baseband and squarer tails
+ bias: constant-gm reference with start-up for the LNA, a PTAT loop with start-up for the balun, baseband and squarer tails,
+       and a power-up window (SETTLE, SETTLEB) that bypasses the balun's and the squarer's bias filters until they have settled
 ```
 
-The comparator inputs are AC-coupled from the baseband with a 50 ns time constant and biased to VSS and to VTH, so one fixed VTH is the same decision threshold at every corner. It is the only high-pass in the chain, because a single first-order high-pass undershoots after a run of ones and never overshoots.
+The squarer's replica pair takes the supply through a copy of the signal pair's gate network, coupled from VDD and trimmed to the balun's common mode, so supply ripple reaches DET and REF alike. The comparator inputs are AC-coupled from the baseband with a 50 ns time constant and biased to VSS and to VTH, so one fixed VTH is the same decision threshold at every corner. It is the only high-pass in the chain, because a single first-order high-pass undershoots after a run of ones and never overshoots.
 
 ## Key results
 
-The LNA core and the squarer are drawn (`layout/core.py`), and every figure below simulates their extraction (capacitance only) with the other blocks as schematics, from the sign-off run `signoff run signoff/tsumi.toml` on the working tree of the commit that brought the decision-level estimate (see Sign-off state below). The two model rows come from the model bench of the same run at the five corners. The limits are those of the specification, and the rows marked as the project's are its own. The datasheet in [doc/datasheet.rst](doc/datasheet.rst) has each corner.
+The LNA core and the squarer are drawn (`layout/core.py`), and every figure below simulates their extraction (capacitance only) with the other blocks as schematics, from the sign-off run `signoff run signoff/tsumi.toml` on the working tree of the commit that brought supply rejection and the power-up window (see Sign-off state below). The two model rows come from the model bench of the same run at the five corners. The limits are those of the specification, and the rows marked as the project's are its own. The datasheet in [doc/datasheet.rst](doc/datasheet.rst) has each corner.
 
 | Parameter | Condition | Limit | Worst over corners | At |
 |---|---|---|---|---|
@@ -31,22 +32,27 @@ The LNA core and the squarer are drawn (`layout/core.py`), and every figure belo
 | Bit errors | 5 mV peak | 0 | 0 | tt |
 | Bit errors, 40 ones then 10 zeros (project) | 10 mV peak | 0 | 0 | ff_cold |
 | Receive power | 10 mV pattern | at most 8 mW | 7.40 mW | tt |
-| Receive power, 16 mismatch samples (project) | 10 mV pattern | at most 8 mW | 7.76 mW | tt |
-| Gain, input port to squarer input | 3.5 to 4.5 GHz | at least 10 dB | 27.4 dB | ss_cold |
+| Receive power, 16 mismatch samples (project) | 10 mV pattern | at most 8 mW | 7.83 mW | tt |
+| Gain, input port to squarer input | 3.5 to 4.5 GHz | at least 10 dB | 27.2 dB | ss_cold |
 | Noise figure | 3.5 to 4.5 GHz, 290 K | at most 6 dB | 4.84 dB | ss_hot |
-| S11 | 3.5 to 4.5 GHz | at most -6 dB | -7.55 dB | ff_hot_low |
+| S11 | 3.5 to 4.5 GHz | at most -6 dB | -7.54 dB | ff_hot_low |
 | Stability factor mu | 0.1 to 20 GHz | at least 1 | 1.08 | ss_hot |
-| Baseband step overshoot | every corner | at most 20% | 7.0% | ss_cold |
-| Baseband step overshoot, 16 mismatch samples | | at most 20% | 3.6% | tt |
-| Bias start-up settling, both loops | 1 us ramp, and from zero current | at most 2 us | 1.43 us | ss_cold |
+| Baseband step overshoot | every corner | at most 20% | 6.8% | ss_cold |
+| Baseband step overshoot, 16 mismatch samples | | at most 20% | 3.4% | tt |
+| Bias start-up settling, both loops | 1 us ramp, and from zero current | at most 2 us | 1.44 us | ss_cold |
+| Ready after power-up (project) | 1 us ramp of both supplies, INP-INN within 1 mV | at most 2 us | 1.71 us | ss_cold |
+| Bit errors, first pulse 2 us after a 1 us supply ramp (project) | 10 mV peak | 0 | 0 | tt |
+| Supply rejection, VDD pin to INP-INN (project) | behind 1 nH, peak from 1 MHz to 1 GHz | at most 1 V/V | 0.66 V/V | ss_cold |
+| Supply rejection, 16 mismatch samples (project) | | at most 1 V/V | 0.54 V/V | tt |
+| Bit errors with supply ripple (project) | 10 mV peak, 3 mV of 13 MHz on VDD | 0 | 0 | tt |
 | CLK to DOUT at 1 mV overdrive (project) | | at most 1 ns | 0.95 ns | ss_cold |
-| Sensitivity estimate, BER 1e-3 (project) | transistors, as the comparator decides, noise from .noise | at most 4 mV | 3.59 mV | ff_hot_low |
-| Sensitivity estimate, 16 mismatch samples (project) | | at most 4 mV | 2.82 mV | tt |
-| Sensitivity estimate, 16 samples at ss_hot, ff_hot_low and ss_cold (project) | | at most 4 mV | 4.13 mV, missed and listed | ff_hot_low |
-| Sensitivity, BER 1e-3 (model) | worst corner | at most 4 mV | 3.74 mV | ff_hot_low |
+| Sensitivity estimate, BER 1e-3 (project) | transistors, as the comparator decides, noise from .noise | at most 4 mV | 3.64 mV | ff_hot_low |
+| Sensitivity estimate, 16 mismatch samples (project) | | at most 4 mV | 2.78 mV | tt |
+| Sensitivity estimate, 16 samples at ss_hot, ff_hot_low and ss_cold (project) | | at most 4 mV | 4.12 mV, missed and listed | ff_hot_low |
+| Sensitivity, BER 1e-3 (model) | worst corner | at most 4 mV | 3.74 mV | ss_hot and ff_hot_low |
 | Model against transistors | filtered detector peak, 4 and 10 mV | within 1.5 dB | +1.10 dB | ss_cold |
 
-The sensitivity estimate is not the specification's row, which the receiver's model judges. ngspice's devices are silent in a transient, so the estimate takes single pulses through the transistors and finds the level at which the comparator itself decides each one, by a threshold search with the pulse present against the same search on an empty slot. The noise comes from `.noise`, with the comparator's own noise estimated from its input pair. The model's comparator decides on its input an aperture delay after the clock edge, fitted at each corner to the same kind of search. Over the 16 samples at ff_hot_low, 3 of 16 parts need more than 4 mV as decided (worst 4.13 mV), because the comparator's trip point there spreads with a sigma of 3.7 mV against 2.2 mV rms of noise. `signoff/lna_core.toml` and `signoff/squarer.toml` hold the gain and the 10 mV decode with each drawn block, with DRC in KLayout and Magic and LVS on both cells.
+The sensitivity estimate is not the specification's row, which the receiver's model judges. ngspice's devices are silent in a transient, so the estimate takes single pulses through the transistors and finds the level at which the comparator itself decides each one, by a threshold search with the pulse present against the same search on an empty slot. The noise comes from `.noise`, with the comparator's own noise estimated from its input pair. The model's comparator decides on its input an aperture delay after the clock edge, fitted at each corner to the same kind of search. Over the 16 samples at ff_hot_low, 3 of 16 parts need more than 4 mV as decided (worst 4.12 mV), because the comparator's trip point there spreads with a sigma of 4.3 mV against 2.2 mV rms of noise. The squarer's replica pair takes the supply as its signal pair does, and the bias block's power-up window bypasses the slow bias filters after power-up; the datasheet's Supply rejection and Power-up sections give each corner. `signoff/lna_core.toml` and `signoff/squarer.toml` hold the gain and the 10 mV decode with each drawn block, with DRC in KLayout and Magic and LVS on both cells.
 
 ## Signal interface
 
@@ -56,7 +62,7 @@ The sensitivity estimate is not the specification's row, which the receiver's mo
 | CLK | input | VDDD | 100 MHz sampling clock, 1.8 V CMOS; the comparator samples on the rising edge |
 | VTH | input | VSS | Decision threshold, 0 to 100 mV; no DC current; 18 mV, set once at tt |
 | DOUT | output | VDDD | Received bit, valid from 1 ns after a rising CLK edge until the next rising edge, for at least 1 mV of overdrive at the comparator input (0.95 ns at ss_cold, comparator_delay) |
-| VDD | supply | | Analog supply, 1.62 to 1.98 V, 105 pF of decoupling inside |
+| VDD | supply | | Analog supply, 1.62 to 1.98 V, 105 pF of decoupling inside, half of it behind 4 Ohm |
 | VDDD | supply | | Comparator, latch and clock buffer supply, same voltage as VDD, 24 pF inside |
 | VSS | ground | | |
 
@@ -83,10 +89,11 @@ make test   # the unit tests, then signoff run on every configuration in signoff
 
 The times were measured with `/usr/bin/time` around each run on this machine's 8 cores; the whole `.ci/run` took 23.4 min of wall time and 126.3 CPU minutes. tsumi's time is about 14 min of rows, most of it the 69 runs of the sensitivity estimate with their threshold searches, and 8.2 min of faults. `make test`, and so `.ci/run`, prints the same three figures for each configuration it signs off. The figures of the tables above and of the datasheet come from an earlier `signoff run` on the same working tree, whose rows gave the same figures.
 
-What still stands in `signoff/pending`, and why. It holds no row of the specification: every row is met, and the 2 mV stretch row of the model's sensitivity, which gates nothing, is missed and printed (3.74 mV at ff_hot_low). It holds one row of the project's own configuration and two budgets of the plan, each with its attempts recorded in `doc/failures.rst` under the sections named below:
-- sensitivity_estimate_mismatch_extremes: over 16 samples at ff_hot_low the estimate as decided reaches 4.13 mV, and 3 of 16 samples exceed 4 mV; ss_hot (3.94 mV) and ss_cold (3.60 mV) hold. Attempts: "Sensitivity as decided at the weak corners" (larger cross-coupled devices, the first power cut, the raised detector level with the second power cut; the clock phase and VTH measured and not moved). The trip point at ff_hot_low spreads with a sigma of 3.7 mV against 2.2 mV rms of noise. Closing it needs an offset-cancelling comparator or a preamplifier, a change to the block diagram, or about 1 dB more signal at ff_hot_low, for which the power row leaves no current.
-- gain_spread_budget: the signal for a 4 mV pulse as the comparator decides it spans -7.3 dB (ff_hot_low) to +6.5 dB (ff_cold) around tt, against 3 dB. Attempts: "Constant-gm core on short devices", "Balun on the constant-gm current", "Gain spread over the corners". Neither M1 in moderate inversion nor the weak-inversion baseband pairs keep gm times their load constant when the bias current follows the corner.
-- offset_budget: the comparator's trip point over 16 samples at tt has a sigma of 2.4 mV about a mean of -1.9 mV (decode, offset_mv), against a third of the 3.4 mV of noise at its input. Attempts: "Comparator offset", "Comparator kick", "Comparator offset against the noise", "Comparator offset sources" (the cross-coupled PMOS, the largest source, doubled; larger devices miss the 1 ns delay row).
+What still stands in `signoff/pending`, and why. It holds no row of the specification: every row is met, and the 2 mV stretch row of the model's sensitivity, which gates nothing, is missed and printed (3.74 mV at ff_hot_low). It holds one row of the project's own configuration, two budgets of the plan and one crossing, each with its attempts or its cause recorded in `doc/failures.rst` or the datasheet under the sections named below:
+- sensitivity_estimate_mismatch_extremes: over 16 samples at ff_hot_low the estimate as decided reaches 4.12 mV, and 3 of 16 samples exceed 4 mV; ss_hot (3.96 mV) and ss_cold (3.59 mV) hold. Attempts: "Sensitivity as decided at the weak corners" (larger cross-coupled devices, the first power cut, the raised detector level with the second power cut; the clock phase and VTH measured and not moved). The trip point at ff_hot_low spreads with a sigma of 4.3 mV against 2.2 mV rms of noise. Closing it needs an offset-cancelling comparator or a preamplifier, a change to the block diagram, or about 1 dB more signal at ff_hot_low, for which the power row leaves no current.
+- gain_spread_budget: the signal for a 4 mV pulse as the comparator decides it spans -7.1 dB (ff_hot_low) to +6.6 dB (ff_cold) around tt, against 3 dB. Attempts: "Constant-gm core on short devices", "Balun on the constant-gm current", "Gain spread over the corners". Neither M1 in moderate inversion nor the weak-inversion baseband pairs keep gm times their load constant when the bias current follows the corner.
+- offset_budget: the comparator's trip point over 16 samples at tt has a sigma of 2.8 mV about a mean of -0.7 mV (decode, offset_mv), against a third of the 3.4 mV of noise at its input. Attempts: "Comparator offset", "Comparator kick", "Comparator offset against the noise", "Comparator offset sources" (the cross-coupled PMOS, the largest source, doubled; larger devices miss the 1 ns delay row).
+- crossing_estimate_mismatch_ss_cold_high: at the crossing ss_cold_high, where the noise is highest (4.4 mV rms), 1 of 16 samples gives no estimate, because its trip point lies at +5.8 mV and its zeros alone exceed a BER of 1e-3; the other 15 give 1.91 to 2.40 mV (`make crossings`, datasheet, Crossings). It is the hazard of the offset budget above, met by a new draw: the power-up window and the replica's network added devices, so each seed draws a different part.
 
 The baseband headroom budget of the plan is now met: the least Vds - Vdsat in the baseband is 124 mV, at ff_hot_low, over the five corners (detector_noise, bb_headroom_mv, the `signoff sim` line of `make datasheet`), since the squarer's bias resistor lifts DET by about 80 mV at tt.
 
@@ -99,7 +106,7 @@ Magic extracts every finger of a drawn transistor as its own device, which made 
 | `spice/` | One subcircuit a file: the leaves `lna_core`, `squarer`, `bbamp`, `comparator` and `bias`, the coils and `lna`, and the top `tsumi_rx` |
 | `bench/` | Plain ngspice decks, one a measurement, and the crossing corners |
 | `layout/` | The klayout.db script that draws `lna_core` and `squarer`, and the folding of Magic's extraction |
-| `measure/` | Python that turns the decode and sensitivity waveforms into figures |
+| `measure/` | Python that turns the decode, sensitivity and readiness waveforms into figures |
 | `signoff/` | The sign-off configuration, the copy of the locked limits and the list of open items |
 | `model/` | The real-number SystemVerilog model (one module a block, run by Icarus), its fits and the model bench |
 | `xschem/` | The symbol of `tsumi_rx` |
@@ -110,4 +117,4 @@ Magic extracts every finger of a drawn transistor as its own device, which made 
 
 `xschem/tsumi_rx.sym` places the receiver in an xschem schematic. Its pins are those of the signal interface, in the order of the subcircuit in `spice/tsumi_rx.spice`, which the netlist of the schematic above it must include together with the SKY130 models (`.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`). The input and load coils are models in `spice/coil.spice` and stay outside the drawn core. VTH is driven by a quiet DC source set once at 18 mV.
 
-Pulse synchronisation and burst-mode power gating with a fast wake-up are planned beyond this receiver. The receive power leaves 0.24 mW under 8 mW for the highest of the 16 samples, short of the 0.3 mW that a delay line will need.
+Pulse synchronisation and burst-mode power gating with a fast wake-up are planned beyond this receiver. The receiver is ready about 1 to 2 us after its supply comes up (see the datasheet, Power-up), and VTH's source and the host's CLK may run from the start.
