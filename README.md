@@ -79,15 +79,15 @@ make test   # the unit tests, then signoff run on every configuration in signoff
 
 ### Sign-off state
 
-`.ci/run` was run on a clean clone of the commit that reviewed the decision-level estimate, with an empty HOME, and its `make test` ran `signoff run` on each configuration. The two drawn blocks end with SIGNOFF PASS. The receiver's configuration ends with SIGNOFF OPEN, because one of its project rows is missed and listed in `signoff/pending`, so no release run was made and none is claimed.
+`.ci/run` was run on a clean clone of the commit that brought supply rejection and the power-up window, with an empty HOME, and its `make test` ran `signoff run` on each configuration. The two drawn blocks end with SIGNOFF PASS. The receiver's configuration ends with SIGNOFF OPEN, because one of its project rows is missed and listed in `signoff/pending`, so no release run was made and none is claimed.
 
 | Configuration | Verdict | Wall time | CPU time (user and system) |
 |---|---|---|---|
-| `signoff/tsumi.toml` | SIGNOFF OPEN: spec 18 of 19 (sensitivity_estimate_mismatch_extremes open, 4.13 mV at ff_hot_low), goals 2 of 2 (model_to_estimate 1.041), faults 3 of 3 | 22.0 min | 123.0 min |
+| `signoff/tsumi.toml` | SIGNOFF OPEN: spec 23 of 24 (sensitivity_estimate_mismatch_extremes open, 4.12 mV at ff_hot_low), goals 2 of 2 (model_to_estimate 1.027), faults 4 of 4 | 27.5 min | 154.0 min |
 | `signoff/lna_core.toml` | SIGNOFF PASS: spec 2 of 2, DRC and LVS; no fault is listed | 0.1 min | 0.2 min |
-| `signoff/squarer.toml` | SIGNOFF PASS: spec 2 of 2, DRC and LVS, fault 1 of 1 | 0.5 min | 2.3 min |
+| `signoff/squarer.toml` | SIGNOFF PASS: spec 2 of 2, DRC and LVS, fault 1 of 1 | 0.7 min | 2.8 min |
 
-The times were measured with `/usr/bin/time` around each run on this machine's 8 cores; the whole `.ci/run` took 23.4 min of wall time and 126.3 CPU minutes. tsumi's time is about 14 min of rows, most of it the 69 runs of the sensitivity estimate with their threshold searches, and 8.2 min of faults. `make test`, and so `.ci/run`, prints the same three figures for each configuration it signs off. The figures of the tables above and of the datasheet come from an earlier `signoff run` on the same working tree, whose rows gave the same figures.
+The times were measured with `/usr/bin/time` around each run on this machine's 8 cores; the whole `.ci/run` took 29.1 min of wall time and 157.8 CPU minutes, inside the 45 minutes that CI aims at. tsumi's time is about 20 min of rows, most of it the 69 runs of the sensitivity estimate with their threshold searches, and 7.8 min of faults. `make test`, and so `.ci/run`, prints the same three figures for each configuration it signs off. The figures of the tables above and of the datasheet come from an earlier `signoff run` on the same working tree, whose rows gave the same figures.
 
 What still stands in `signoff/pending`, and why. It holds no row of the specification: every row is met, and the 2 mV stretch row of the model's sensitivity, which gates nothing, is missed and printed (3.74 mV at ff_hot_low). It holds one row of the project's own configuration, two budgets of the plan and one crossing, each with its attempts or its cause recorded in `doc/failures.rst` or the datasheet under the sections named below:
 - sensitivity_estimate_mismatch_extremes: over 16 samples at ff_hot_low the estimate as decided reaches 4.12 mV, and 3 of 16 samples exceed 4 mV; ss_hot (3.96 mV) and ss_cold (3.59 mV) hold. Attempts: "Sensitivity as decided at the weak corners" (larger cross-coupled devices, the first power cut, the raised detector level with the second power cut; the clock phase and VTH measured and not moved). The trip point at ff_hot_low spreads with a sigma of 4.3 mV against 2.2 mV rms of noise. Closing it needs an offset-cancelling comparator or a preamplifier, a change to the block diagram, or about 1 dB more signal at ff_hot_low, for which the power row leaves no current.
