@@ -7,9 +7,9 @@ xrf IBSQ vgf VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ filters bias noise bef
 xcf VSS vgf VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=5.8 as=5.8 pd=20.6 ps=20.6 $ 1.7 pf mos cap, corner near 500 khz; ripple here is common to both pairs
 
 * power-up window: the filter and the gate networks charge through these, not their 200 k, and settle together
-xsf IBSQ SETTLEB vgf VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsp vgf SETTLEB gp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsn vgf SETTLEB gn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsf IBSQ SETTLEB vgf VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tens of kohm at 1.3 v, charges 1.7 pf in well under 1 us
+xsp vgf SETTLEB gp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ smallest drawn width, each femtofarad on gp costs gain
+xsn vgf SETTLEB gn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xsp
 xsr vgf SETTLEB gr VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=4.58 $ twice xsp for the replica's 2 pf, so that each gate takes the same step when they open
 
 * signal pair
