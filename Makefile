@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 VENV := .venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all decode detector-noise model layout pex corners crossings plots datasheet test clean
+.PHONY: all decode detector-noise model layout pex cosim logic corners crossings plots datasheet test clean
 
 all: decode detector-noise
 
@@ -33,6 +33,16 @@ pex: layout
 	mkdir -p build/pex
 	for cell in lna_core squarer; do $(PYTHON) layout/fingers.py build/extracted/$$cell.spice build/pex/$$cell.spice || exit 1; done
 
+# rx_sync from its rtl and the clock phase line's stepper, built for ngspice's d_cosim
+cosim:
+	mkdir -p build/cosim
+	iverilog -g2012 -o build/cosim/rx_sync_cosim bench/rx_sync_cosim.sv rtl/rx_sync.sv
+	iverilog -g2012 -o build/cosim/clkphase_stepper bench/clkphase_stepper.sv
+
+# rx_sync through the openroad flow on sky130hd, its gds in build/logic
+logic:
+	sh logic/flow.sh
+
 corners: $(VENV)/ready pex
 	signoff sim signoff/tsumi.toml lna_gain lna_s11 lna_noise lna_stability startup detector_noise readiness supply_rejection --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --out build/corners
 
@@ -60,7 +70,7 @@ plots: $(VENV)/ready pex
 	$(VENV)/bin/python doc/plots.py build/plots build/plots_tt
 	$(PYTHON_EXE) doc/layout_plot.py build/gds doc
 
-test: $(VENV)/ready pex
+test: $(VENV)/ready pex cosim
 	$(VENV)/bin/python -m pytest -q tests
 	for config in $(CONFIGS); do /usr/bin/time -f "$$config: %e s wall, %U s user, %S s system" signoff run $$config || exit 1; done
 

@@ -7,7 +7,7 @@ vth vth 0 18m
 vclk clk 0 0
 vsig rfsrc 0 dc 0 ac 1
 rsource rfsrc rfin 50
-xdut rfin clk vth dout vdd vdd 0 tsumi_rx
+xdut rfin clk 0 0 0 0 0 0 vth dout clks vdd vdd 0 tsumi_rx
 cload dout 0 10f $ receiving gate
 
 * baseband and comparator alone, driven at the detector level, to split the noise

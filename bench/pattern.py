@@ -38,7 +38,16 @@ def pwl(symbols, lead=2):
 if __name__ == "__main__":
     name = sys.argv[1] if len(sys.argv) > 1 else "prbs5"
     lead = int(sys.argv[2]) if len(sys.argv) > 2 else 2
-    bits = prbs5() if name == "prbs5" else [1] * 40 + [0] * 10
+    if name == "prbs5":
+        bits = prbs5()
+    elif name == "long":
+        bits = [1] * 40 + [0] * 10
+    elif name.startswith("sync"):
+        # a preamble of 64 ones, then the prbs5 repeated to the given count of data bits
+        count = int(name[4:] or 31)
+        bits = [1] * 64 + (prbs5() * 4)[:count]
+    else:
+        raise SystemExit(f"unknown pattern {name}")
     signs = polarities(len(bits))
     print(f"* {name} symbols")
     print("vsym sym 0 pwl")

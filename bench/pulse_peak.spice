@@ -18,7 +18,7 @@ lvddd vdddsrc vdddwire 1n
 rvddd vdddwire vddd 0.5
 vvth vth 0 18m
 
-xdut rfin clk vth dout vdd vddd 0 tsumi_rx
+xdut rfin clk 0 0 0 0 0 0 vth dout clks vdd vddd 0 tsumi_rx
 cload dout 0 10f $ receiving gate and wire
 
 .control

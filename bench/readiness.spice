@@ -7,8 +7,8 @@ vsym sym 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(xdut.xcmp.inp) v(xdut.xcmp.inn)
+save v(clks) v(xdut.xcmp.inp) v(xdut.xcmp.inn)
 tran 20p 6u 0 200p
-wrdata readiness.dat v(clk) v(xdut.xcmp.inp) v(xdut.xcmp.inn)
+wrdata readiness.dat v(clks) v(xdut.xcmp.inp) v(xdut.xcmp.inn)
 .endc
 .end

@@ -6,8 +6,8 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(dout) v(clk) v(sym) v(xdut.xcmp.inp) v(xdut.xcmp.inn) v(vddsrc) v(vdddsrc) i(vvdd) i(vvddd)
+save v(dout) v(clks) v(sym) v(xdut.xcmp.inp) v(xdut.xcmp.inn) v(vddsrc) v(vdddsrc) i(vvdd) i(vvddd)
 tran 5p $&stop_time 0 10p
 let power = -v(vddsrc)*i(vvdd) - v(vdddsrc)*i(vvddd)
-wrdata decode.dat v(dout) v(clk) v(sym) v(xdut.xcmp.inp) v(xdut.xcmp.inn) power
+wrdata decode.dat v(dout) v(clks) v(sym) v(xdut.xcmp.inp) v(xdut.xcmp.inn) power
 .endc

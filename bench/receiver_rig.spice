@@ -4,6 +4,8 @@
 
 .param vth_mv=18
 .param clk_edge=6.1n
+* the clock phase line's delay at code 0 at tt, so that CLKS rises clk_edge into the slot there; PH is held at 0
+.param clkphase_delay=1.1n
 .param pulse_a=1.2636e19
 .param pulse_f=4e9
 .param ripple_mv=0
@@ -16,7 +18,7 @@ bemf emf 0 v = v(amp) * v(sym) * exp(-pulse_a * (time - 10n*floor(time/10n) - 5n
 rsrc emf rfin 50 $ antenna
 
 * clock, rising edge once a slot
-vclk clksrc 0 pulse(0 {vdd} {clk_edge - 50p} 100p 100p 4.9n 10n)
+vclk clksrc 0 pulse(0 {vdd} {clk_edge - clkphase_delay - 50p} 100p 100p 4.9n 10n)
 rclk clksrc clk 50 $ clock line
 
 * supplies through bond wires, the analog one with ripple_mv of peak ripple at ripple_f, none unless asked
@@ -29,5 +31,6 @@ rvddd vdddwire vddd 0.5
 
 vvth vth 0 {1e-3*vth_mv}
 
-xdut rfin clk vth dout vdd vddd 0 tsumi_rx
+xdut rfin clk 0 0 0 0 0 0 vth dout clks vdd vddd 0 tsumi_rx
+cclks clks 0 5f $ logic input and wire
 cload dout 0 10f $ receiving gate and wire

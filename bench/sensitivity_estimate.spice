@@ -3,11 +3,13 @@ tsumi sensitivity estimate, decision levels of single pulses and noise at the co
 
 .param vth_mv=18
 .param clk_edge=6.1n
+* the clock phase line's delay at code 0 at tt, so that CLKS rises clk_edge into the slot there; PH is held at 0
+.param clkphase_delay=1.1n
 .param pulse_a=1.2636e19
 .param pulse_f=4e9
 * one edge past the last pulse reads its decision
-.csparam stop_time={140n + clk_edge + 0.5n}
-.csparam edge_time={clk_edge}
+.csparam stop_time={140n + clk_edge + 2n}
+.csparam half={vdd/2}
 
 * signed port amplitude of each slot: a zero in slot 2, then 1, 2, 3, 4, 6 and 8 mv, each after an empty slot
 vsym sym 0 pwl
@@ -30,7 +32,7 @@ vnoise emf emfac dc 0 ac 1
 rsrc emfac rfin 50
 
 * clock, rising edge once a slot
-vclk clksrc 0 pulse(0 {vdd} {clk_edge - 50p} 100p 100p 4.9n 10n)
+vclk clksrc 0 pulse(0 {vdd} {clk_edge - clkphase_delay - 50p} 100p 100p 4.9n 10n)
 rclk clksrc clk 50
 
 * supplies through bond wires
@@ -43,7 +45,8 @@ rvddd vdddwire vddd 0.5
 
 vvth vth 0 {1e-3*vth_mv}
 
-xdut rfin clk vth dout vdd vddd 0 tsumi_rx
+xdut rfin clk 0 0 0 0 0 0 vth dout clks vdd vddd 0 tsumi_rx
+cclks clks 0 5f $ logic input and wire
 cload dout 0 10f $ receiving gate and wire
 
 .control
@@ -57,27 +60,27 @@ let noise_mv = 1e3*noise2.onoise_total
 echo "noise_mv = $&noise_mv" > sensitivity.txt
 
 * single pulses, with the gm of the comparator's input pair for its own noise
-save v(clk) v(sym) v(vth) v(dout) v(xdut.xcmp.inp) v(xdut.xcmp.inn) v(xdut.xcmp.outp) v(xdut.xcmp.outn)
+save v(clks) v(sym) v(vth) v(dout) v(xdut.xcmp.inp) v(xdut.xcmp.inn) v(xdut.xcmp.outp) v(xdut.xcmp.outn)
 + @m.xdut.xcmp.xmip.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xcmp.xmin.msky130_fd_pr__pfet_01v8[gm]
 tran 5p $&stop_time 0 10p
 let gmp = @m.xdut.xcmp.xmip.msky130_fd_pr__pfet_01v8[gm]
 let gmn = @m.xdut.xcmp.xmin.msky130_fd_pr__pfet_01v8[gm]
-wrdata sensitivity.dat v(clk) v(sym) v(vth) v(dout) v(xdut.xcmp.inp) v(xdut.xcmp.inn) v(xdut.xcmp.outp) v(xdut.xcmp.outn) gmp gmn
+wrdata sensitivity.dat v(clks) v(sym) v(vth) v(dout) v(xdut.xcmp.inp) v(xdut.xcmp.inn) v(xdut.xcmp.outp) v(xdut.xcmp.outn) gmp gmn
 
 * edge levels of the long run, which centre the searches below
 let swing = v(xdut.xcmp.inp) - v(xdut.xcmp.inn)
-let at = 20e-9 + edge_time
-meas tran edge_zero find swing at=$&at
-let at = 30e-9 + edge_time
-meas tran edge_3 find swing at=$&at
-let at = 50e-9 + edge_time
-meas tran edge_5 find swing at=$&at
-let at = 70e-9 + edge_time
-meas tran edge_7 find swing at=$&at
-let at = 90e-9 + edge_time
-meas tran edge_9 find swing at=$&at
-let at = 110e-9 + edge_time
-meas tran edge_11 find swing at=$&at
+meas tran at_zero when v(clks)=$&half rise=3
+meas tran edge_zero find swing at=$&at_zero
+meas tran at_3 when v(clks)=$&half rise=4
+meas tran edge_3 find swing at=$&at_3
+meas tran at_5 when v(clks)=$&half rise=6
+meas tran edge_5 find swing at=$&at_5
+meas tran at_7 when v(clks)=$&half rise=8
+meas tran edge_7 find swing at=$&at_7
+meas tran at_9 when v(clks)=$&half rise=10
+meas tran edge_9 find swing at=$&at_9
+meas tran at_11 when v(clks)=$&half rise=12
+meas tran edge_11 find swing at=$&at_11
 let level = edge_3 - edge_zero
 set level0 = "$&level"
 let level = edge_5 - edge_zero

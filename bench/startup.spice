@@ -7,13 +7,13 @@ vclk clk 0 0
 * case 1, both supplies ramped over 1 us
 vramp vddramp 0 pwl(0 0 1u {vdd})
 rsource1 rfin1 0 50
-xramp rfin1 clk vth dout1 vddramp vddramp 0 tsumi_rx
+xramp rfin1 clk 0 0 0 0 0 0 vth dout1 clks1 vddramp vddramp 0 tsumi_rx
 cload1 dout1 0 10f $ receiving gate
 
 * case 2, full supply with both loops held at zero current
 vfull vddfull 0 {vdd}
 rsource2 rfin2 0 50
-xfull rfin2 clk vth dout2 vddfull vddfull 0 tsumi_rx
+xfull rfin2 clk 0 0 0 0 0 0 vth dout2 clks2 vddfull vddfull 0 tsumi_rx
 cload2 dout2 0 10f $ receiving gate
 .ic v(xfull.xbias.nbg)=0 v(xfull.xbias.pbg)={vdd} v(xfull.xbias.nbgp)=0 v(xfull.xbias.pbgp)={vdd}
 

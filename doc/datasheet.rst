@@ -34,13 +34,13 @@ Operating conditions
      - 100
      -
      - MHz
-   * - Rising CLK edge after the pulse centre at RFIN
+   * - Rising CLKS edge after the pulse centre at RFIN, code held at 0, tt
      -
      - 1.1
      -
      - ns
 
-The clock phase was set once, at tt, from the simulated peak of the filtered pulse at the comparator input, and it is held at every corner and mismatch sample. The pulse_peak bench gives that peak with CLK held low, 1.23 ns after the pulse centre at tt. The comparator's tail turns on about 50 ps after the CLK edge, so the sample falls about 1.15 ns after the pulse centre. VTH was set at tt from the noise at the comparator input and the spread of the comparator's trip point over 16 mismatch samples, so that the trip level of a part at 3 sigma of offset lies 3.5 sigma of noise above its zeros, which needs about 18.8 mV at ss_cold. The comparator integrates after its edge, so it decides on 87% of the level at the edge at ff_hot_low and 109% at ss_hot (sensitivity_estimate, decided_to_edge_4mv); edges 0.2 and 0.4 ns earlier or later each lose signal at ff_hot_low or at ss_hot (see the design failures, Sensitivity as decided at the weak corners), so the clock phase stays 6.1 ns into the slot. The trip level of every sample lies at least 3.4 sigma of noise above its zero level at every sign-off corner (``signoff run signoff/tsumi.toml``, sensitivity_estimate, zero_margin_sigma, least at ss_hot).
+The benches of the specification hold the clock phase line at code 0 and place CLK so that the comparator's clock CLKS rises 6.1 ns into the slot at tt, 1.1 ns after CLK, which is the line's delay there. That phase was set once, at tt, from the simulated peak of the filtered pulse at the comparator input. The pulse_peak bench gives that peak with the clock held low, 1.23 ns after the pulse centre at tt. The comparator's tail turns on about 50 ps after the CLKS edge, so the sample falls about 1.15 ns after the pulse centre. At the other corners CLKS moves with the line's delay (see Pulse synchronisation), where before it stayed put. VTH was set at tt from the noise at the comparator input and the spread of the comparator's trip point over 16 mismatch samples, so that the trip level of a part at 3 sigma of offset lies 3.5 sigma of noise above its zeros, which needs about 18.8 mV at ss_cold. The comparator integrates after its edge, so it decides on 87% of the level at the edge at ff_hot_low and 109% at ss_hot (sensitivity_estimate, decided_to_edge_4mv); edges 0.2 and 0.4 ns earlier or later each lose signal at ff_hot_low or at ss_hot (see the design failures, Sensitivity as decided at the weak corners), so the clock phase stays 6.1 ns into the slot at tt. The trip level of every sample lies at least 3.4 sigma of noise above its zero level at every sign-off corner (``signoff run signoff/tsumi.toml``, sensitivity_estimate, zero_margin_sigma, least at ss_hot).
 
 Corners
 -------
@@ -127,13 +127,13 @@ The tables below are written by ``doc/results.py``, with the commands of ``make 
    * - settle_us
      - Time for the voltage across each loop's reference resistor to stay within 10% of its final value, the latest of both loops after a 1 us supply ramp and after a start from zero current
    * - bit_errors
-     - Bits of the pattern read wrong from DOUT, 1 ns before the next rising CLK edge
+     - Bits of the pattern read wrong from DOUT, 1 ns before the next rising CLKS edge
    * - eye_mv
-     - Smallest margin of INP-INN against zero at the rising CLK edges, where INP-INN is the pulse less VTH
+     - Smallest margin of INP-INN against zero at the rising CLKS edges, where INP-INN is the pulse less VTH
    * - offset_mv
      - VTH at which the comparator trips with no input, found by bisection after the pattern
    * - dout_delay_ns
-     - Latest DOUT transition after a rising CLK edge
+     - Latest DOUT transition after a rising CLKS edge
    * - power_mw
      - Mean power from VDD and VDDD over the pattern
    * - peak_ns, window_ps, height_mv
@@ -162,8 +162,22 @@ The tables below are written by ``doc/results.py``, with the commands of ``make 
      - The ``.noise`` total at INP-INN with the comparator's own estimate, and the model's rms there over 4,000 empty slots
    * - cmp_aperture, decided_to_edge_4mv (model)
      - The comparator's aperture delay after the edge in seconds, fitted to the threshold search with a 4 mV pulse, and that pulse's decided level against the chain's level at the edge
-   * - total_mw, lna_mw, squarer_mw, bbamp_mw, comparator_mw, bias_mw, split_error_pct
+   * - total_mw, lna_mw, squarer_mw, bbamp_mw, comparator_mw, bias_mw, clkphase_mw, split_error_pct
      - Mean power over the 10 mV pattern of the whole receiver and of each block from its own supply, and the blocks' sum against the total in percent
+   * - delay0_ns, range_ns, step_max_ns, step_min_ns, high_min_ns
+     - The clock phase line's delay from CLK to CLKS at code 0, that at code 63 less it, the largest and least step between neighbouring codes, and the shortest high time of CLKS, one clock pulse a code
+   * - power_max_mw, power_code0_mw
+     - The line's power from VDDD at 100 MHz with code 63 and with code 0
+   * - runts, extra_edges, low_min_ns, codes_visited
+     - With the code moved as rx_sync moves it: pulses of CLKS high or low under 2 ns, gaps between rising edges outside 7 to 13 ns, the shortest low time, and the codes that the run visited
+   * - slots_to_lock, locked_code, latency_cycles
+     - Slots from the first preamble pulse to LOCK, the code held at LOCK, and the CLK cycles from the cycle of a bit's CLKS edge to RXD
+   * - bit_errors, eye_mv (sync)
+     - Bits of RXD after LOCK that differ from the pattern, and INP-INN at each CLKS edge after LOCK signed by the bit, least over the bits
+   * - failures, cases, worst_lock_slots
+     - Failing and all cases of rx_sync's testbench, and the most slots to LOCK over the cases that lock
+   * - setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns, drc_violations, cells, area_um2, power_mw (logic)
+     - rx_sync after the flow: worst slacks with the slow and the fast Liberty each loaded alone, the detailed route's DRC violations, the standard cells but fill and tap, their area, and the flow's power at the fast corner with its default activity
 
 .. include:: results.rst
 

@@ -274,3 +274,18 @@ Gain lost to the squarer's redraw
 ---------------------------------
 
 The first drawing of the changed squarer put the replica's coupling capacitors between the signal pair's and the bias resistors, and the power-up switches above everything, so the trunks of gp and gn ran the height of the cell. The gain from the input port to the squarer input fell by 0.8 dB at 4 GHz at tt (31.67 to 30.87 dB, lna_gain on the extraction), and the model's sensitivity at ff_hot_low rose to 4.26 mV, over the specification's 4 mV, in a working ``signoff run signoff/tsumi.toml``. Each femtofarad on gp or gn costs about 0.045 dB there, because the balun's in-band gain is its gm over the load at SQP and SQN, which the gates load through the 1 pF coupling capacitors. The drawing now keeps the signal pair's gate networks next to each other (pairs, the switches of gp and gn in a short row, coupling capacitors, the other switches, resistors) and puts the replica's capacitors and the filter capacitor above them. The replica's resistors also moved into a band of their own, so that no lane runs beside those of gp and gn. The gain at 4 GHz is now 31.47 dB at tt against 31.67 dB before the change (lna_gain, ``signoff run signoff/tsumi.toml``), and the switches on gp and gn with their wiring cost about 0.15 dB of that (gain decks on the extracted cells with and without them). They stay, because without them readiness took 3.1 us at ss_hot. The model's sensitivity is 3.74 mV at ff_hot_low again.
+
+Clock phase line
+----------------
+
+The line must cover one period at the fastest corner in 63 steps of at most 0.35 ns at the slowest, so its delay may move by at most 2.2 times over the corners. Each attempt below ran the clkphase_sweep bench, or a probe deck of its cells, through ``signoff sim`` or ngspice at the corners named.
+
+- A tapped line of 64 steps, each two inverters into 43 kOhm of xhigh poly, with a 64 to 1 tree of pass gates behind the taps: its 620 transistors and 142 resistors took 14 ms of ngspice per time step, against 1.8 ms for the whole receiver, so every receiver bench would have run about eight times longer. Its operating point also failed: the xhigh poly's model has a body resistance that rises with the voltage across it, and the solver settled on a state with internal nodes near 1e14 V.
+- Eight coarse steps of eight codes, tapped, and a fine section of four, two and one codes behind the coarse multiplexer, on the linear high poly with 5 fF MIM capacitors: each coarse tap drove the pass-gate tree behind it, whose capacitance slowed the second cell of each step fourfold and shortened the clock's high time by 0.7 ns a coarse step. The taps are now buffered.
+- The same, buffered: the range was 8.2 ns at ff_cold against 19.5 ns at ss_cold, 2.4 times. A 1.6 um MIM capacitor is mostly perimeter, and it spans 1.56 times over the corners against 1.25 for the poly (probe deck of one resistor and one capacitor at each corner). Larger MIM capacitors or smaller inverters changed the ratio by under 5%.
+- Gate capacitors in place of the MIM: the gate oxide's capacitance falls at the slow corner as the poly's resistance rises, so the line spans 1.72 times (10.5 to 18.0 ns). The fine stages then added 0.17 to 0.26 ns a code, because each stage's delay depended on the edge that the stage before it passed on. Each fine stage is now restored by two inverters, and the steps lie within 5% of one another at tt.
+- Moving the code as the logic does, right after each falling edge of CLKS, the output showed 8 runts at ss_hot. ngspice's d_cosim adds 1 ns to each output by default, so the code changed 1.96 ns after the edge, at the end of the blanking, and the multiplexer's settling leaked through. The co-simulator's delay is now 10 ps and the logic's clock to output is modelled in the wrapper (0.8 ns in clkphase_steps, 0.5 ns in sync). A clock from a pulse source also stopped those runs with a time step too small where a source corner met a co-simulator event, so the mixed-signal benches take a smooth clock with edges of about 100 ps.
+
+- With the spec's benches holding the code at 0 and CLK placed 3.2 ns early, the line's delay at code 0 at tt, CLKS rose 1.6 ns late at ss_cold and 1.3 ns late at ss_hot, because that delay passed a coarse step and three fine legs of RC cells and moved with them. decode at 10 mV counted 16 errors at ss_cold, and at 5 mV 16 errors at ss_hot (decode at those corners through ``signoff sim``). Code 0 now passes no RC cell: the first coarse tap is the input buffer and each fine stage's short leg is a gated buffer, which brings the delay at code 0 to 1.06 ns at tt, and the steps were trimmed again. Every decode holds at every corner, but CLKS still comes 0.58 ns late at ss_cold and ss_hot, where the filtered peak comes 0.14 and 0.24 ns late, so the sensitivity estimate at ss_cold rose from 3.23 to 3.81 mV (sensitivity_estimate, ``signoff sim signoff/tsumi.toml sensitivity_estimate --corner ss_hot,ss_cold,ff_cold --samples 0``).
+
+The figures of the design are in the datasheet, Pulse synchronisation.

@@ -140,7 +140,7 @@ def ber():
 
 def stages():
     """One pulse after four empty slots through each stage of the receiver, tt, 10 mV (block_power bench)."""
-    columns = ("time", "v(rfin)", "v(clk)", "v(sym)", "v(dout)", "v(xdut.sqp)-v(xdut.sqn)", "v(xdut.det)-v(xdut.ref)",
+    columns = ("time", "v(rfin)", "v(clks)", "v(sym)", "v(dout)", "v(xdut.sqp)-v(xdut.sqn)", "v(xdut.det)-v(xdut.ref)",
                "v(xdut.bbp)-v(xdut.bbn)", "v(xdut.xcmp.inp)-v(xdut.xcmp.inn)")
     waves = decode.read_waves(TT_RUNS / "block_power" / "tt" / "block_power.dat", columns)
     time = waves["time"]
@@ -159,7 +159,7 @@ def stages():
         axis.plot(1e9 * (time[shown] - start), scale * waves[name][shown], linewidth=0.8)
         axis.set_ylabel(label, fontsize=8)
         axis.grid(alpha=0.3)
-    axes[-1].plot(1e9 * (time[shown] - start), waves["v(clk)"][shown], linewidth=0.6, color="0.6")
+    axes[-1].plot(1e9 * (time[shown] - start), waves["v(clks)"][shown], linewidth=0.6, color="0.6")
     axes[-1].set_xlabel("time from the start of the empty slot before the pulse (ns)")
     figure.savefig(OUT / "stages.png", dpi=80)
 

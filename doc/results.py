@@ -8,7 +8,7 @@ from pathlib import Path
 FIGURE = re.compile(r"^([a-z]\w*) = (-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$")
 DECLINED = re.compile(r"^[a-z]\w*: \S", re.MULTILINE)
 POINT = re.compile(r"^(?P<corner>[a-z]\w*?)(?:_amp_mv_(?P<amp>[\d.]+))?(?:_ripple_mv_(?P<ripple>[\d.]+))?"
-                   r"(?:_sample_(?P<sample>\d+))?$")
+                   r"(?:_offset_ns_(?P<offset>[\d.]+))?(?:_ppm_(?P<ppm>[\d.]+))?(?:_sample_(?P<sample>\d+))?$")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot_low", "ff_passives_high", "ss_passives_low", "ss_hot_lowres",
            "ss_cold_high")
 
@@ -27,11 +27,19 @@ BENCHES = {
     "bb_stability": ("overshoot_pct", "bw_mhz", "rise_ps"),
     "comparator_delay": ("delay_1mv_ns", "delay_100uv_ns"),
     "model": ("sensitivity_mv", "detector_error_db", "noise_mv", "model_noise_mv", "cmp_aperture", "decided_to_edge_4mv"),
-    "block_power": ("total_mw", "lna_mw", "squarer_mw", "bbamp_mw", "comparator_mw", "bias_mw", "split_error_pct"),
+    "block_power": ("total_mw", "lna_mw", "squarer_mw", "bbamp_mw", "comparator_mw", "bias_mw", "clkphase_mw", "split_error_pct"),
     "supply_rejection": ("vdd_peak_vv", "vdd_peak_mhz", "vdd_1mhz_vv", "vdd_10mhz_vv", "vdd_100mhz_vv", "vdd_1ghz_vv",
                          "vddd_peak_vv"),
     "readiness": ("ready_us", "error_2us_mv", "settled_mv"),
     "readiness_decode": ("bit_errors", "eye_mv", "power_mw"),
+    "clkphase_sweep": ("delay0_ns", "range_ns", "step_max_ns", "step_min_ns", "high_min_ns", "power_max_mw",
+                       "power_code0_mw"),
+    "clkphase_steps": ("runts", "extra_edges", "high_min_ns", "low_min_ns", "codes_visited"),
+    "sync": ("slots_to_lock", "bit_errors", "eye_mv", "locked_code", "latency_cycles", "power_mw"),
+    "sync_long": ("slots_to_lock", "bit_errors", "eye_mv", "locked_code", "latency_cycles", "power_mw"),
+    "rx_sync_tb": ("failures", "cases", "worst_lock_slots"),
+    "logic": ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns", "drc_violations",
+              "cells", "area_um2", "power_mw"),
 }
 
 
@@ -69,6 +77,10 @@ def collect(runs, bench):
             amp = f"{match['amp']} mV" if match["amp"] else ""
             if match["ripple"]:
                 amp += f" with {match['ripple']} mV of ripple"
+            if match["offset"]:
+                amp += f", pulses {match['offset']} ns after CLK"
+            if match["ppm"]:
+                amp += f", {match['ppm']} ppm slow"
             key = (match["corner"], amp, int(match["sample"] or 0))
             found = figures(folder)
             missing = [name for name in BENCHES[bench] if name not in found and name != "dout_delay_ns"]

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 SLOT = 10e-9
-COLUMNS = ("time", "v(dout)", "v(clk)", "v(sym)", "v(xdut.xcmp.inp)", "v(xdut.xcmp.inn)", "power")
+COLUMNS = ("time", "v(dout)", "v(clks)", "v(sym)", "v(xdut.xcmp.inp)", "v(xdut.xcmp.inn)", "power")
 
 
 class MeasureError(Exception):
@@ -84,7 +84,7 @@ def expected_bits(time, symbol, first_slot, count):
 
 def decide(waves, first_slot, count, supply):
     time = waves["time"]
-    edges = rising_edges(time, waves["v(clk)"], supply / 2)
+    edges = rising_edges(time, waves["v(clks)"], supply / 2)
     slots = np.floor(edges / SLOT).astype(int)
     chosen = [index for index, slot in enumerate(slots) if first_slot <= slot < first_slot + count]
     if len(chosen) != count or not np.array_equal(slots[chosen], np.arange(first_slot, first_slot + count)):

@@ -9,7 +9,7 @@ import numpy as np
 
 from decode import MeasureError, check_log, read_waves, report, rising_edges, sample
 
-COLUMNS = ("time", "v(clk)", "v(xdut.xcmp.inp)", "v(xdut.xcmp.inn)")
+COLUMNS = ("time", "v(clks)", "v(xdut.xcmp.inp)", "v(xdut.xcmp.inn)")
 BAND = 1e-3      # INP - INN within 1 mV of its settled value
 SETTLED = 0.5e-6  # the settled value is the median over the last 0.5 us of the run,
 FLAT = 0.25e-3    # over which the readings may spread by no more than a quarter of the band
@@ -19,7 +19,7 @@ def readiness(waves, ramp, supply, band=BAND, settled_span=SETTLED, flat=FLAT):
     """Time after the ramp's end of the last edge whose reading lies outside the band, the settled value, and the
     reading's distance from it at 2 us; readings still moving over the settling window give no figure."""
     time = waves["time"]
-    edges = rising_edges(time, waves["v(clk)"], supply / 2)
+    edges = rising_edges(time, waves["v(clks)"], supply / 2)
     edges = edges[edges > ramp]
     if len(edges) < 2:
         raise MeasureError("no clock edges after the supply ramp")

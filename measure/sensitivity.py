@@ -27,7 +27,7 @@ BOUND_FRACTION = 0.01
 DECISION_ROOM_MV = 2.0
 DECISION_ROOM = 0.1
 SEARCH_FIELDS = 5
-COLUMNS = ("time", "v(clk)", "v(sym)", "v(vth)", "v(dout)", "v(xdut.xcmp.inp)", "v(xdut.xcmp.inn)",
+COLUMNS = ("time", "v(clks)", "v(sym)", "v(vth)", "v(dout)", "v(xdut.xcmp.inp)", "v(xdut.xcmp.inn)",
            "v(xdut.xcmp.outp)", "v(xdut.xcmp.outn)", "gmp", "gmn")
 SCALARS = ("noise_mv", "offset_mv")
 
@@ -90,7 +90,7 @@ def decided_swings(searches, trip):
 def read_slots(waves, first_slot, supply):
     """INP-INN at each rising clock edge from first_slot on, with the slot's peak port amplitude and its decision."""
     time = waves["time"]
-    edges = rising_edges(time, waves["v(clk)"], supply / 2)
+    edges = rising_edges(time, waves["v(clks)"], supply / 2)
     slots = np.floor(edges / SLOT).astype(int)
     keep = slots >= first_slot
     edges, slots = edges[keep], slots[keep]

@@ -3,13 +3,15 @@
 .include bbamp.spice
 .include comparator.spice
 .include bias.spice
+.include clkphase.spice
 
-.subckt tsumi_rx RFIN CLK VTH DOUT VDD VDDD VSS
+.subckt tsumi_rx RFIN CLK PH5 PH4 PH3 PH2 PH1 PH0 VTH DOUT CLKS VDD VDDD VSS
 
 xlna RFIN sqp sqn iblna ibbal settle settleb VDD VSS lna
 xsq sqp sqn det ref ibsq settleb VDD VSS squarer
 xbb det ref bbp bbn ibbb VDD VSS bbamp
-xcmp bbp bbn VTH CLK DOUT VDDD VSS comparator
+xcmp bbp bbn VTH CLKS DOUT VDDD VSS comparator
+xph CLK PH5 PH4 PH3 PH2 PH1 PH0 CLKS VDDD VSS clkphase
 xbias iblna ibbal ibsq ibbb settle settleb VDD VSS bias
 
 * analog decoupling, 105 pf; half of it behind 4 ohm damps the bond wire's resonance with the rest and takes no dc

@@ -35,7 +35,7 @@ def waves(bits, differences, dout_bits=None, power=None, duty=0.3):
         dout[late] = SUPPLY * dout_bits[index]
     power = np.full_like(time, 5e-3) if power is None else power(time)
     half = difference / 2
-    return {"time": time, "v(dout)": dout, "v(clk)": clock, "v(sym)": symbol,
+    return {"time": time, "v(dout)": dout, "v(clks)": clock, "v(sym)": symbol,
             "v(xdut.xcmp.inp)": half, "v(xdut.xcmp.inn)": -half, "power": power}
 
 
@@ -140,7 +140,7 @@ def test_missing_supply_fails(tmp_path):
 
 def test_a_missing_clock_edge_fails():
     data = waves(BITS, [0.03] * len(BITS))
-    data["v(clk)"][(data["time"] > 3.5 * SLOT) & (data["time"] < 4.5 * SLOT)] = 0.0
+    data["v(clks)"][(data["time"] > 3.5 * SLOT) & (data["time"] < 4.5 * SLOT)] = 0.0
     with pytest.raises(decode.MeasureError):
         decode.figures(data, FIRST, len(BITS), SUPPLY)
 

@@ -20,7 +20,7 @@ def waves(difference, stop=5e-6, kick=0.0):
     phase = (time - EDGE_IN_SLOT) % decode.SLOT
     clock = np.where(phase < 0.49 * decode.SLOT, SUPPLY, 0.0)
     value = difference(time) + np.where((phase > 0.2e-9) & (phase < 0.5e-9), kick, 0.0)
-    return {"time": time, "v(clk)": clock, "v(xdut.xcmp.inp)": value / 2, "v(xdut.xcmp.inn)": -value / 2}
+    return {"time": time, "v(clks)": clock, "v(xdut.xcmp.inp)": value / 2, "v(xdut.xcmp.inn)": -value / 2}
 
 
 def decaying(tau, start=0.02, settled=-0.018):

@@ -44,7 +44,7 @@ def waves(levels, amplitudes, vth=VTH, trip=None, decisions=None, gm=8e-3, ramp=
         dout[held] = SUPPLY * decisions[index]
     output = SUPPLY * np.clip(since / ramp, 0, 1) * high
     half = difference / 2
-    return {"time": time, "v(clk)": clock, "v(sym)": symbol, "v(vth)": np.full_like(time, 1e-3 * vth), "v(dout)": dout,
+    return {"time": time, "v(clks)": clock, "v(sym)": symbol, "v(vth)": np.full_like(time, 1e-3 * vth), "v(dout)": dout,
             "v(xdut.xcmp.inp)": half, "v(xdut.xcmp.inn)": -half, "v(xdut.xcmp.outp)": output,
             "v(xdut.xcmp.outn)": np.zeros_like(time), "gmp": gm * high, "gmn": gm * high}
 

@@ -1,6 +1,6 @@
 # tsumi
 
-tsumi is a non-coherent IR-UWB pulse receiver IP for SKY130 at 1.8 V. It takes randomly alternated on-off keyed Gaussian pulses (4 GHz centre, 1.33 GHz wide, 100 Mpps) from a 50 Ohm antenna and delivers one data bit per cycle of a 100 MHz clock that the host aligns to the pulses. The aim is 4 mV peak sensitivity within 8 mW.
+tsumi is a non-coherent IR-UWB pulse receiver IP for SKY130 at 1.8 V. It takes randomly alternated on-off keyed Gaussian pulses (4 GHz centre, 1.33 GHz wide, 100 Mpps) from a 50 Ohm antenna and delivers one data bit per cycle of a 100 MHz clock at any phase against the pulses: a delay line finds the phase on a preamble of ones, under the first logic of the IP. The aim is 4 mV peak sensitivity within 8 mW.
 
 A plain squarer loses its conversion gain for small inputs, so receivers of this kind usually buy sensitivity with a 35 dB LNA. tsumi instead detects with a low-noise pseudo-energy detector: two source-coupled pairs in weak inversion, whose RC node integrates the squared pulse, so a single LNA stage and an active balun (about 32 dB at 4 GHz) are enough in front of it.
 
@@ -12,8 +12,13 @@ A plain squarer loses its conversion gain for small inputs, so receivers of this
                                                                                                     |
      +------------------------------------------------------------------------------------------+
      |        bbamp                                      comparator
-     +=== PMOS stage 1 === PMOS stage 2 === BBP/BBN ===||=== PMOS StrongARM --- NOR latch --- DOUT
-                                                     VTH --+              CLK --+
+     +=== PMOS stage 1 === PMOS stage 2 === BBP/BBN ===||=== PMOS StrongARM --- NOR latch --- DOUT ---+
+                                                     VTH --+             CLKS --+                      |
+                                                                                 |                      |
+ CLK --+--- clkphase: coarse line, 8 taps --- fine 4, 2, 1 --- blanking ---------+-- CLKS               |
+       |                          ^ PH[5:0]                                      |                      |
+       +--- rx_sync (SystemVerilog, sky130hd): sweep on CLKS, buffer, CLK side <-+----------------------+
+                                                                                  --> LOCK, RXD
 
  bias: constant-gm reference with start-up for the LNA, a PTAT loop with start-up for the balun, baseband and squarer tails,
        and a power-up window (SETTLE, SETTLEB) that bypasses the balun's and the squarer's bias filters until they have settled
@@ -59,23 +64,28 @@ The sensitivity estimate is not the specification's row, which the receiver's mo
 | Signal | Direction | Domain | Description |
 |---|---|---|---|
 | RFIN | input | RF | 50 Ohm antenna input, DC-blocked inside |
-| CLK | input | VDDD | 100 MHz sampling clock, 1.8 V CMOS; the comparator samples on the rising edge |
+| CLK | input | VDDD | 100 MHz clock, 1.8 V CMOS, at any phase against the pulses; clkphase delays it to CLKS |
+| RSTN | input | VDDD | rx_sync's asynchronous reset, active low; the phase search starts when it is released |
 | VTH | input | VSS | Decision threshold, 0 to 100 mV; no DC current; 18 mV, set once at tt |
-| DOUT | output | VDDD | Received bit, valid from 1 ns after a rising CLK edge until the next rising edge, for at least 1 mV of overdrive at the comparator input (0.95 ns at ss_cold, comparator_delay) |
+| DOUT | output | VDDD | Comparator decision, valid from 1 ns after a rising CLKS edge until the next rising edge, for at least 1 mV of overdrive at the comparator input (0.95 ns at ss_cold, comparator_delay) |
+| PH[5:0] | input | VDDD | Delay code of the clock phase line, from rx_sync; changed only right after a falling CLKS edge, by at most two codes up or four down |
+| CLKS | output | VDDD | The comparator's clock, CLK delayed by 3.2 ns at code 0 and about 0.21 ns a code at tt, to rx_sync |
+| LOCK | output | VDDD | From rx_sync, high once the phase is found and RXD is valid; low from reset |
+| RXD | output | VDDD | From rx_sync, the bit of the pulse whose CLKS edge falls in CLK cycle n, valid after rising CLK edge n + 3 |
 | VDD | supply | | Analog supply, 1.62 to 1.98 V, 105 pF of decoupling inside, half of it behind 4 Ohm |
 | VDDD | supply | | Comparator, latch and clock buffer supply, same voltage as VDD, 24 pF inside |
 | VSS | ground | | |
 
 ## Use
 
-The project needs the chip tools of its machine on PATH (ngspice 45, Magic, Netgen, KLayout's Python as `$PYTHON_EXE`, and the `signoff` command), the SKY130 PDK under `$PDK_ROOT`, GNU make and Python 3 with `venv`. Two commands do all the set-up on a fresh machine. Each installs numpy, scipy, pytest and matplotlib into `.venv` and draws the core into `build/gds` first.
+The project needs the chip tools of its machine on PATH (ngspice 45 with its Icarus co-simulation, Icarus Verilog, Magic, Netgen, KLayout's Python as `$PYTHON_EXE`, OpenROAD-flow-scripts under `$FLOW_HOME`, and the `signoff` command), the SKY130 PDK under `$PDK_ROOT`, GNU make and Python 3 with `venv`. Two commands do all the set-up on a fresh machine. Each installs numpy, scipy, pytest and matplotlib into `.venv` and draws the core into `build/gds` first.
 
 ```
 make        # the decode bench at tt (10 mV and 5 mV), then the detector noise estimate
 make test   # the unit tests, then signoff run on every configuration in signoff/
 ```
 
-`signoff` is the project's sign-off command, and only a run whose last line reads SIGNOFF PASS is signed off. Other targets are `make layout` (the GDS of the drawn core), `make corners` (every small-signal, start-up and noise bench at the five corners), `make crossings` (the shortest benches, the decode and the estimate at the four crossings in `bench/crossings.toml`, and the estimate over 16 samples at ss_cold_high), `make model` (the model bench at tt), `make datasheet`, which runs those, a whole sign-off of every configuration and the noise, pulse and block power benches, and writes the datasheet's tables, and `make plots`, which runs the small-signal benches and the model at the five corners and the decode and block power benches at tt, and redraws the PNG plots in `doc/` (about 15 minutes, most of it the model's bit error rate curves in Icarus).
+`signoff` is the project's sign-off command, and only a run whose last line reads SIGNOFF PASS is signed off. Other targets are `make layout` (the GDS of the drawn core), `make cosim` (rx_sync and the clock phase line's stepper built for the mixed-signal benches), `make logic` (rx_sync through the OpenROAD flow on sky130hd, its GDS in `build/logic`), `make corners` (every small-signal, start-up and noise bench at the five corners), `make crossings` (the shortest benches, the decode and the estimate at the four crossings in `bench/crossings.toml`, and the estimate over 16 samples at ss_cold_high), `make model` (the model bench at tt), `make datasheet`, which runs those, a whole sign-off of every configuration and the noise, pulse and block power benches, and writes the datasheet's tables, and `make plots`, which runs the small-signal benches and the model at the five corners and the decode and block power benches at tt, and redraws the PNG plots in `doc/` (about 15 minutes, most of it the model's bit error rate curves in Icarus).
 
 ### Sign-off state
 
@@ -103,8 +113,10 @@ Magic extracts every finger of a drawn transistor as its own device, which made 
 
 | Folder | What it holds |
 |---|---|
-| `spice/` | One subcircuit a file: the leaves `lna_core`, `squarer`, `bbamp`, `comparator` and `bias`, the coils and `lna`, and the top `tsumi_rx` |
-| `bench/` | Plain ngspice decks, one a measurement, and the crossing corners |
+| `spice/` | One subcircuit a file: the leaves `lna_core`, `squarer`, `bbamp`, `comparator`, `bias` and `clkphase`, the coils and `lna`, and the top `tsumi_rx` |
+| `rtl/` | `rx_sync`, the synthesisable SystemVerilog of the phase search and the hand-over to CLK |
+| `logic/` | The OpenROAD flow of `rx_sync` on sky130hd: its configuration, constraints, timing script and plot |
+| `bench/` | Plain ngspice decks, one a measurement, the crossing corners, and rx_sync's testbench and co-simulation wrappers |
 | `layout/` | The klayout.db script that draws `lna_core` and `squarer`, and the folding of Magic's extraction |
 | `measure/` | Python that turns the decode, sensitivity and readiness waveforms into figures |
 | `signoff/` | The sign-off configuration, the copy of the locked limits and the list of open items |
@@ -117,4 +129,4 @@ Magic extracts every finger of a drawn transistor as its own device, which made 
 
 `xschem/tsumi_rx.sym` places the receiver in an xschem schematic. Its pins are those of the signal interface, in the order of the subcircuit in `spice/tsumi_rx.spice`, which the netlist of the schematic above it must include together with the SKY130 models (`.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`). The input and load coils are models in `spice/coil.spice` and stay outside the drawn core. VTH is driven by a quiet DC source set once at 18 mV.
 
-Pulse synchronisation and burst-mode power gating with a fast wake-up are planned beyond this receiver. The receiver is ready about 1 to 2 us after its supply comes up (see the datasheet, Power-up), and VTH's source and the host's CLK may run from the start.
+`rx_sync` is hardened from `rtl/rx_sync.sv` by the flow in `logic/` and placed beside the receiver on VDDD, with CLK to both, PH from it to the receiver and CLKS and DOUT back. Burst-mode power gating with a fast wake-up is planned beyond this receiver. The receiver is ready about 1 to 2 us after its supply comes up (see the datasheet, Power-up), and VTH's source and the host's CLK may run from the start.
