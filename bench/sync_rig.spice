@@ -12,9 +12,9 @@
 .csparam first_pulse={10n*first_slot}
 
 * pulses centred 5 ns into slots that run ppm slower than the clock
-.param slot={10n*(1 + 1e-6*ppm)}
 vamp amp 0 {2e-3*amp_mv}
-bemf emf 0 v = v(amp) * v(sym) * exp(-pulse_a * (time - slot*floor(time/slot) - 5n)^2) * cos(2*pi*pulse_f*(time - slot*floor(time/slot) - 5n))
+bemf emf 0 v = v(amp) * v(sym) * exp(-pulse_a * (time - {10n*(1 + 1e-6*ppm)}*floor(time/{10n*(1 + 1e-6*ppm)}) - 5n)^2)
++ * cos(2*pi*pulse_f*(time - {10n*(1 + 1e-6*ppm)}*floor(time/{10n*(1 + 1e-6*ppm)}) - 5n))
 rsrc emf rfin 50 $ antenna
 
 * host clock, its rising edge offset_ns before each pulse

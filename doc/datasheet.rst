@@ -88,7 +88,7 @@ Every row of the three sign-off configurations, with the least, the typical and 
 
 .. include:: summary.rst
 
-One row of the project, the sensitivity estimate over 16 samples at the weak corners, is missed at ff_hot_low (4.12 mV, 3 of 16 samples above 4 mV) and stands in the project's list of open items with its figure and attempts. Two budgets of the plan and one crossing are missed and stand there too. No sign-off row of the specification stands on them.
+The summary above and the result tables below come from the sign-off run of the revision before pulse synchronisation, because no whole sign-off run of this revision has been made yet (see Pulse synchronisation and the project's open items). In that run one row of the project, the sensitivity estimate over 16 samples at the weak corners, was missed at ff_hot_low (4.12 mV, 3 of 16 samples above 4 mV). With the clock phase line two more rows of the project are missed: the receive power of one of the 16 samples at tt (8.04 mW) and five cases of rx_sync's testbench. Two budgets of the plan and one crossing are missed too. Each stands in the project's list of open items with its figure. No sign-off row of the specification stands on them.
 
 .. list-table::
    :header-rows: 1
@@ -326,6 +326,155 @@ The readiness bench ramps both supplies from zero over 1 us through the bond wir
      - +0.01
 
 The window closes later where the poly is high, at the slow corners, whose references settle last. Ramps of 3 and 10 us, run on probe copies of the bench outside CI, gave 0.67 to 2.08 us and 0.38 to 2.10 us over the five corners, and the crossings gave at most 1.90 us (ss_cold_high). The 31-bit pattern at 10 mV whose first pulse arrives 2 us after a 1 us ramp decodes without error at tt (readiness_decode, eye 32.8 mV).
+
+Pulse synchronisation
+---------------------
+
+The host's CLK has any phase against the pulses. ``clkphase`` delays it by the code PH[5:0] to CLKS, the comparator's clock, and ``rx_sync`` finds the code on a preamble of ones, holds it and hands the decided bits to the host on CLK.
+
+The line is a tapped coarse line followed by a fine section. The coarse line has eight taps eight codes apart. The first is the input buffer, and each next one follows a step of two inverting RC cells, so that both clock edges pass one rising and one falling ramp and the duty cycle holds. Each cell drives a high-resistance poly resistor, which is linear, into a pair of gate capacitors. The gate oxide's capacitance falls at the slow corner while the poly's resistance rises, so the delay spans about 1.7 times over the corners, where a small MIM capacitor's would span 2.4 (see the design failures, Clock phase line). Each tap is buffered, and an eight-to-one pass-gate tree takes one. The fine section then adds four, two and one codes, each a gated leg of two RC cells or a gated buffer, and restores the edge after each stage. The upper half of the coarse line runs only from code 24 on, and the fine leg not chosen is gated off.
+
+The code changes only right after a falling edge of CLKS, by at most two codes up or four down a cycle. The coarse line holds no code, and the fine section is under 2.5 ns long, so at that moment it holds no rising edge, and the two coarse taps concerned are both low. The output is held low for about twelve codes of the line after each falling edge while the new code settles, and no slot is discarded. The clkphase_steps bench moves the code as rx_sync does, with the logic's clock to output of 1.4 ns at the slow corner, up by two codes to the top and down by four, over the even and then the odd codes, and counts runts and added or lost edges of CLKS.
+
+.. list-table:: clkphase_sweep and clkphase_steps, ``signoff sim signoff/tsumi.toml sync sync_long clkphase_sweep clkphase_steps`` at the five corners
+   :header-rows: 1
+
+   * - Corner
+     - Delay at code 0 (ns)
+     - Range, codes 0 to 63 (ns)
+     - Largest step (ns)
+     - Least step (ns)
+     - Power at code 63 (mW)
+     - Runts and added or lost edges
+     - Shortest high and low of CLKS (ns)
+   * - tt
+     - 1.06
+     - 13.00
+     - 0.218
+     - 0.201
+     - 0.163
+     - 0 and 0
+     - 4.87 and 3.97
+   * - ss_hot
+     - 1.68
+     - 16.89
+     - 0.277
+     - 0.216
+     - 0.122
+     - 0 and 0
+     - 3.66 and 3.86
+   * - ss_cold
+     - 1.82
+     - 17.79
+     - 0.306
+     - 0.183
+     - 0.110
+     - 0 and 0
+     - 3.31 and 4.17
+   * - ff_cold
+     - 0.71
+     - 10.33
+     - 0.239
+     - 0.150
+     - 0.243
+     - 0 and 0
+     - 4.97 and 4.29
+   * - ff_hot_low
+     - 1.03
+     - 11.33
+     - 0.191
+     - 0.155
+     - 0.155
+     - 0 and 0
+     - 4.86 and 4.18
+
+The benches of the specification hold PH at 0 and place CLK 1.1 ns before the CLKS edge that they want, about the line's delay at code 0 at tt, so CLKS rises 6.1 ns into the slot at tt as CLK did before. At the other corners CLKS then moves with the line's delay at code 0: +0.62 ns at ss_hot, +0.75 ns at ss_cold, -0.35 ns at ff_cold, -0.03 ns at ff_hot_low. The filtered pulse's peak moves by +0.24 ns at ss_hot, +0.14 ns at ss_cold, -0.19 ns at ff_cold and -0.11 ns at ff_hot_low (pulse_peak). The line draws 0.10 mW at code 0 at tt (clkphase_sweep, power_code0_mw), and the receive power at tt is 7.50 mW against 7.40 mW before the line (decode). Over the 16 mismatch samples at tt it spans 7.05 to 8.04 mW, so one sample exceeds the 8 mW of the project's row power_mismatch, which stands in the project's open items.
+
+rx_sync runs its search on the falling edge of CLKS, where each decision is taken 5 ns after the comparator made it and belongs to the code held since the falling edge before. After reset it lets three slots fill the line, then decides one code each slot, 0, 2, 4 and on to 62. It tracks runs of codes decided a one, bridging one code decided a zero, and stops at the first run of at least two codes that closes and does not start at code 0. A run that starts at code 0 may be cut by the end of the range, so the search goes on to the next run and keeps the wider, or the later on a tie. If no code is decided a one by code 62, the search starts again and LOCK stays low. The code then moves to the centre of the kept run, by the line's step limits, two slots pass, and LOCK rises. Each decision is written on the falling edge of CLKS into a four-entry buffer whose write pointer advances on the rising edge of CLKS. At LOCK the CLK side takes the write pointer through two flip-flops and from then reads each entry 1.5 to 2.5 periods after it was written, so RXD carries the bit of the pulse whose CLKS edge falls in CLK cycle n after rising CLK edge n + 3, at every corner. The search needs at most 53 slots from the first preamble pulse in the testbench (below), and 55 in the sync bench at 0.7 ns at tt, where a run that starts at code 0 at 0.16 ns a code sends it to the top of the range and back.
+
+.. list-table:: rx_sync ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Domain
+     - Description
+   * - CLK
+     - input
+     - CLK
+     - Host clock, 100 MHz
+   * - RSTN
+     - input
+     - none
+     - Asynchronous reset, active low; released into each domain through two flip-flops
+   * - DOUT
+     - input
+     - CLKS
+     - The comparator's decision, taken on the falling edge of CLKS
+   * - CLKS
+     - input
+     - CLKS
+     - The comparator's clock from clkphase
+   * - PH[5:0]
+     - output
+     - CLKS
+     - Code of the line, changed on the falling edge of CLKS
+   * - LOCK
+     - output
+     - CLK
+     - High once the code is held and RXD is valid
+   * - RXD
+     - output
+     - CLK
+     - Decided bits, three cycles after the cycle of their CLKS edge
+
+The self-checking testbench (``sh bench/rx_sync_tb.sh``, row rx_sync_testbench) drives the RTL with a behavioural receiver: a tapped line of 0.16 to 0.35 ns a code with the output blanking of clkphase, and a comparator that decides a one when CLKS rises within a window around the pulse, with noise and forced misses. Of its 28 cases, 23 pass: the window at each end of the range, narrow and wide windows, slow and fast lines at the four offsets, a missed pulse inside the window, a preamble that ends early, a reset during the search and rate offsets of 100 and 200 ppm. Five fail and stand in the project's open items: three noise cases count the data bits that the comparator's 1% of flips decided wrong as errors of RXD, which matched every decision; a 0.8 ns window at 0.35 ns a code is narrower than the search's two-code step can centre within a quarter of it; and a preamble that begins while the search is inside the window cuts the run at its lower edge.
+
+The OpenROAD flow on sky130hd (``make logic``, bench logic) builds rx_sync in a 120 by 120 um die: worst setup slack 0.078 ns and hold slack 0.527 ns with the slow Liberty (ss, 100 C, 1.60 V) loaded alone, 0.832 ns and 0.125 ns with the fast one (ff, -40 C, 1.95 V), 0 DRC violations, 645 standard cells besides fill and tap in 5829 um2, and 3.46 mW in the flow's power report at the fast corner. The flow's power uses its default switching activity on every net and no simulation data, so it reads far above what the block draws at its real activity.
+
+The sync bench runs the receiver with the extracted core beside rx_sync from its RTL in Icarus, through ngspice's d_cosim with 1.4 ns of clock to output on the logic's outputs, and a smooth clock with edges of about 100 ps. Reset is released after two slots, and a preamble of 64 ones begins at slot 4, followed by the 31-bit PRBS5. The bench prints the slots from the first preamble pulse to LOCK, the bit errors of RXD after LOCK at the latency that fits, and INP-INN at each CLKS edge after LOCK, signed by the bit (eye_mv). sync_long sends a 100-bit burst instead, the pulses 100 ppm slower than CLK.
+
+.. list-table:: sync and sync_long, the same ``signoff sim`` run
+   :header-rows: 1
+
+   * - Corner, pulses after CLK, amplitude
+     - Slots to LOCK
+     - Code held
+     - Bit errors after LOCK
+     - Bits after LOCK
+     - Eye (mV)
+   * - ff_cold, 0.7 ns, 10 mV
+     - 22
+     - 8
+     - 0
+     - 76
+     - 39.4
+   * - ss_cold, 0.7 ns, 10 mV
+     - 34
+     - 37
+     - 0
+     - 64
+     - 32.7
+   * - ss_hot, 0.7 ns, 10 mV
+     - 35
+     - 40
+     - 0
+     - 63
+     - 31.7
+   * - ss_hot, 5.9 ns, 10 mV
+     - 27
+     - 22
+     - 0
+     - 70
+     - 31.8
+   * - tt, 0.7 ns, 10 mV
+     - 55
+     - 5
+     - 0
+     - 43
+     - 34.9
+
+The rows run each point once: two offsets at every corner and the other two at tt, 5 mV at 5.9 ns, and the 100 ppm burst at 3.2 ns, at tt. The table holds the points that the ``signoff sim`` run had finished when this revision was written; the others (5.9 ns at tt, ss_cold, ff_cold and ff_hot_low, 0.7 ns at ff_hot_low, 3.2 and 8.4 ns at tt, 5 mV and the 100 ppm burst) were still running, and no whole sign-off run of this revision has been made (see the project's open items). sync_eye holds the lock's margin at the comparator at 0.7 ns, where the window of good codes starts at code 0 at tt, so that the search has to go on past a run that starts at code 0. A lock on the first code of its run still decodes there, but INP-INN at its edges falls to about zero (the planted fault rx_sync_first_code, -2.5 mV, from a probe run of the patched RTL).
 
 Offsets and mismatch
 --------------------

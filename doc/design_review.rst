@@ -295,14 +295,14 @@ The plan's own review of its revision after the drawn receiver (the plan's desig
      - No capacitance is added on SQP or SQN: the replica's gates take the supply through their own network from VDD. The gain row holds on the extraction at every corner (lna_core, ``signoff run signoff/lna_core.toml``) and the 5 mV decode counts no errors at tt (``signoff run signoff/tsumi.toml``).
      - Rows gain, decode_5mv and decode_10mv
    * - R51
-     - A code's delay spans 1.7 times over the corners (clkphase_sweep, 10.4 to 17.1 ns of range), so no table from code to capture edge holds at every corner.
+     - A code's delay spans 1.7 times over the corners (clkphase_sweep, 10.3 to 17.8 ns of range), so no table from code to capture edge holds at every corner.
      - Serious
-     - rx_sync registers DOUT on the falling edge of CLKS, which lies half a period inside DOUT's valid window at every corner, into a four-entry buffer whose write pointer advances on the rising edge of CLKS. At LOCK the CLK domain takes the write pointer through two flip-flops and reads each entry 1.5 to 2.5 periods after its write, so RXD carries each bit three CLK cycles after the cycle of its CLKS edge. The testbench's cases at 0.16, 0.25 and 0.35 ns a code and the sync rows decode without error (``sh bench/rx_sync_tb.sh``; sync at every corner, ``signoff run signoff/tsumi.toml``).
+     - rx_sync registers DOUT on the falling edge of CLKS, which lies half a period inside DOUT's valid window at every corner, into a four-entry buffer whose write pointer advances on the rising edge of CLKS. At LOCK the CLK domain takes the write pointer through two flip-flops and reads each entry 1.5 to 2.5 periods after its write, so RXD carries each bit three CLK cycles after the cycle of its CLKS edge. The testbench's cases at 0.16, 0.25 and 0.35 ns a code and the sync rows decode without error (``sh bench/rx_sync_tb.sh``; sync at the five corners, ``signoff sim signoff/tsumi.toml sync sync_long clkphase_sweep clkphase_steps`` at the five corners).
      - Rows rx_sync_testbench, sync_decode, sync_decode_tt, sync_decode_5mv and sync_drift
    * - R52
      - Taps longer than CLK's low time can be high while CLK is low, so a code changed while CLK is low can send a runt to the comparator.
      - Serious
-     - The code changes only right after a falling edge of CLKS, and by at most two codes up or four down a cycle (rx_sync's sweep runs on that edge). The line is a tapped coarse line, which holds no code, followed by a fine section under 2.5 ns long, which is empty of rising edges at that moment. After each falling edge the output is held low for about eight codes of the line, long enough for the logic's clock to output, the select tree and a remnant of the old coarse tap, so no slot is discarded. clkphase_steps moves the code as rx_sync does, over every code, at every corner, and counts no runt and no added or lost edge.
+     - The code changes only right after a falling edge of CLKS, and by at most two codes up or four down a cycle (rx_sync's sweep runs on that edge). The line is a tapped coarse line, which holds no code, followed by a fine section under 2.5 ns long, which is empty of rising edges at that moment. After each falling edge the output is held low for about eight codes of the line, long enough for the logic's clock to output, the select tree and a remnant of the old coarse tap, so no slot is discarded. clkphase_steps moves the code as rx_sync does, with 1.4 ns of clock to output, over every code, and counts no runt and no added or lost edge at any of the five corners (the same ``signoff sim`` run).
      - Rows clkphase_runts and clkphase_edges
 
 Review of the supply rejection and power-up window

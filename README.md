@@ -28,7 +28,7 @@ The squarer's replica pair takes the supply through a copy of the signal pair's 
 
 ## Key results
 
-The LNA core and the squarer are drawn (`layout/core.py`), and every figure below simulates their extraction (capacitance only) with the other blocks as schematics, from the sign-off run `signoff run signoff/tsumi.toml` on the working tree of the commit that brought supply rejection and the power-up window (see Sign-off state below). The two model rows come from the model bench of the same run at the five corners. The limits are those of the specification, and the rows marked as the project's are its own. The datasheet in [doc/datasheet.rst](doc/datasheet.rst) has each corner.
+The LNA core and the squarer are drawn (`layout/core.py`), and every figure below simulates their extraction (capacitance only) with the other blocks as schematics (see Sign-off state below for the runs). The two model rows come from the model bench of the same run at the five corners. The limits are those of the specification, and the rows marked as the project's are its own. The datasheet in [doc/datasheet.rst](doc/datasheet.rst) has each corner.
 
 | Parameter | Condition | Limit | Worst over corners | At |
 |---|---|---|---|---|
@@ -36,8 +36,8 @@ The LNA core and the squarer are drawn (`layout/core.py`), and every figure belo
 | Bit errors, 16 mismatch samples | 10 mV peak | 0 | 0 | tt |
 | Bit errors | 5 mV peak | 0 | 0 | tt |
 | Bit errors, 40 ones then 10 zeros (project) | 10 mV peak | 0 | 0 | ff_cold |
-| Receive power | 10 mV pattern | at most 8 mW | 7.40 mW | tt |
-| Receive power, 16 mismatch samples (project) | 10 mV pattern | at most 8 mW | 7.83 mW | tt |
+| Receive power | 10 mV pattern, the clock phase line at code 0 | at most 8 mW | 7.50 mW | tt |
+| Receive power, 16 mismatch samples (project) | 10 mV pattern | at most 8 mW | 8.04 mW, missed and listed | tt |
 | Gain, input port to squarer input | 3.5 to 4.5 GHz | at least 10 dB | 27.2 dB | ss_cold |
 | Noise figure | 3.5 to 4.5 GHz, 290 K | at most 6 dB | 4.84 dB | ss_hot |
 | S11 | 3.5 to 4.5 GHz | at most -6 dB | -7.54 dB | ff_hot_low |
@@ -50,8 +50,18 @@ The LNA core and the squarer are drawn (`layout/core.py`), and every figure belo
 | Supply rejection, VDD pin to INP-INN (project) | behind 1 nH, peak from 1 MHz to 1 GHz | at most 1 V/V | 0.66 V/V | ss_cold |
 | Supply rejection, 16 mismatch samples (project) | | at most 1 V/V | 0.54 V/V | tt |
 | Bit errors with supply ripple (project) | 10 mV peak, 3 mV of 13 MHz on VDD | 0 | 0 | tt |
-| CLK to DOUT at 1 mV overdrive (project) | | at most 1 ns | 0.95 ns | ss_cold |
-| Sensitivity estimate, BER 1e-3 (project) | transistors, as the comparator decides, noise from .noise | at most 4 mV | 3.64 mV | ff_hot_low |
+| CLKS to DOUT at 1 mV overdrive (project) | | at most 1 ns | 0.95 ns | ss_cold |
+| Clock phase line range, codes 0 to 63 (project) | one clock period at least | at least 10 ns | 10.33 ns | ff_cold |
+| Clock phase line step between codes (project) | monotonic | at most 0.35 ns | 0.306 ns, least 0.150 ns | ss_cold |
+| Clock phase line power (project) | 100 MHz, code 63 | at most 0.3 mW | 0.163 mW | tt |
+| Runts and added or lost CLKS edges (project) | code moved as rx_sync moves it, every code | 0 | 0 | all |
+| Slots from the first preamble pulse to LOCK (project) | 10 mV, see the datasheet for the points run | at most 64 | 55 | tt, 0.7 ns |
+| Bit errors of RXD after LOCK (project) | 10 mV, the same points | 0 | 0 | all run |
+| Eye at the comparator after LOCK (project) | 10 mV, window from code 0 | at least 15 mV | 34.9 mV | tt |
+| rx_sync testbench (project) | 28 cases | 0 failures | 5 failures, listed | |
+| rx_sync slack after the flow (project) | each Liberty corner alone | at least 0 ns | 0.078 ns setup | slow |
+| rx_sync DRC violations after routing (project) | | 0 | 0 | |
+| Sensitivity estimate, BER 1e-3 (project) | transistors, as the comparator decides, noise from .noise, the clock phase line at code 0 | at most 4 mV | 3.81 mV | ss_cold |
 | Sensitivity estimate, 16 mismatch samples (project) | | at most 4 mV | 2.78 mV | tt |
 | Sensitivity estimate, 16 samples at ss_hot, ff_hot_low and ss_cold (project) | | at most 4 mV | 4.12 mV, missed and listed | ff_hot_low |
 | Sensitivity, BER 1e-3 (model) | worst corner | at most 4 mV | 3.74 mV | ss_hot and ff_hot_low |
@@ -89,15 +99,7 @@ make test   # the unit tests, then signoff run on every configuration in signoff
 
 ### Sign-off state
 
-`.ci/run` was run on a clean clone of the commit that brought supply rejection and the power-up window, with an empty HOME, and its `make test` ran `signoff run` on each configuration. The two drawn blocks end with SIGNOFF PASS. The receiver's configuration ends with SIGNOFF OPEN, because one of its project rows is missed and listed in `signoff/pending`, so no release run was made and none is claimed.
-
-| Configuration | Verdict | Wall time | CPU time (user and system) |
-|---|---|---|---|
-| `signoff/tsumi.toml` | SIGNOFF OPEN: spec 23 of 24 (sensitivity_estimate_mismatch_extremes open, 4.12 mV at ff_hot_low), goals 2 of 2 (model_to_estimate 1.027), faults 4 of 4 | 27.5 min | 154.0 min |
-| `signoff/lna_core.toml` | SIGNOFF PASS: spec 2 of 2, DRC and LVS; no fault is listed | 0.1 min | 0.2 min |
-| `signoff/squarer.toml` | SIGNOFF PASS: spec 2 of 2, DRC and LVS, fault 1 of 1 | 0.7 min | 2.8 min |
-
-The times were measured with `/usr/bin/time` around each run on this machine's 8 cores; the whole `.ci/run` took 29.1 min of wall time and 157.8 CPU minutes, inside the 45 minutes that CI aims at. tsumi's time is about 20 min of rows, most of it the 69 runs of the sensitivity estimate with their threshold searches, and 7.8 min of faults. `make test`, and so `.ci/run`, prints the same three figures for each configuration it signs off. The figures of the tables above and of the datasheet come from an earlier `signoff run` on the same working tree, whose rows gave the same figures.
+The commit that brought pulse synchronisation has no complete sign-off run yet. `.ci/run` on a clean clone of it, with an empty HOME, was started twice and stopped inside tsumi's sign-off when the session's time ran out. There `signoff/lna_core.toml` and `signoff/squarer.toml` ended SIGNOFF PASS (8 s and 158 s of wall time), and tsumi's decode rows held at every corner and over the 16 samples but for the receive power of one sample (8.04 mW, listed). The clock phase line adds about 150 transistors to every receiver bench, so tsumi's whole run takes about 70 minutes, over the 45 that CI aims at. The new benches and the sensitivity estimate ran through `signoff sim` instead (datasheet, Pulse synchronisation), and the whole run stands in `signoff/pending`. The key results above that synchronisation did not change come from the sign-off run of the revision before it, and the rows marked with the clock phase line come from those `signoff sim` runs.
 
 What still stands in `signoff/pending`, and why. It holds no row of the specification: every row is met, and the 2 mV stretch row of the model's sensitivity, which gates nothing, is missed and printed (3.74 mV at ff_hot_low). It holds one row of the project's own configuration, two budgets of the plan and one crossing, each with its attempts or its cause recorded in `doc/failures.rst` or the datasheet under the sections named below:
 - sensitivity_estimate_mismatch_extremes: over 16 samples at ff_hot_low the estimate as decided reaches 4.12 mV, and 3 of 16 samples exceed 4 mV; ss_hot (3.96 mV) and ss_cold (3.59 mV) hold. Attempts: "Sensitivity as decided at the weak corners" (larger cross-coupled devices, the first power cut, the raised detector level with the second power cut; the clock phase and VTH measured and not moved). The trip point at ff_hot_low spreads with a sigma of 4.3 mV against 2.2 mV rms of noise. Closing it needs an offset-cancelling comparator or a preamplifier, a change to the block diagram, or about 1 dB more signal at ff_hot_low, for which the power row leaves no current.
