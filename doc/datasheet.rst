@@ -449,6 +449,12 @@ The sync bench runs the receiver with the extracted core beside rx_sync from its
      - 0
      - 76
      - 39.4
+   * - ff_cold, 2.8 ns, 10 mV
+     - 28
+     - 21
+     - 0
+     - 70
+     - 39.4
    * - ff_cold, 3.2 ns, 10 mV
      - 29
      - 23
@@ -461,6 +467,18 @@ The sync bench runs the receiver with the extracted core beside rx_sync from its
      - 0
      - 54
      - 38.6
+   * - ff_cold, 5.9 ns, 5 mV
+     - 35
+     - 38
+     - 0
+     - 62
+     - 25.5
+   * - ff_hot_low, 2.8 ns, 10 mV
+     - 24
+     - 16
+     - 0
+     - 74
+     - 23.8
    * - ff_hot_low, 3.2 ns, 10 mV
      - 27
      - 19
@@ -473,12 +491,24 @@ The sync bench runs the receiver with the extracted core beside rx_sync from its
      - 0
      - 57
      - 24.1
+   * - ff_hot_low, 5.9 ns, 5 mV
+     - 32
+     - 33
+     - 0
+     - 65
+     - 19.7
    * - ss_cold, 0.7 ns, 10 mV
      - 34
      - 37
      - 0
      - 64
      - 32.7
+   * - ss_cold, 2.8 ns, 10 mV
+     - 20
+     - 8
+     - 0
+     - 78
+     - 32.6
    * - ss_cold, 3.2 ns, 10 mV
      - 20
      - 9
@@ -496,6 +526,12 @@ The sync bench runs the receiver with the extracted core beside rx_sync from its
      - 40
      - 0
      - 63
+     - 31.7
+   * - ss_hot, 2.8 ns, 10 mV
+     - 21
+     - 10
+     - 0
+     - 77
      - 31.7
    * - ss_hot, 3.2 ns, 10 mV
      - 22
@@ -515,12 +551,24 @@ The sync bench runs the receiver with the extracted core beside rx_sync from its
      - 0
      - 67
      - 31.6
+   * - ss_hot, 5.9 ns, 5 mV
+     - 26
+     - 21
+     - 0
+     - 71
+     - 21.8
    * - tt, 0.7 ns, 10 mV
      - 55
      - 5
      - 0
      - 43
      - 34.9
+   * - tt, 2.8 ns, 10 mV
+     - 25
+     - 15
+     - 0
+     - 73
+     - 34.8
    * - tt, 3.2 ns, 10 mV
      - 26
      - 17
@@ -533,8 +581,14 @@ The sync bench runs the receiver with the extracted core beside rx_sync from its
      - 0
      - 60
      - 34.7
+   * - tt, 5.9 ns, 5 mV
+     - 31
+     - 30
+     - 0
+     - 66
+     - 23.3
 
-The rows run each point once: two offsets at every corner and the other two at tt, 5 mV at 5.9 ns, and the 100 ppm burst at 3.2 ns, at tt. The table holds the points that the ``signoff sim`` run had finished when this revision was written; the others (5.9 ns at tt, ss_cold, ff_cold and ff_hot_low, 0.7 ns at ff_hot_low, 5 mV and the 100 ppm burst) were still running. The run also took 3.2 and 8.4 ns at the other corners, which no row asks for. Where CLKS rises in the cycle after the pulse's own (8.4 ns at ss_cold and ss_hot), RXD comes four cycles after the pulse's cycle and three after that of its CLKS edge, and no whole sign-off run of this revision has been made (see the project's open items). sync_eye holds the lock's margin at the comparator at 0.7 ns, where the window of good codes starts at code 0 at tt, so that the search has to go on past a run that starts at code 0. A lock on the first code of its run still decodes there, but INP-INN at its edges falls to about zero (the planted fault rx_sync_first_code, -2.5 mV, from a probe run of the patched RTL).
+The rows run each point once: two offsets at every corner and the other two at tt, 5 mV at 5.9 ns, and the 100 ppm burst at 3.2 ns, at tt. The table holds the points that the ``signoff sim`` run had finished when this revision was written; the others (5.9 ns at 10 mV at tt, ss_cold, ff_cold and ff_hot_low, 0.7 ns at ff_hot_low, and the 100 ppm burst) were still running. The run also took 3.2 and 8.4 ns at the other corners, 5 mV at the other corners and 2.8 ns, which no row asks for now. Where CLKS rises in the cycle after the pulse's own (8.4 ns at ss_cold and ss_hot), RXD comes four cycles after the pulse's cycle and three after that of its CLKS edge, and no whole sign-off run of this revision has been made (see the project's open items). sync_eye holds the lock's margin at the comparator at 0.7 ns, where the window of good codes starts at code 0 at tt, so that the search has to go on past a run that starts at code 0. A lock on the first code of its run still decodes there, but INP-INN at its edges falls to about zero (the planted fault rx_sync_first_code, -2.5 mV, from a probe run of the patched RTL).
 
 Offsets and mismatch
 --------------------

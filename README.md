@@ -57,6 +57,7 @@ The LNA core and the squarer are drawn (`layout/core.py`), and every figure belo
 | Runts and added or lost CLKS edges (project) | code moved as rx_sync moves it, every code | 0 | 0 | all |
 | Slots from the first preamble pulse to LOCK (project) | 10 mV, see the datasheet for the points run | at most 64 | 55 | tt, 0.7 ns |
 | Bit errors of RXD after LOCK (project) | 10 mV, the same points | 0 | 0 | all run |
+| Bit errors of RXD after LOCK (project) | 5 mV, pulses 5.9 ns after CLK | 0 | 0 | tt |
 | Eye at the comparator after LOCK (project) | 10 mV, window from code 0 | at least 15 mV | 34.9 mV | tt |
 | rx_sync testbench (project) | 28 cases | 0 failures | 5 failures, listed | |
 | rx_sync slack after the flow (project) | each Liberty corner alone | at least 0 ns | 0.078 ns setup | slow |
