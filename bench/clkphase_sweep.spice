@@ -22,8 +22,9 @@ cload clks 0 5f $ wire and logic input
 set num_threads=1
 save clk clks vvddd#branch
 setplot const
-let delays = vector(64)
-let high = vector(64)
+* zeros, so that a code left unmeasured breaks the range and the steps rather than reading as met
+let delays = 0*vector(64)
+let high = 0*vector(64)
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   let bit5 = floor($code/32)
   let bit4 = floor($code/16) - 2*floor($code/32)

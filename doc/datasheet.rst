@@ -88,7 +88,7 @@ Every row of the three sign-off configurations, with the least, the typical and 
 
 .. include:: summary.rst
 
-The summary above and the result tables below come from the sign-off run of the revision before pulse synchronisation, because no whole sign-off run of this revision has been made yet (see Pulse synchronisation and the project's open items). In that run one row of the project, the sensitivity estimate over 16 samples at the weak corners, was missed at ff_hot_low (4.12 mV, 3 of 16 samples above 4 mV). With the clock phase line two more rows of the project are missed: the receive power of one of the 16 samples at tt (8.04 mW) and five cases of rx_sync's testbench. Two budgets of the plan and one crossing are missed too. Each stands in the project's list of open items with its figure. No sign-off row of the specification stands on them.
+The summary above and the result tables below come from the sign-off run of the revision before pulse synchronisation, because no whole sign-off run of this revision has been made yet (see Pulse synchronisation and the README, Sign-off state). In that run one row of the project, the sensitivity estimate over 16 samples at the weak corners, was missed at ff_hot_low (4.12 mV, 3 of 16 samples above 4 mV). With the clock phase line two more rows of the project are missed: the receive power of one of the 16 samples at tt (8.04 mW) and five cases of rx_sync's testbench. Two budgets of the plan and one crossing are missed too. Each stands in the project's list of open items with its figure. No sign-off row of the specification stands on them.
 
 .. list-table::
    :header-rows: 1
@@ -588,7 +588,7 @@ The sync bench runs the receiver with the extracted core beside rx_sync from its
      - 66
      - 23.3
 
-The rows run each point once: two offsets at every corner and the other two at tt, 5 mV at 5.9 ns, and the 100 ppm burst at 3.2 ns, at tt. The table holds the points that the ``signoff sim`` run had finished when this revision was written; the others (5.9 ns at 10 mV at tt, ss_cold, ff_cold and ff_hot_low, 0.7 ns at ff_hot_low, and the 100 ppm burst) were still running. The run also took 3.2 and 8.4 ns at the other corners, 5 mV at the other corners and 2.8 ns, which no row asks for now. Where CLKS rises in the cycle after the pulse's own (8.4 ns at ss_cold and ss_hot), RXD comes four cycles after the pulse's cycle and three after that of its CLKS edge, and no whole sign-off run of this revision has been made (see the project's open items). sync_eye holds the lock's margin at the comparator at 0.7 ns, where the window of good codes starts at code 0 at tt, so that the search has to go on past a run that starts at code 0. A lock on the first code of its run still decodes there, but INP-INN at its edges falls to about zero (the planted fault rx_sync_first_code, -2.5 mV, from a probe run of the patched RTL).
+The rows run each point once: two offsets at every corner and the other two at tt, 5 mV at 5.9 ns, and the 100 ppm burst at 3.2 ns, at tt. The table holds the points that the ``signoff sim`` run had finished when this revision was written; the others (5.9 ns at 10 mV at tt, ss_cold, ff_cold and ff_hot_low, 0.7 ns at ff_hot_low, and the 100 ppm burst) were still running. The run also took 3.2 and 8.4 ns at the other corners, 5 mV at the other corners and 2.8 ns, which no row asks for now. Where CLKS rises in the cycle after the pulse's own (8.4 ns at ss_cold and ss_hot), RXD comes four cycles after the pulse's cycle and three after that of its CLKS edge, and no whole sign-off run of this revision has been made (see the README, Sign-off state). sync_eye holds the lock's margin at the comparator at 0.7 ns, where the window of good codes starts at code 0 at tt, so that the search has to go on past a run that starts at code 0. A lock on the first code of its run still decodes there, but INP-INN at its edges falls to about zero (the planted fault rx_sync_first_code, -2.5 mV, from a probe run of the patched RTL).
 
 Offsets and mismatch
 --------------------

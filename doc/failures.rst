@@ -289,3 +289,8 @@ The line must cover one period at the fastest corner in 63 steps of at most 0.35
 - With the spec's benches holding the code at 0 and CLK placed 3.2 ns early, the line's delay at code 0 at tt, CLKS rose 1.6 ns late at ss_cold and 1.3 ns late at ss_hot, because that delay passed a coarse step and three fine legs of RC cells and moved with them. decode at 10 mV counted 16 errors at ss_cold, and at 5 mV 16 errors at ss_hot (decode at those corners through ``signoff sim``). Code 0 now passes no RC cell: the first coarse tap is the input buffer and each fine stage's short leg is a gated buffer, which brings the delay at code 0 to 1.06 ns at tt, and the steps were trimmed again. Every decode holds at every corner, but CLKS still comes 0.58 ns late at ss_cold and ss_hot, where the filtered peak comes 0.14 and 0.24 ns late, so the sensitivity estimate at ss_cold rose from 3.23 to 3.81 mV (sensitivity_estimate, ``signoff sim signoff/tsumi.toml sensitivity_estimate --corner ss_hot,ss_cold,ff_cold --samples 0``).
 
 The figures of the design are in the datasheet, Pulse synchronisation.
+
+Benches of the clock phase line that could read as met
+------------------------------------------------------
+
+The review of the change found two figures that a dead circuit could pass. clkphase_steps counted runts and odd gaps between edges only, so a stepper that never moved the code would have left every edge clean and both rows met; measure/clkphase_steps.py now gives no figure unless the run visits all 64 codes (tests/test_sync.py holds a case with the code held). clkphase_sweep filled its table of delays from ``vector(64)``, whose entries are 0 to 63, so a code that ngspice left unmeasured would have carried a delay of up to 63 s into the range; the table now starts at zero, which breaks the range and the steps instead. A signoff sim run of the sync benches also found that sync_long set its rate offset only in a ``.param`` line, which signoff refuses as a parameter the deck never uses; the rate offset and the clock offset now sit in the source lines.

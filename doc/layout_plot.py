@@ -10,7 +10,8 @@ CELLS = ("lna_core", "squarer")
 HEIGHT = 600
 
 
-def draw(gds, png):
+def draw(gds, png, height=HEIGHT, margin=2, shown=None):
+    """One picture of the top cell; shown, where given, names the only layers drawn."""
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
@@ -18,11 +19,19 @@ def draw(gds, png):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.max_hier()
-    box = view.cellview(0).layout().top_cell().dbbox().enlarged(2, 2)
-    width = int(HEIGHT * box.width() / box.height())
-    view.resize(width, HEIGHT)
+    if shown is not None:
+        layers = view.begin_layers()
+        while not layers.at_end():
+            layer = layers.current()
+            if layer.name.split(".")[0] not in shown:
+                layer.visible = False
+                view.set_layer_properties(layers, layer)
+            layers.next()
+    box = view.cellview(0).layout().top_cell().dbbox().enlarged(margin, margin)
+    width = int(height * box.width() / box.height())
+    view.resize(width, height)
     view.zoom_box(box)
-    view.save_image(str(png), width, HEIGHT)
+    view.save_image(str(png), width, height)
 
 
 def main():

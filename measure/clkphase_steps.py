@@ -27,13 +27,17 @@ def figures(waves, supply):
     lows = [rise - fall for fall in falls for rise in rises[rises > fall][:1]]
     bits = np.stack([waves[f"ph{index}"] > half for index in range(5, -1, -1)])
     codes = (bits * (2 ** np.arange(5, -1, -1))[:, None]).sum(axis=0)[window]
+    # a stepper that never moved the code would leave every edge clean, so the run must visit every code
+    codes_visited = len(set(codes.tolist()))
+    if codes_visited < 64:
+        raise MeasureError(f"the code took only {codes_visited} of 64 values, so the stepper did not run over the range")
     # a step moves an edge by at most four codes, so consecutive rising edges lie 7 to 13 ns apart; a runt or an
     # extra edge makes a shorter gap, a lost edge a longer one
     gaps = np.diff(rises)
     extra = int(np.count_nonzero((gaps < 7e-9) | (gaps > 13e-9)))
     short = sum(width < RUNT for width in highs) + sum(width < RUNT for width in lows)
     return {"extra_edges": extra, "runts": short, "high_min_ns": 1e9 * min(highs),
-            "low_min_ns": 1e9 * min(lows), "codes_visited": len(set(codes.tolist()))}
+            "low_min_ns": 1e9 * min(lows), "codes_visited": codes_visited}
 
 
 def main(argv=None):

@@ -4,7 +4,7 @@
 .subckt clkphase_cell A Y VDD VSS RL=1
 xn m A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest
 xp m A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nmos, threshold near mid-supply
-xr m Y VSS sky130_fd_pr__res_high_po_0p35 l={RL}
+xr m Y VSS sky130_fd_pr__res_high_po_0p35 l={RL} $ length set by each instance, about 0.0185 ns a code for each um of a step's two cells at tt
 xcn VSS Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ about 5 ff while y is high
 xcp VDD Y VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ about 5 ff while y is low
 .ends clkphase_cell
@@ -20,19 +20,19 @@ xna m A inner VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.2
 xnb inner EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xna
 xpa m A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as a cell's pmos
 xpb m EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xpa
-xr m mid VSS sky130_fd_pr__res_high_po_0p35 l={RL}
-xcn VSS mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xcp VDD mid VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xr m mid VSS sky130_fd_pr__res_high_po_0p35 l={RL} $ as in clkphase_cell
+xcn VSS mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as in clkphase_cell
+xcp VDD mid VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as in clkphase_cell
 x2 mid Y VDD VSS clkphase_cell RL={RL}
 .ends clkphase_gated_step
 
 .subckt clkphase_gated_buffer A EN Y VDD VSS
 xna m A inner VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as the gated step's
-xnb inner EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpa m A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpb m EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xn Y m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp Y m VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnb inner EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xna
+xpa m A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xna
+xpb m EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xna
+xn Y m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest, drives one pass gate
+xp Y m VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nmos
 .ends clkphase_gated_buffer
 
 .subckt clkphase_mux2 A B Y S SB VDD VSS
@@ -58,8 +58,8 @@ xp2 Y yb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.7 
 .ends clkphase_mux8
 
 .subckt clkphase_inv A Y VDD VSS W=0.42
-xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w={W} l=0.15 ad={0.29*W} as={0.29*W} pd={2*W+0.58} ps={2*W+0.58}
-xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={2*W} l=0.15 ad={0.58*W} as={0.58*W} pd={4*W+0.58} ps={4*W+0.58}
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w={W} l=0.15 ad={0.29*W} as={0.29*W} pd={2*W+0.58} ps={2*W+0.58} $ w from the instance, smallest by default
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={2*W} l=0.15 ad={0.58*W} as={0.58*W} pd={4*W+0.58} ps={4*W+0.58} $ twice the nmos
 .ends clkphase_inv
 
 .subckt clkphase_nand2 A B Y VDD VSS
@@ -96,13 +96,13 @@ xb6 c6 c6b VDDD VSS clkphase_inv
 xb7 c7 c7b VDDD VSS clkphase_inv
 
 * the upper half of the line runs from code 24 on, eight codes before its first tap; off, its nodes sit low
-xhead vhigh highb VDDD VDDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ wide, so that the slow edges' shoot-through drops under 10 mv and the upper steps keep their length
-xhn1 highb PH5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhn2 highb PH4 hstack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhn3 hstack PH3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhp1 hpull PH5 VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhp2 highb PH4 hpull VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhp3 highb PH3 hpull VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhead vhigh highb VDDD VDDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ wide, so that the upper steps keep their length (step 55 to 56 within 6% of the others at tt, clkphase_sweep)
+xhn1 highb PH5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest, the header's gate moves only when the code crosses 24
+xhn2 highb PH4 hstack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xhn1
+xhn3 hstack PH3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xhn1
+xhp1 hpull PH5 VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xhn1
+xhp2 highb PH4 hpull VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xhn1
+xhp3 highb PH3 hpull VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xhn1
 
 xcm c0b c1b c2b c3b c4b c5b c6b c7b coarse s3 s3b s4 s4b s5 s5b VDDD VSS clkphase_mux8
 

@@ -99,3 +99,11 @@ def test_steps_runt_is_counted():
     result = clkphase_steps.figures(steps_waves(extra=502e-9), SUPPLY)
     assert result["runts"] >= 1
     assert result["extra_edges"] >= 1
+
+
+def test_steps_without_code_changes_give_no_figure():
+    waves = steps_waves()
+    for index in range(6):
+        waves[f"ph{index}"] = np.zeros_like(waves["time"])
+    with pytest.raises(decode.MeasureError, match="did not run"):
+        clkphase_steps.figures(waves, SUPPLY)

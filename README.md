@@ -100,7 +100,7 @@ make test   # the unit tests, then signoff run on every configuration in signoff
 
 ### Sign-off state
 
-The commit that brought pulse synchronisation has no complete sign-off run yet. `.ci/run` on a clean clone of it, with an empty HOME, was started twice and stopped inside tsumi's sign-off when the session's time ran out. There `signoff/lna_core.toml` and `signoff/squarer.toml` ended SIGNOFF PASS (8 s and 158 s of wall time), and tsumi's decode rows held at every corner and over the 16 samples but for the receive power of one sample (8.04 mW, listed). The clock phase line adds about 150 transistors to every receiver bench, so tsumi's whole run takes about 70 minutes, over the 45 that CI aims at. The new benches and the sensitivity estimate ran through `signoff sim` instead (datasheet, Pulse synchronisation), and the whole run stands in `signoff/pending`. The key results above that synchronisation did not change come from the sign-off run of the revision before it, and the rows marked with the clock phase line come from those `signoff sim` runs.
+The commit that brought pulse synchronisation has no complete sign-off run yet. `.ci/run` on a clean clone of it, with an empty HOME, was started twice and stopped inside tsumi's sign-off when the session's time ran out. There `signoff/lna_core.toml` and `signoff/squarer.toml` ended SIGNOFF PASS (8 s and 158 s of wall time), and tsumi's decode rows held at every corner and over the 16 samples but for the receive power of one sample (8.04 mW, listed). The clock phase line adds about 150 transistors to every receiver bench, so tsumi's whole run takes about 70 minutes, over the 45 that CI aims at. The new benches and the sensitivity estimate ran through `signoff sim` instead (datasheet, Pulse synchronisation). `make crossings` was not repeated with the line either, so `doc/crossings.rst` holds the crossings of the receiver without it. The key results above that synchronisation did not change come from the sign-off run of the revision before it, and the rows marked with the clock phase line come from those `signoff sim` runs.
 
 What still stands in `signoff/pending`, and why. It holds no row of the specification: every row is met, and the 2 mV stretch row of the model's sensitivity, which gates nothing, is missed and printed (3.74 mV at ff_hot_low). It holds one row of the project's own configuration, two budgets of the plan and one crossing, each with its attempts or its cause recorded in `doc/failures.rst` or the datasheet under the sections named below:
 - sensitivity_estimate_mismatch_extremes: over 16 samples at ff_hot_low the estimate as decided reaches 4.12 mV, and 3 of 16 samples exceed 4 mV; ss_hot (3.96 mV) and ss_cold (3.59 mV) hold. Attempts: "Sensitivity as decided at the weak corners" (larger cross-coupled devices, the first power cut, the raised detector level with the second power cut; the clock phase and VTH measured and not moved). The trip point at ff_hot_low spreads with a sigma of 4.3 mV against 2.2 mV rms of noise. Closing it needs an offset-cancelling comparator or a preamplifier, a change to the block diagram, or about 1 dB more signal at ff_hot_low, for which the power row leaves no current.
