@@ -29,6 +29,8 @@ NOISE_CHECK_BITS = 4000
 NOISE_AGREEMENT_DB = 1.0
 SLOT = 10e-9
 PULSE_CENTRE = 5e-9
+# the benches lead CLK by the line's delay at code 0 at tt, so that CLKS rises 1.1 ns after the pulse centre there;
+# where the line is slower, the aperture fitted from the decided level takes in the rest of the delay
 EDGE_AFTER_CENTRE = 1.1e-9
 APERTURE_AMPLITUDE = 4.0
 SCALARS = ("trip_mv", "cmp_noise_mv", "search_first_mv", "search_last_mv", "search_decided_mv")
@@ -113,10 +115,10 @@ def fit_blocks(folder, supply, temperature):
     params["LNA_NOISE_SIGMA"] = at_carrier / math.sqrt(DT)
 
     values = read_scalars(folder / "scalars.txt", SCALARS)
-    waves = read_waves(folder / "comparator.dat", ("time", "v(clk)", "v(xdut.xcmp.outp)", "v(xdut.xcmp.outn)", "gmp", "gmn"))
-    edges = rising_edges(waves["time"], waves["v(clk)"], supply / 2)
+    waves = read_waves(folder / "comparator.dat", ("time", "v(clks)", "v(xdut.xcmp.outp)", "v(xdut.xcmp.outn)", "gmp", "gmn"))
+    edges = rising_edges(waves["time"], waves["v(clks)"], supply / 2)
     if not len(edges):
-        raise BenchError("the clocked comparator run has no rising clock edge")
+        raise BenchError("the clocked comparator run has no rising edge of CLKS")
     params["CMP_NOISE_SIGMA"] = 1e-3 * comparator_noise_mv(waves, edges[0], supply, temperature)
     params["CMP_TRIP"] = 1e-3 * trip_point(values["trip_mv"])
     quality["noise_mv"] = values["cmp_noise_mv"]

@@ -8,6 +8,9 @@ tsumi model block runs
 
 .param pulse_a=1.2636e19
 .param vth_mv=18
+* the clock phase line at code 0 delays CLK to CLKS by about this at tt; CLK leads by it, so that CLKS
+* rises at 6.1 ns as the chain's timing below expects
+.param clkphase_delay=1.1n
 
 * single pulses of 2, 4, 6 and 10 mv at the port, centred at 35, 65, 95 and 125 ns
 vsym sym 0 pwl 0 0 19.99n 0 20.01n 2m 49.99n 2m 50.01n -4m 79.99n -4m 80.01n 6m 109.99n 6m 110.01n -10m
@@ -22,7 +25,7 @@ vnoise emf emfac dc 0 ac 1
 rsrc emfac rfin 50 $ antenna
 
 * the clock runs only once vclkon is raised
-vclk clkpulse 0 pulse(0 {{vdd}} 6.05n 100p 100p 4.9n 10n)
+vclk clkpulse 0 pulse(0 {{vdd}} {{6.05n - clkphase_delay}} 100p 100p 4.9n 10n)
 vclkon clkon 0 dc 0
 bclk clksrc 0 v = v(clkon) * v(clkpulse)
 rclk clksrc clk 50 $ clock line
@@ -36,7 +39,7 @@ lvddd vdddsrc vdddwire 1n
 rvddd vdddwire vddd 0.5
 
 vvth vth 0 {{1e-3*vth_mv}}
-xdut rfin clk vth dout vdd vddd 0 tsumi_rx
+xdut rfin clk 0 0 0 0 0 0 vth dout clks vdd vddd 0 tsumi_rx
 cload dout 0 10f $ receiving gate and wire
 
 * the baseband and comparator alone, driven differentially by vd about the detector level; the level
@@ -108,12 +111,12 @@ set chain_level = "$&level"
 * comparator clocked at zero input, with its input pair's gm for its own noise
 alter vscale dc = 0
 alter vclkon dc = 1
-save v(clk) v(dout) v(xdut.xcmp.outp) v(xdut.xcmp.outn)
+save v(clks) v(dout) v(xdut.xcmp.outp) v(xdut.xcmp.outn)
 + @m.xdut.xcmp.xmip.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xcmp.xmin.msky130_fd_pr__pfet_01v8[gm]
 tran 10p 12n 0 10p
 let gmp = @m.xdut.xcmp.xmip.msky130_fd_pr__pfet_01v8[gm]
 let gmn = @m.xdut.xcmp.xmin.msky130_fd_pr__pfet_01v8[gm]
-wrdata comparator.dat v(clk) v(xdut.xcmp.outp) v(xdut.xcmp.outn) gmp gmn
+wrdata comparator.dat v(clks) v(xdut.xcmp.outp) v(xdut.xcmp.outn) gmp gmn
 
 * trip point of the threshold with no input, by bisection; the bounds live in the const plot
 * the step is held to 10 ps, as in the search with a pulse below, whose decision it needs
