@@ -45,6 +45,10 @@ async [dclk drstn dclks ddout] [dph5 dph4 dph3 dph2 dph1 dph0 dlock drxd] logic
 adac [dph5 dph4 dph3 dph2 dph1 dph0 dlock drxd] [ph5 ph4 ph3 ph2 ph1 ph0 lock rxd] tolevels
 .model tolevels dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=200p t_fall=200p)
 
+* a shunt of 1 gohm at every node; without it, ngspice stepped back across a co-simulator event late in some runs
+* until the time step collapsed
+.options rshunt=1e9
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -294,3 +294,24 @@ Benches of the clock phase line that could read as met
 ------------------------------------------------------
 
 The review of the change found two figures that a dead circuit could pass. clkphase_steps counted runts and odd gaps between edges only, so a stepper that never moved the code would have left every edge clean and both rows met; measure/clkphase_steps.py now gives no figure unless the run visits all 64 codes (tests/test_sync.py holds a case with the code held). clkphase_sweep filled its table of delays from ``vector(64)``, whose entries are 0 to 63, so a code that ngspice left unmeasured would have carried a delay of up to 63 s into the range; the table now starts at zero, which breaks the range and the steps instead. A signoff sim run of the sync benches also found that sync_long set its rate offset only in a ``.param`` line, which signoff refuses as a parameter the deck never uses; the rate offset and the clock offset now sit in the source lines.
+
+Mixed-signal runs that stopped at a co-simulator event
+------------------------------------------------------
+
+The first whole sign-off run with the clock phase line (``.ci/run`` on a clean clone of the commit that mended the model's block runs) lost five of the ten sync runs to a time step too small, at offset 5.9 ns at tt, ss_cold, ff_cold and ff_hot_low and at 0.7 ns at ff_hot_low, each at a node of the comparator's latch about 1.4 ns after a rising clock edge late in the run, where the wrapper's delayed outputs fall due. Each attempt below ran the failed tt run at 5.9 ns from its own folder, or ``signoff sim signoff/tsumi.toml sync -j 8`` over all 13 sync runs with the clock phase line's static current mended.
+
+- The 1.4 ns moved from the wrappers' Verilog into the co-simulation model's delay: the single run finished (31 slots to LOCK, no bit error), but over all runs 8 of 10 stopped, and clkphase_steps with the same change stopped at 3 of 5 corners. Reverted.
+- A co-simulator delay of 100 ps, and Gear integration: the single run stopped at the same instant.
+- A shunt of 1 GOhm at every node of the sync decks: 11 of 13 runs finish and meet their rows (22 to 55 slots to LOCK, no bit error, eye 34.4 mV at 0.7 ns at tt), but both runs at ff_hot_low still stop, at 480 and 871 ns.
+
+The shunt stays, and the two rows that these runs feed stay listed as missed at ff_hot_low until the runs finish.
+
+Static current in the clock phase line
+--------------------------------------
+
+Asleep and at every code below 24 the upper half of the coarse line is off, and its cells' outputs floated near mid-supply, so the five tap buffers behind them passed 9.4 uA each, 47 uA in all (operating point of clkphase alone at tt). While the clock runs, the cells' outputs are pulled low each cycle and the receive power barely moves (7.50 mW at tt before, 7.497 mW after, decode through ``signoff sim``), but with the clock held, as it will be asleep, the current stays. The buffers now sit on the upper half's header, and the line draws 7 nA with its clock held (the same deck).
+
+Model block runs on the old receiver ports
+------------------------------------------
+
+The model bench instantiates tsumi_rx in its block runs, and its instance kept the ports from before the clock phase line, so the whole sign-off run of that change measured no model sensitivity and failed its goal and the LNA bias fault with it. The block runs now pass the phase code, CLKS and the clock lead of the other benches, the model bench has the clock phase line among its cells, and the comparator's noise is read at the edges of CLKS.

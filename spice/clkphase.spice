@@ -85,17 +85,18 @@ xc4 c3 c4 vhigh VSS clkphase_step RL=83
 xc5 c4 c5 vhigh VSS clkphase_step RL=83
 xc6 c5 c6 vhigh VSS clkphase_step RL=83
 xc7 c6 c7 vhigh VSS clkphase_step RL=83
-xcd c7 c7d VDDD VSS clkphase_inv
+xcd c7 c7d vhigh VSS clkphase_inv
 xb0 t0in c0b VDDD VSS clkphase_inv
 xb1 c1 c1b VDDD VSS clkphase_inv
 xb2 c2 c2b VDDD VSS clkphase_inv
 xb3 c3 c3b VDDD VSS clkphase_inv
-xb4 c4 c4b VDDD VSS clkphase_inv
-xb5 c5 c5b VDDD VSS clkphase_inv
-xb6 c6 c6b VDDD VSS clkphase_inv
-xb7 c7 c7b VDDD VSS clkphase_inv
+xb4 c4 c4b vhigh VSS clkphase_inv
+xb5 c5 c5b vhigh VSS clkphase_inv
+xb6 c6 c6b vhigh VSS clkphase_inv
+xb7 c7 c7b vhigh VSS clkphase_inv
 
-* the upper half of the line runs from code 24 on, eight codes before its first tap; off, its nodes sit low
+* the upper half of the line and its tap buffers run from code 24 on, eight codes before its first tap. the
+* buffers share the header, because off, the cells' outputs float near mid-supply and would pass crossover current
 xhead vhigh highb VDDD VDDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ wide, so that the upper steps keep their length (step 55 to 56 within 6% of the others at tt, clkphase_sweep)
 xhn1 highb PH5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest, the header's gate moves only when the code crosses 24
 xhn2 highb PH4 hstack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xhn1
