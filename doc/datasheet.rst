@@ -88,7 +88,7 @@ Every row of the three sign-off configurations, with the least, the typical and 
 
 .. include:: summary.rst
 
-The summary above and the result tables below come from the sign-off run of the revision before pulse synchronisation, because the one whole sign-off run of this revision failed on five sync runs (see the README, Sign-off state) (see Pulse synchronisation and the README, Sign-off state). In that run one row of the project, the sensitivity estimate over 16 samples at the weak corners, was missed at ff_hot_low (4.12 mV, 3 of 16 samples above 4 mV). With the clock phase line two more rows of the project are missed: the receive power of one of the 16 samples at tt (8.04 mW) and five cases of rx_sync's testbench. Two budgets of the plan and one crossing are missed too. Each stands in the project's list of open items with its figure. No sign-off row of the specification stands on them.
+The summary above and the result tables below come from the sign-off run of the revision before pulse synchronisation, because the one whole sign-off run of this revision failed on five sync runs (see Pulse synchronisation and the README, Sign-off state). In that run one row of the project, the sensitivity estimate over 16 samples at the weak corners, was missed at ff_hot_low (4.12 mV, 3 of 16 samples above 4 mV). With the clock phase line two more rows of the project are missed: the receive power of one of the 16 samples at tt (8.04 mW) and five cases of rx_sync's testbench. Two budgets of the plan and one crossing are missed too. Each stands in the project's list of open items with its figure. No sign-off row of the specification stands on them.
 
 .. list-table::
    :header-rows: 1

@@ -315,3 +315,8 @@ Model block runs on the old receiver ports
 ------------------------------------------
 
 The model bench instantiates tsumi_rx in its block runs, and its instance kept the ports from before the clock phase line, so the whole sign-off run of that change measured no model sensitivity and failed its goal and the LNA bias fault with it. The block runs now pass the phase code, CLKS and the clock lead of the other benches, the model bench has the clock phase line among its cells, and the comparator's noise is read at the edges of CLKS.
+
+A decode that never read its log
+--------------------------------
+
+Reading the change back found that measure/decode.py, which serves decode, decode_long and readiness_decode, computed its figures from the waveform file alone. A run whose operating point had fallen back to a transient one, or whose transient stopped early but still wrote the points it had, would have been scored. It now reads ngspice's log as the other measures do and gives no figure on an error, an aborted run or a transient operating point (tests/test_decode.py holds the cases). No decode run of the whole sign-off run of the model's mended block runs shows any of these in its log.

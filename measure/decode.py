@@ -132,7 +132,9 @@ def figures(waves, first_slot, count, supply):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "decode.dat"))
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    parser.add_argument("--file", default=os.path.join(folder, "decode.dat"))
+    parser.add_argument("--log", default=os.path.join(folder, "run.log"))
     parser.add_argument("--first-slot", type=int, required=True)
     parser.add_argument("--bits", type=int, required=True)
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
@@ -141,6 +143,7 @@ def main(argv=None):
     def compute():
         if not args.vdd > 0:
             raise MeasureError("no supply voltage given")
+        check_log(args.log)
         return figures(read_waves(args.file), args.first_slot, args.bits, args.vdd)
 
     return report("decode", compute)

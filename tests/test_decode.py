@@ -105,9 +105,14 @@ def test_power_mean_ignores_uneven_steps():
     assert decode.mean_power(time, power, 0.0, 4.0) == pytest.approx((1.0 + 0.2 + 0.3 + 2.8 * 3.0) / 4.0)
 
 
+def clean_log(folder):
+    (folder / "run.log").write_text("Note: Simulation executed from .control section\n")
+    return ["--log", str(folder / "run.log")]
+
+
 def test_main_prints_the_figures(tmp_path, capsys):
     write(tmp_path / "decode.dat", waves(BITS, [0.03 if bit else -0.02 for bit in BITS]))
-    assert decode.main(["--file", str(tmp_path / "decode.dat"), "--first-slot", str(FIRST), "--bits", str(len(BITS)), "--vdd", "1.8"]) == 0
+    assert decode.main([*clean_log(tmp_path), "--file", str(tmp_path / "decode.dat"), "--first-slot", str(FIRST), "--bits", str(len(BITS)), "--vdd", "1.8"]) == 0
     printed = capsys.readouterr().out
     assert "bit_errors = 0" in printed
     assert "eye_mv = 20" in printed
@@ -129,8 +134,18 @@ def test_a_broken_file_fails(tmp_path, damage, capsys):
         elif damage == "short":
             lines = lines[: len(lines) // 2]
         path.write_text("\n".join(lines) + "\n")
-    assert decode.main(["--file", str(path), "--first-slot", str(FIRST), "--bits", str(len(BITS)), "--vdd", "1.8"]) == 1
+    assert decode.main([*clean_log(tmp_path), "--file", str(path), "--first-slot", str(FIRST), "--bits", str(len(BITS)), "--vdd", "1.8"]) == 1
     assert "decode:" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("log", ["missing", "Transient op started", "doAnalyses: TRAN:  Timestep too small; time = 1e-7"])
+def test_a_failed_run_gives_no_figure(tmp_path, log, capsys):
+    write(tmp_path / "decode.dat", waves(BITS, [0.03 if bit else -0.02 for bit in BITS]))
+    if log != "missing":
+        (tmp_path / "run.log").write_text(log + "\n")
+    assert decode.main(["--log", str(tmp_path / "run.log"), "--file", str(tmp_path / "decode.dat"), "--first-slot", str(FIRST),
+                        "--bits", str(len(BITS)), "--vdd", "1.8"]) == 1
+    assert "bit_errors" not in capsys.readouterr().out
 
 
 def test_missing_supply_fails(tmp_path):
