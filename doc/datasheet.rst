@@ -299,7 +299,7 @@ The peak lies at 2 to 4 MHz at every corner, where the balun's bias filter moves
 Power-up
 --------
 
-Three filters set the receiver's bias with 200 kOhm resistors: the squarer's gate bias filter and its two gate networks, and the balun's tail filter in the LNA core. They keep the bias circuits' noise out of the detector, and they take microseconds to charge. The bias block therefore opens a power-up window. A node is charged from VDD through 2.2 MOhm of poly onto 1 pF once both bias loops run, and while it stays below the first inverter's threshold SETTLE is high and SETTLEB low. They close a low-Vt NMOS across the balun's tail filter and PMOS switches across the squarer's filter and gate resistors, so the filter capacitors charge from their references directly. When the node crosses the threshold, it is snapped to VDD, the window closes within about a nanosecond, and each switch leaves its capacitor at the settled bias. The switch across the tail filter has a dummy of half its width on the opposite edge, and the signal and replica gates each have a switch sized to their capacitance, so that the charge left behind is small and common to both pairs. The window draws no current once it is closed.
+Three filters set the receiver's bias with 200 kOhm resistors: the squarer's gate bias filter and its two gate networks, and the balun's tail filter in the LNA core. They keep the bias circuits' noise out of the detector, and they take microseconds to charge. The bias block therefore opens a power-up window. A node is charged from VDD through 2.2 MOhm of poly onto 1 pF, held at VSS while the start-up node of either bias loop is high, and while it stays below the first inverter's threshold SETTLE is high and SETTLEB low. They close a low-Vt NMOS across the balun's tail filter and PMOS switches across the squarer's filter and gate resistors, so the filter capacitors charge from their references directly. When the node crosses the threshold, it is snapped to VDD, the window closes within about a nanosecond, and each switch leaves its capacitor at the settled bias. The switch across the tail filter has a dummy of half its width on the opposite edge, and the signal and replica gates each have a switch sized to their capacitance, so that the charge left behind is small and common to both pairs. The window draws no current once it is closed.
 
 The readiness bench ramps both supplies from zero over 1 us through the bond wires, runs CLK from the start with no input, and reads INP-INN at each rising CLK edge. It prints the time from the end of the ramp until the reading stays within 1 mV of its settled value, which is the median of the last 0.5 us of a 6 us run, and gives no figure if the readings still spread by more than 0.25 mV there.
 
@@ -325,7 +325,7 @@ The readiness bench ramps both supplies from zero over 1 us through the bond wir
      - 0.92
      - +0.01
 
-The window closes later where the poly is high, at the slow corners, whose references settle last. Ramps of 3 and 10 us, run on probe copies of the bench outside CI, gave 0.67 to 2.08 us and 0.38 to 2.10 us over the five corners, and the crossings gave at most 1.90 us (ss_cold_high). The 31-bit pattern at 10 mV whose first pulse arrives 2 us after a 1 us ramp decodes without error at tt (readiness_decode, eye 32.8 mV).
+The window closes later where the poly is high, at the slow corners, whose references settle last. Ramps of 3 and 10 us, run on probe copies of the bench outside CI, gave 0.67 to 2.08 us and 0.38 to 2.10 us over the five corners, and the crossings gave at most 1.90 us (ss_cold_high). A 5 us ramp fails (a probe copy of the bench with an 11 us run, outside CI): at ss_cold INP-INN stays more than 1 mV from its settled value until 3.45 us after the ramp, at tt about 2.3 us, and at ss_cold it lies above zero from about 1 to 2.5 us after the ramp, so DOUT gives ones with no input. On that ramp the window's node crosses the first inverter's threshold with VDD near 1.2 V, before either bias loop carries its current, because the weak pull-ups cannot lift the start-up nodes above the hold NMOS's threshold at that supply, and the 200 kOhm filters then charge without their bypass. The 31-bit pattern at 10 mV whose first pulse arrives 2 us after a 1 us ramp decodes without error at tt (readiness_decode, eye 32.8 mV).
 
 Pulse synchronisation
 ---------------------
@@ -390,7 +390,7 @@ The code changes only right after a falling edge of CLKS, by at most two codes u
 
 The benches of the specification hold PH at 0 and place CLK 1.1 ns before the CLKS edge that they want, about the line's delay at code 0 at tt, so CLKS rises 6.1 ns into the slot at tt as CLK did before. At the other corners CLKS then moves with the line's delay at code 0: +0.62 ns at ss_hot, +0.75 ns at ss_cold, -0.35 ns at ff_cold, -0.03 ns at ff_hot_low. The filtered pulse's peak moves by +0.24 ns at ss_hot, +0.14 ns at ss_cold, -0.19 ns at ff_cold and -0.11 ns at ff_hot_low (pulse_peak). The line draws 0.10 mW at code 0 at tt (clkphase_sweep, power_code0_mw), and the receive power at tt is 7.50 mW against 7.40 mW before the line (decode). Over the 16 mismatch samples at tt it spans 7.05 to 8.04 mW, so one sample exceeds the 8 mW of the project's row power_mismatch, which stands in the project's open items.
 
-rx_sync runs its search on the falling edge of CLKS, where each decision is taken 5 ns after the comparator made it and belongs to the code held since the falling edge before. After reset it lets three slots fill the line, then decides one code each slot, 0, 2, 4 and on to 62. It tracks runs of codes decided a one, bridging one code decided a zero, and stops at the first run of at least two codes that closes and does not start at code 0. A run that starts at code 0 may be cut by the end of the range, so the search goes on to the next run and keeps the wider, or the later on a tie. If no code is decided a one by code 62, the search starts again and LOCK stays low. The code then moves to the centre of the kept run, by the line's step limits, two slots pass, and LOCK rises. Each decision is written on the falling edge of CLKS into a four-entry buffer whose write pointer advances on the rising edge of CLKS. At LOCK the CLK side takes the write pointer through two flip-flops and from then reads each entry 1.5 to 2.5 periods after it was written, so RXD carries the bit of the pulse whose CLKS edge falls in CLK cycle n after rising CLK edge n + 3, at every corner. The search needs at most 53 slots from the first preamble pulse in the testbench (below), and 55 in the sync bench at 0.7 ns at tt, where a run that starts at code 0 at 0.16 ns a code sends it to the top of the range and back.
+rx_sync runs its search on the falling edge of CLKS, where each decision is taken 5 ns after the comparator made it and belongs to the code held since the falling edge before. After reset it lets three slots fill the line, then decides one code each slot, 0, 2, 4 and on to 62. It tracks runs of codes decided a one, bridging one code decided a zero, and stops at the first run of at least two codes that closes and does not start at code 0. A run that starts at code 0 may be cut by the end of the range, so the search goes on to the next run and keeps the wider, or the later on a tie. If no code is decided a one by code 62, the search starts again and LOCK stays low. The code then moves to the centre of the kept run, by the line's step limits, two slots pass, and LOCK rises. Each decision is written on the falling edge of CLKS into a four-entry buffer whose write pointer advances on the rising edge of CLKS. At LOCK the CLK side takes the write pointer through two flip-flops and from then reads each entry 1.5 to 2.5 periods after it was written, so RXD carries the bit of the pulse whose CLKS edge falls in CLK cycle n after rising CLK edge n + 3, at every corner. The search needs at most 53 slots from the first preamble pulse in the testbench (below), and 55 in the sync bench at 0.7 ns at tt, where a run that starts at code 0 at 0.16 ns a code sends it to the top of the range and back. The preamble must already run when the search decides its first code, as in the sync bench, where it begins 2 slots after RSTN's release. A preamble that begins later, while the search is inside the window of good codes, cuts the run at its lower edge, the cut run is taken as complete, and LOCK can rise on a code that decides wrong, with RXD wrong after it; the testbench's late_preamble case fails on it (below).
 
 .. list-table:: rx_sync ports
    :header-rows: 1
@@ -422,13 +422,13 @@ rx_sync runs its search on the falling edge of CLKS, where each decision is take
    * - LOCK
      - output
      - CLK
-     - High once the code is held and RXD is valid
+     - High once the code is held; RXD is valid after it if the preamble began in time (above)
    * - RXD
      - output
      - CLK
      - Decided bits, three cycles after the cycle of their CLKS edge
 
-The self-checking testbench (``sh bench/rx_sync_tb.sh``, row rx_sync_testbench) drives the RTL with a behavioural receiver: a tapped line of 0.16 to 0.35 ns a code with the output blanking of clkphase, and a comparator that decides a one when CLKS rises within a window around the pulse, with noise and forced misses. Of its 28 cases, 23 pass: the window at each end of the range, narrow and wide windows, slow and fast lines at the four offsets, a missed pulse inside the window, a preamble that ends early, a reset during the search and rate offsets of 100 and 200 ppm. Five fail and stand in the project's open items: three noise cases count the data bits that the comparator's 1% of flips decided wrong as errors of RXD, which matched every decision; a 0.8 ns window at 0.35 ns a code is narrower than the search's two-code step can centre within a quarter of it; and a preamble that begins while the search is inside the window cuts the run at its lower edge.
+The self-checking testbench (``sh bench/rx_sync_tb.sh``, row rx_sync_testbench) drives the RTL with a behavioural receiver: a tapped line of 0.16 to 0.35 ns a code with the output blanking of clkphase, and a comparator that decides a one when CLKS rises within a window around the pulse, with noise and forced misses. Of its 28 cases, 23 pass: the window at each end of the range, narrow and wide windows, slow and fast lines at the four offsets, a missed pulse inside the window, a preamble that ends early, a reset during the search and rate offsets of 100 and 200 ppm. Five fail and stand in the project's open items: three noise cases count the data bits that the comparator's 1% of flips decided wrong as errors of RXD, which matched every decision; a 0.8 ns window at 0.35 ns a code is narrower than the search's two-code step can centre within a quarter of it; and a preamble that begins while the search is inside the window cuts the run at its lower edge (late_preamble).
 
 The OpenROAD flow on sky130hd (``make logic``, bench logic) builds rx_sync in a 120 by 120 um die: worst setup slack 0.078 ns and hold slack 0.527 ns with the slow Liberty (ss, 100 C, 1.60 V) loaded alone, 0.832 ns and 0.125 ns with the fast one (ff, -40 C, 1.95 V), 0 DRC violations, 645 standard cells besides fill and tap in 5829 um2, and 3.46 mW in the flow's power report at the fast corner. The flow's power uses its default switching activity on every net and no simulation data, so it reads far above what the block draws at its real activity.
 
@@ -598,7 +598,7 @@ The comparator's trip point over 16 samples at tt spreads from -5.6 to +5.3 mV (
 Crossings
 ---------
 
-The crossings below were run on the receiver before the clock phase line was added, and they were not repeated with it, so they clock the comparator from CLK at 6.1 ns into the slot at every crossing. The shortest benches, the decode and the sensitivity estimate were run once more where the specification's ranges cross (``make crossings``): passives against transistors at 27 C and 1.8 V (ff_passives_high and ss_passives_low), slow and hot at the lowest supply with low resistors (ss_hot_lowres) and slow and cold at the highest supply with high resistors (ss_cold_high). The 5 mV decode and the power rows hold at tt alone, so their figures at the crossings are printed but are no fault. Every row that applies at every corner holds at the four crossings. The sensitivity estimate is at most 3.06 mV there (ff_passives_high). At ss_cold_high, where the noise is highest, it lies between 1.91 and 2.40 mV over 15 of 16 samples, and the sixteenth, whose trip point lies at +5.8 mV, gives no estimate because its zeros alone exceed a BER of 1e-3 (listed in the project's open items). Supply rejection and readiness hold at the four crossings (at most 0.78 V/V, 0.89 V/V over 16 samples at ss_cold_high, and 1.90 us). The least baseband margin is 124 mV (ss_hot_lowres), and the receiver draws up to 9.35 mW at ss_passives_low, where the low resistors raise every bias current.
+The crossings below were run on the receiver before the clock phase line was added, and they were not repeated with it, so they clock the comparator from CLK at 6.1 ns into the slot at every crossing. Of the line alone, a probe at ff_passives_high outside CI found its step from code 31 to 32, at the boundary of the coarse taps, over the 0.35 ns of the project's row, which stands in the project's open items; the line's other rows at the crossings were not run. The shortest benches, the decode and the sensitivity estimate were run once more where the specification's ranges cross (``make crossings``): passives against transistors at 27 C and 1.8 V (ff_passives_high and ss_passives_low), slow and hot at the lowest supply with low resistors (ss_hot_lowres) and slow and cold at the highest supply with high resistors (ss_cold_high). The 5 mV decode and the power rows hold at tt alone, so their figures at the crossings are printed but are no fault. Every row run by ``make crossings`` that applies at every corner holds at the four crossings. The sensitivity estimate is at most 3.06 mV there (ff_passives_high). At ss_cold_high, where the noise is highest, it lies between 1.91 and 2.40 mV over 15 of 16 samples, and the sixteenth, whose trip point lies at +5.8 mV, gives no estimate because its zeros alone exceed a BER of 1e-3 (listed in the project's open items). Supply rejection and readiness hold at the four crossings (at most 0.78 V/V, 0.89 V/V over 16 samples at ss_cold_high, and 1.90 us). The least baseband margin is 124 mV (ss_hot_lowres), and the receiver draws up to 9.35 mW at ss_passives_low, where the low resistors raise every bias current.
 
 .. include:: crossings.rst
 
@@ -637,4 +637,4 @@ The IP has no synthesised logic: the comparator's latch and clock buffer are tra
 
 ngspice's devices are silent in a transient, so bit_errors, eye_mv and offset_mv carry no noise, and the sensitivity estimate takes its noise from ``.noise``. The model's noise comes from the same ``.noise`` runs, with the comparator's own noise estimated from its input pair, so the specification's sensitivity is an estimate too. The model takes the comparator's aperture as one delay fitted at one amplitude, and leaves out the kick, whose effect on the decision that delay carries only at 4 mV. The extraction is capacitance only, so the source and drain strips' resistance in the drawn core is not simulated. The power row holds at tt, where the receiver draws 7.40 mW; it draws 9.33 mW at ff_cold and 8.59 mW at ff_hot_low (decode, power_mw, ``signoff run signoff/tsumi.toml``), where the specification sets no limit.
 
-The supply rejection comes from a small-signal run with CLK held low, so it leaves out the clocked comparator, whose ripple the ripple decode covers at one frequency. The power-up window serves power-up alone: it re-arms only when a bias loop stops, and it does not yet follow an enable input.
+The supply rejection comes from a small-signal run with CLK held low, so it leaves out the clocked comparator, whose ripple the ripple decode covers at one frequency. The power-up window serves power-up alone, and the readiness row covers a 1 us ramp (see Power-up for slower ones); it does not yet follow an enable input.

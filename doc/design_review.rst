@@ -322,7 +322,7 @@ The change that built R39 and R42 adds the power-up window to the block diagram:
    * - C1
      - The window is timed from the supply's start, blind to the references: on a 3 us or 10 us ramp it would end before VDD is up, and a dip that stops the references would not re-arm it.
      - Serious
-     - The window's node is held at VSS while the start-up node of either bias loop is high, so it is re-armed whenever a loop stops. Ramps of 3 and 10 us give 0.67 to 2.08 us and 0.38 to 2.10 us over the five corners (readiness probe decks with those ramps, ``signoff sim``), against 0.92 to 1.71 us for 1 us. A dip that leaves both loops running does not re-arm the window.
+     - The window's node is held at VSS while the start-up node of either bias loop is high. Ramps of 3 and 10 us give 0.67 to 2.08 us and 0.38 to 2.10 us over the five corners (readiness probe decks with those ramps, ``signoff sim``), against 0.92 to 1.71 us for 1 us. A 5 us ramp is not covered: at ss_cold the start-up nodes cannot hold the node near 1.2 V of supply, so the window closes before the loops run and readiness takes 3.45 us (probe deck). A dip that leaves both loops running does not re-arm the window.
      - Row readiness; the ramp checks are recorded here and not run in CI
    * - C2
      - With REF's capacitor larger than DET's, a step common to both, such as burst mode's wake, would become signal at the comparator.

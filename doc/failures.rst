@@ -268,7 +268,9 @@ After a 1 us ramp of both supplies, INP-INN read at each clock edge came within 
 - A window from 2.2 MOhm of poly onto 1 pF and two inverters, a low-Vt NMOS across the tail filter and PMOS switches across the squarer's filter and gate resistors: 0.49 to 1.23 us on the schematics, but 0.71 to 2.05 us on the extraction. The window's edge took some 200 ns, and in that slow regime the switches on the signal and replica gates left them 1.2 mV apart at ss_hot.
 - The same without the switches on the gates: 2.21 us at ss_hot, because the balun's common mode, which falls about 0.5 V as the bias starts, reaches the signal pair's gates and not the replica's.
 
-The design now snaps the window's node to VDD once it crosses the first inverter's threshold, so its edges take about a nanosecond and each switch splits its charge evenly. It holds the window open until both bias loops run, the switch across the tail filter is 4 um wide with a 2 um dummy on the opposite edge, and the signal and replica gates each have their switch. The figures are in the datasheet, Power-up.
+The design now snaps the window's node to VDD once it crosses the first inverter's threshold, so its edges take about a nanosecond and each switch splits its charge evenly. NMOS on the two start-up nodes hold the node at VSS while either node is high, the switch across the tail filter is 4 um wide with a 2 um dummy on the opposite edge, and the signal and replica gates each have their switch. The figures are in the datasheet, Power-up.
+
+That hold fails on a 5 us ramp, which no bench had run between the 1 us of the readiness row and the probes at 3 and 10 us. At ss_cold the window's node crossed the threshold with VDD near 1.2 V, before either loop carried its current, because the weak pull-ups cannot lift the start-up nodes above an NMOS threshold at that supply, and readiness took 3.45 us, with INP-INN above zero and DOUT giving ones for about 1.5 us (a probe copy of the readiness bench, outside CI). No fix has been made; the README and the datasheet claim readiness within 2 us for the 1 us ramp alone.
 
 Gain lost to the squarer's redraw
 ---------------------------------

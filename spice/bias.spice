@@ -33,12 +33,13 @@ xmn6 nsink nsink VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd
 xmn5 IBBB nsink VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matches mn6
 
 * power-up window
-* settle is high from power-up until tw, charged from vdd through the poly once both loops run, reaches the first
-* inverter's threshold, about 1 us after a 1 us ramp at tt and later where the poly is high. xmwf then snaps tw to
-* vdd, so that the edges are sharp and the switches behind them split their charge evenly
+* settle is high from power-up until tw, charged from vdd through the poly and held at vss while st or stp is high,
+* reaches the first inverter's threshold, about 1 us after a 1 us ramp at tt and later where the poly is high. xmwf then
+* snaps tw to vdd, so that the edges are sharp and the switches behind them split their charge evenly. a 5 us ramp
+* closes it before the loops run (datasheet, power-up)
 xrt VDD tw VSS sky130_fd_pr__res_xhigh_po w=0.35 l=300 $ 2.2 mohm
 xct tw VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pf
-xmwh1 tw st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the window open until both loops run
+xmwh1 tw st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the window open while st is high
 xmwh2 tw stp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches xmwh1, on the ptat loop's start-up node
 xmw1p w1 tw VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, so the slow rise of tw draws little crossover current
 xmw1n w1 tw VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches xmw1p, threshold near half the supply

@@ -76,12 +76,12 @@ The sensitivity estimate is not the specification's row, which the receiver's mo
 |---|---|---|---|
 | RFIN | input | RF | 50 Ohm antenna input, DC-blocked inside |
 | CLK | input | VDDD | 100 MHz clock, 1.8 V CMOS, at any phase against the pulses; clkphase delays it to CLKS |
-| RSTN | input | VDDD | rx_sync's asynchronous reset, active low; the phase search starts when it is released |
+| RSTN | input | VDDD | rx_sync's asynchronous reset, active low; the phase search starts when it is released, and the preamble must already run when the search decides its first code, as in the sync bench, where it begins 2 slots after the release. A preamble that begins later can raise LOCK on a code that decides wrong, with RXD wrong after it, a listed failing case |
 | VTH | input | VSS | Decision threshold, 0 to 100 mV; no DC current; 18 mV, set once at tt |
 | DOUT | output | VDDD | Comparator decision, valid from 1 ns after a rising CLKS edge until the next rising edge, for at least 1 mV of overdrive at the comparator input (0.95 ns at ss_cold, comparator_delay) |
 | PH[5:0] | input | VDDD | Delay code of the clock phase line, from rx_sync; changed only right after a falling CLKS edge, by at most two codes up or four down |
 | CLKS | output | VDDD | The comparator's clock, CLK delayed by 3.2 ns at code 0 and about 0.21 ns a code at tt, to rx_sync |
-| LOCK | output | VDDD | From rx_sync, high once the phase is found and RXD is valid; low from reset |
+| LOCK | output | VDDD | From rx_sync, high once the phase is found, after which RXD is valid if the preamble began as RSTN asks; low from reset |
 | RXD | output | VDDD | From rx_sync, the bit of the pulse whose CLKS edge falls in CLK cycle n, valid after rising CLK edge n + 3 |
 | VDD | supply | | Analog supply, 1.62 to 1.98 V, 105 pF of decoupling inside, half of it behind 4 Ohm |
 | VDDD | supply | | Comparator, latch and clock buffer supply, same voltage as VDD, 24 pF inside |
@@ -102,13 +102,14 @@ make test   # the unit tests, then signoff run on every configuration in signoff
 
 The revision with pulse synchronisation has one whole sign-off run, `.ci/run` on a clean clone of the commit that mended the model's block runs, with an empty HOME. `signoff/lna_core.toml` and `signoff/squarer.toml` ended SIGNOFF PASS (5 s and 113 s of wall time) and `signoff/tsumi.toml` SIGNOFF FAIL after 124 minutes of wall time, which other simulations on the machine lengthened (95 minutes before). Its goals and faults passed. Its spec check failed because five of the ten sync runs stopped with a time step too small, and it met every other row but three listed ones (the receive power of one sample, the sensitivity estimate over samples at the weak corners, and rx_sync's testbench). The commit after it mends the clock phase line's static current with its clock held and gives the sync decks a 1 GOhm shunt, after which 11 of 13 sync runs finish and meet their rows and both runs at ff_hot_low still stop (`signoff sim signoff/tsumi.toml sync -j 8`). No whole run of that commit has been made. `make crossings` was not repeated with the line, so `doc/crossings.rst` holds the crossings of the receiver without it, and the key results above that synchronisation did not change come from the sign-off run of the revision before it.
 
-What still stands in `signoff/pending`, and why. Of the specification, every row is met, and the 2 mV stretch row of the model's sensitivity, which gates nothing, is missed and printed (3.99 mV at ss_hot in the run above). The project's own rows listed are sensitivity_estimate_mismatch_extremes, power_mismatch, rx_sync_testbench, and sync_lock and sync_decode at ff_hot_low, whose runs give no figure; with them stand two budgets of the plan and one crossing, each with its attempts or its cause recorded in `doc/failures.rst` or the datasheet under the sections named below:
+What still stands in `signoff/pending`, and why. Of the specification, every row is met, and the 2 mV stretch row of the model's sensitivity, which gates nothing, is missed and printed (3.99 mV at ss_hot in the run above). The project's own rows listed are sensitivity_estimate_mismatch_extremes, power_mismatch, rx_sync_testbench, and sync_lock and sync_decode at ff_hot_low, whose runs give no figure; with them stand two budgets of the plan and two crossings, each with its attempts or its cause recorded in `doc/failures.rst` or the datasheet under the sections named below:
 - sensitivity_estimate_mismatch_extremes: over 16 samples at each of ss_hot, ss_cold and ff_hot_low the estimate as decided reaches 4.63 mV at ss_cold, and 16 of the 48 samples exceed 4 mV (the run above); CLKS comes 0.6 to 0.75 ns late at the slow corners with the clock phase line. Attempts: "Sensitivity as decided at the weak corners" (larger cross-coupled devices, the first power cut, the raised detector level with the second power cut; the clock phase and VTH measured and not moved). The trip point at ff_hot_low spreads with a sigma of 4.2 mV against 2.2 mV rms of noise (the run above). Closing it needs an offset-cancelling comparator or a preamplifier, a change to the block diagram, or more signal at the weak corners, for which the power row leaves no current.
 - power_mismatch: 8.03 mW at tt sample 15 against 8 mW (decode over 16 samples through `signoff sim`); no attempt to lower the power has been made yet.
 - sync_lock and sync_decode: both sync runs at ff_hot_low stop with a time step too small; attempts in "Mixed-signal runs that stopped at a co-simulator event".
 - gain_spread_budget: the signal for a 4 mV pulse as the comparator decides it spans -7.1 dB (ff_hot_low) to +5.9 dB (ff_cold) around tt, against 3 dB (the run above). Attempts: "Constant-gm core on short devices", "Balun on the constant-gm current", "Gain spread over the corners". Neither M1 in moderate inversion nor the weak-inversion baseband pairs keep gm times their load constant when the bias current follows the corner.
 - offset_budget: the comparator's trip point over 16 samples at tt has a sigma of 2.8 mV about a mean of -0.7 mV (decode, offset_mv), against a third of the 3.4 mV of noise at its input. Attempts: "Comparator offset", "Comparator kick", "Comparator offset against the noise", "Comparator offset sources" (the cross-coupled PMOS, the largest source, doubled; larger devices miss the 1 ns delay row).
 - crossing_estimate_mismatch_ss_cold_high: at the crossing ss_cold_high, where the noise is highest (4.4 mV rms), 1 of 16 samples gives no estimate, because its trip point lies at +5.8 mV and its zeros alone exceed a BER of 1e-3; the other 15 give 1.91 to 2.40 mV (`make crossings`, datasheet, Crossings). It is the hazard of the offset budget above, met by a new draw: the power-up window and the replica's network added devices, so each seed draws a different part.
+- crossing_clkphase_step_ff_passives_high: at the crossing ff_passives_high the clock phase line's step from code 31 to 32, at the boundary of the coarse taps, is over the 0.35 ns of the project's row (a probe of the line alone, outside CI; datasheet, Crossings). No attempt to mend it has been made yet, and the line's other rows at the crossings were not run.
 
 The baseband headroom budget of the plan is now met: the least Vds - Vdsat in the baseband is 124 mV, at ff_hot_low, over the five corners (detector_noise, bb_headroom_mv, the `signoff sim` line of `make datasheet`), since the squarer's bias resistor lifts DET by about 80 mV at tt.
 
@@ -134,4 +135,4 @@ Magic extracts every finger of a drawn transistor as its own device, which made 
 
 `xschem/tsumi_rx.sym` places the receiver in an xschem schematic. Its pins are those of the signal interface, in the order of the subcircuit in `spice/tsumi_rx.spice`, which the netlist of the schematic above it must include together with the SKY130 models (`.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`). The input and load coils are models in `spice/coil.spice` and stay outside the drawn core. VTH is driven by a quiet DC source set once at 18 mV.
 
-`rx_sync` is hardened from `rtl/rx_sync.sv` by the flow in `logic/` and placed beside the receiver on VDDD, with CLK to both, PH from it to the receiver and CLKS and DOUT back. Burst-mode power gating with a fast wake-up is planned beyond this receiver. The receiver is ready about 1 to 2 us after its supply comes up (see the datasheet, Power-up), and VTH's source and the host's CLK may run from the start.
+`rx_sync` is hardened from `rtl/rx_sync.sv` by the flow in `logic/` and placed beside the receiver on VDDD, with CLK to both, PH from it to the receiver and CLKS and DOUT back. Burst-mode power gating with a fast wake-up is planned beyond this receiver. After a 1 us ramp of both supplies the receiver is ready within 2 us (readiness, 1.71 us at ss_cold), and VTH's source and the host's CLK may run from the start. A 5 us ramp takes longer than 2 us at tt and at ss_cold, and DOUT gives ones with no input meanwhile (see the datasheet, Power-up).
