@@ -104,7 +104,7 @@ The summary above and the result tables below come from the sign-off run of the 
    * - Comparator offset sigma against the noise at its input (3.4 mV at tt)
      - at most a third, 1.12 mV
      - 2.8 mV, mean -0.7 mV, 16 samples at tt
-     - decode, offset_mv, and sensitivity_estimate, sigma_mv, ``signoff run signoff/tsumi.toml``
+     - sensitivity_estimate, offset_mv and sigma_mv, ``signoff run signoff/tsumi.toml``
 
 Results
 -------
@@ -593,7 +593,7 @@ The rows run each point once: two offsets at every corner and the other two at t
 Offsets and mismatch
 --------------------
 
-The comparator's trip point over 16 samples at tt spreads from -5.6 to +5.3 mV (decode, offset_mv), a sigma of 2.8 mV about a mean of -0.7 mV, against 3.4 mV of noise at its input. Every sample decodes the 10 mV pattern without error and draws 7.06 to 7.83 mW (decode, power_mw), and the sensitivity estimate over the same seeds lies between 2.30 and 2.78 mV (``signoff run signoff/tsumi.toml``, as are the figures below). At ss_hot it lies between 3.29 and 3.96 mV, at ss_cold between 2.77 and 3.59 mV and at ff_hot_low between 3.26 and 4.12 mV, where 3 of the 16 samples need more than 4 mV. At ff_hot_low the trip point spreads with a sigma of 4.3 mV against 2.2 mV of noise, so the offset sets the worst parts there. The offset's sigma stays above the third of the noise that the plan asked for. The largest sources are the StrongARM's cross-coupled PMOS, its input pair and the baseband's first stage, through the way the baseband answers the comparator's kick (see the design failures, Comparator offset sources). The seeds are those of earlier revisions, but the power-up window and the replica's network added devices, so each seed now draws a different part.
+The comparator's trip point over 16 samples at tt spreads from -5.6 to +5.3 mV (sensitivity_estimate, offset_mv), a sigma of 2.8 mV about a mean of -0.7 mV, against 3.4 mV of noise at its input. Every sample decodes the 10 mV pattern without error and draws 7.06 to 7.83 mW (decode, power_mw), and the sensitivity estimate over the same seeds lies between 2.30 and 2.78 mV (``signoff run signoff/tsumi.toml``, as are the figures below). At ss_hot it lies between 3.29 and 3.96 mV, at ss_cold between 2.77 and 3.59 mV and at ff_hot_low between 3.26 and 4.12 mV, where 3 of the 16 samples need more than 4 mV. At ff_hot_low the trip point spreads with a sigma of 4.3 mV against 2.2 mV of noise, so the offset sets the worst parts there. The offset's sigma stays above the third of the noise that the plan asked for. The largest sources are the StrongARM's cross-coupled PMOS, its input pair and the baseband's first stage, through the way the baseband answers the comparator's kick (see the design failures, Comparator offset sources). The seeds are those of earlier revisions, but the power-up window and the replica's network added devices, so each seed now draws a different part.
 
 Crossings
 ---------

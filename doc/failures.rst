@@ -270,7 +270,12 @@ After a 1 us ramp of both supplies, INP-INN read at each clock edge came within 
 
 The design now snaps the window's node to VDD once it crosses the first inverter's threshold, so its edges take about a nanosecond and each switch splits its charge evenly. NMOS on the two start-up nodes hold the node at VSS while either node is high, the switch across the tail filter is 4 um wide with a 2 um dummy on the opposite edge, and the signal and replica gates each have their switch. The figures are in the datasheet, Power-up.
 
-That hold fails on a 5 us ramp, which no bench had run between the 1 us of the readiness row and the probes at 3 and 10 us. At ss_cold the window's node crossed the threshold with VDD near 1.2 V, before either loop carried its current, because the weak pull-ups cannot lift the start-up nodes above an NMOS threshold at that supply, and readiness took 3.45 us, with INP-INN above zero and DOUT giving ones for about 1.5 us (a probe copy of the readiness bench, outside CI). No fix has been made; the README and the datasheet claim readiness within 2 us for the 1 us ramp alone.
+That hold fails on a 5 us ramp, which no bench had run between the 1 us of the readiness row and the probes at 3 and 10 us. At ss_cold the window's node crossed the threshold with VDD near 1.2 V, before either loop carried its current, because the weak pull-ups cannot lift the start-up nodes above an NMOS threshold at that supply, and readiness took 3.45 us (a probe copy of the readiness bench, outside CI). No fix has been made; the figures are in the datasheet, Power-up.
+
+Offset figures named the wrong bench
+------------------------------------
+
+Reading the open items against a clean-clone run found that the offset budget's reason, the README and the datasheet read the comparator's trip point from decode, which prints no offset_mv; the sensitivity estimate prints it. They now name it, and the budgets' figures come from that run (sigma 2.9 mV at tt over 16 samples, gain spread -7.0 to +5.9 dB).
 
 Gain lost to the squarer's redraw
 ---------------------------------
