@@ -598,7 +598,7 @@ The comparator's trip point over 16 samples at tt spreads from -5.6 to +5.3 mV (
 Crossings
 ---------
 
-The crossings below were run on the receiver before the clock phase line was added, and they were not repeated with it, so they clock the comparator from CLK at 6.1 ns into the slot at every crossing. Of the line alone, a probe at ff_passives_high outside CI found its step from code 31 to 32, at the boundary of the coarse taps, over the 0.35 ns of the project's row, which stands in the project's open items; the line's other rows at the crossings were not run. The shortest benches, the decode and the sensitivity estimate were run once more where the specification's ranges cross (``make crossings``): passives against transistors at 27 C and 1.8 V (ff_passives_high and ss_passives_low), slow and hot at the lowest supply with low resistors (ss_hot_lowres) and slow and cold at the highest supply with high resistors (ss_cold_high). The 5 mV decode and the power rows hold at tt alone, so their figures at the crossings are printed but are no fault. Every row run by ``make crossings`` that applies at every corner holds at the four crossings. The sensitivity estimate is at most 3.06 mV there (ff_passives_high). At ss_cold_high, where the noise is highest, it lies between 1.91 and 2.40 mV over 15 of 16 samples, and the sixteenth, whose trip point lies at +5.8 mV, gives no estimate because its zeros alone exceed a BER of 1e-3 (listed in the project's open items). Supply rejection and readiness hold at the four crossings (at most 0.78 V/V, 0.89 V/V over 16 samples at ss_cold_high, and 1.90 us). The least baseband margin is 124 mV (ss_hot_lowres), and the receiver draws up to 9.35 mW at ss_passives_low, where the low resistors raise every bias current.
+The crossings below were run on the receiver before the clock phase line was added, and they were not repeated with it, so they clock the comparator from CLK at 6.1 ns into the slot at every crossing. The clock phase line's own bench at ff_passives_high (``signoff sim bench/crossings.toml clkphase_sweep --corner ff_passives_high``) gives steps over the 0.35 ns of the project's row at three coarse tap boundaries, the largest from code 31 to 32, which stands in the project's open items; its range, least step and power meet their rows there, and the line's benches at the other crossings were not run. The shortest benches, the decode and the sensitivity estimate were run once more where the specification's ranges cross (``make crossings``): passives against transistors at 27 C and 1.8 V (ff_passives_high and ss_passives_low), slow and hot at the lowest supply with low resistors (ss_hot_lowres) and slow and cold at the highest supply with high resistors (ss_cold_high). The 5 mV decode and the power rows hold at tt alone, so their figures at the crossings are printed but are no fault. Every row run by ``make crossings`` that applies at every corner holds at the four crossings. The sensitivity estimate is at most 3.06 mV there (ff_passives_high). At ss_cold_high, where the noise is highest, it lies between 1.91 and 2.40 mV over 15 of 16 samples, and the sixteenth, whose trip point lies at +5.8 mV, gives no estimate because its zeros alone exceed a BER of 1e-3 (listed in the project's open items). Supply rejection and readiness hold at the four crossings (at most 0.78 V/V, 0.89 V/V over 16 samples at ss_cold_high, and 1.90 us). The least baseband margin is 124 mV (ss_hot_lowres), and the receiver draws up to 9.35 mW at ss_passives_low, where the low resistors raise every bias current.
 
 .. include:: crossings.rst
 

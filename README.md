@@ -109,7 +109,7 @@ What still stands in `signoff/pending`, and why. Of the specification, every row
 - gain_spread_budget: the signal for a 4 mV pulse as the comparator decides it spans -7.0 dB (ff_hot_low and ss_cold) to +5.9 dB (ff_cold) around tt, against 3 dB (sensitivity_estimate in a clean-clone `.ci/run` of the commit that documented the 5 us ramp). Attempts: "Constant-gm core on short devices", "Balun on the constant-gm current", "Gain spread over the corners". Neither M1 in moderate inversion nor the weak-inversion baseband pairs keep gm times their load constant when the bias current follows the corner.
 - offset_budget: the comparator's trip point over 16 samples at tt has a sigma of 2.9 mV about a mean of -0.7 mV (sensitivity_estimate, offset_mv, the same run), against a third of the 3.4 mV of noise at its input. Attempts: "Comparator offset", "Comparator kick", "Comparator offset against the noise", "Comparator offset sources" (the cross-coupled PMOS, the largest source, doubled; larger devices miss the 1 ns delay row).
 - crossing_estimate_mismatch_ss_cold_high: at the crossing ss_cold_high, where the noise is highest (4.4 mV rms), 1 of 16 samples gives no estimate, because its trip point lies at +5.8 mV and its zeros alone exceed a BER of 1e-3; the other 15 give 1.91 to 2.40 mV (`make crossings`, datasheet, Crossings). It is the hazard of the offset budget above, met by a new draw: the power-up window and the replica's network added devices, so each seed draws a different part.
-- crossing_clkphase_step_ff_passives_high: at the crossing ff_passives_high the clock phase line's step from code 31 to 32, at the boundary of the coarse taps, is over the 0.35 ns of the project's row (a probe of the line alone, outside CI; datasheet, Crossings). No attempt to mend it has been made yet, and the line's other rows at the crossings were not run.
+- crossing_clkphase_step_ff_passives_high: at the crossing ff_passives_high the clock phase line's step from code 31 to 32, at the boundary of the coarse taps, is 0.382 ns, and two other coarse boundaries also exceed the 0.35 ns of the project's row (`signoff sim bench/crossings.toml clkphase_sweep --corner ff_passives_high`; datasheet, Crossings). No attempt to mend it has been made yet, and the line's benches at the other crossings were not run.
 
 The baseband headroom budget of the plan is now met: the least Vds - Vdsat in the baseband is 124 mV, at ff_hot_low, over the five corners (detector_noise, bb_headroom_mv, the `signoff sim` line of `make datasheet`), since the squarer's bias resistor lifts DET by about 80 mV at tt.
 
