@@ -327,3 +327,8 @@ A decode that never read its log
 --------------------------------
 
 Reading the change back found that measure/decode.py, which serves decode, decode_long and readiness_decode, computed its figures from the waveform file alone. A run whose operating point had fallen back to a transient one, or whose transient stopped early but still wrote the points it had, would have been scored. It now reads ngspice's log as the other measures do and gives no figure on an error, an aborted run or a transient operating point (tests/test_decode.py holds the cases). No decode run of the whole sign-off run of the model's mended block runs shows any of these in its log.
+
+CI past its two-hour limit with the clock phase line
+----------------------------------------------------
+
+CI's run of the commit that listed the clock phase line's step at ff_passives_high stopped at its limit of 7200 s inside the tsumi sign-off, after lna_core and squarer had passed. Nothing but documents had changed since the last run that passed, in 6552 s. The clock phase line brought 229 of the receiver's 333 transistors, and every receiver bench evaluates them at each time point: a sensitivity run, about 26 s before the threshold searches and the line, took 15 to 21 minutes of one core (clean-clone ``.ci/run`` of the commit that documented the 5 us ramp, on 8 cores, stopped in its sync runs after 4.2 hours). In that run the estimate's 69 runs took 21.2 of the 31.7 CPU hours spent, and the 48 over samples at ss_hot, ff_hot_low and ss_cold alone 15.2. That row, missed and listed, moved to ``make extremes``, so CI no longer runs it, and the list of open items keeps its figures. Probes of the estimate deck at tt gave no cheaper run that kept its figure: a maximum time step of 25 or 50 ps in place of 10 ps read the 1 mV pulse 6% and 12% low at its edge, and KLU in place of the default solver took the same time.

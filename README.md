@@ -64,7 +64,7 @@ The LNA core and the squarer are drawn (`layout/core.py`), and every figure belo
 | rx_sync DRC violations after routing (project) | | 0 | 0 | |
 | Sensitivity estimate, BER 1e-3 (project) | transistors, as the comparator decides, noise from .noise, the clock phase line at code 0 | at most 4 mV | 3.81 mV | ss_cold |
 | Sensitivity estimate, 16 mismatch samples (project) | | at most 4 mV | 2.78 mV | tt |
-| Sensitivity estimate, 16 samples at ss_hot, ff_hot_low and ss_cold (project) | | at most 4 mV | 4.12 mV, missed and listed | ff_hot_low |
+| Sensitivity estimate, 16 samples at ss_hot, ff_hot_low and ss_cold (project, `make extremes`, not in CI) | | at most 4 mV | 4.12 mV, missed and listed | ff_hot_low |
 | Sensitivity, BER 1e-3 (model) | worst corner | at most 4 mV | 3.74 mV | ss_hot and ff_hot_low |
 | Model against transistors | filtered detector peak, 4 and 10 mV | within 1.5 dB | +1.10 dB | ss_cold |
 
@@ -96,14 +96,14 @@ make        # the decode bench at tt (10 mV and 5 mV), then the detector noise e
 make test   # the unit tests, then signoff run on every configuration in signoff/
 ```
 
-`signoff` is the project's sign-off command, and only a run whose last line reads SIGNOFF PASS is signed off. Other targets are `make layout` (the GDS of the drawn core), `make cosim` (rx_sync and the clock phase line's stepper built for the mixed-signal benches), `make logic` (rx_sync through the OpenROAD flow on sky130hd, its GDS in `build/logic`), `make corners` (every small-signal, start-up and noise bench at the five corners), `make crossings` (the shortest benches, the decode and the estimate at the four crossings in `bench/crossings.toml`, and the estimate over 16 samples at ss_cold_high), `make model` (the model bench at tt), `make datasheet`, which runs those, a whole sign-off of every configuration and the noise, pulse and block power benches, and writes the datasheet's tables, and `make plots`, which runs the small-signal benches and the model at the five corners and the decode and block power benches at tt, and redraws the PNG plots in `doc/` (about 15 minutes, most of it the model's bit error rate curves in Icarus).
+`signoff` is the project's sign-off command, and only a run whose last line reads SIGNOFF PASS is signed off. Other targets are `make layout` (the GDS of the drawn core), `make cosim` (rx_sync and the clock phase line's stepper built for the mixed-signal benches), `make logic` (rx_sync through the OpenROAD flow on sky130hd, its GDS in `build/logic`), `make corners` (every small-signal, start-up and noise bench at the five corners), `make crossings` (the shortest benches, the decode and the estimate at the four crossings in `bench/crossings.toml`, and the estimate over 16 samples at ss_cold_high), `make extremes` (the estimate over 16 samples at each of ss_hot, ff_hot_low and ss_cold, which CI does not run), `make model` (the model bench at tt), `make datasheet`, which runs those, a whole sign-off of every configuration and the noise, pulse and block power benches, and writes the datasheet's tables, and `make plots`, which runs the small-signal benches and the model at the five corners and the decode and block power benches at tt, and redraws the PNG plots in `doc/` (about 15 minutes, most of it the model's bit error rate curves in Icarus).
 
 ### Sign-off state
 
-The revision with pulse synchronisation has one whole sign-off run, `.ci/run` on a clean clone of the commit that mended the model's block runs, with an empty HOME. `signoff/lna_core.toml` and `signoff/squarer.toml` ended SIGNOFF PASS (5 s and 113 s of wall time) and `signoff/tsumi.toml` SIGNOFF FAIL after 124 minutes of wall time, which other simulations on the machine lengthened (95 minutes before). Its goals and faults passed. Its spec check failed because five of the ten sync runs stopped with a time step too small, and it met every other row but three listed ones (the receive power of one sample, the sensitivity estimate over samples at the weak corners, and rx_sync's testbench). The commit after it mends the clock phase line's static current with its clock held and gives the sync decks a 1 GOhm shunt, after which 11 of 13 sync runs finish and meet their rows and both runs at ff_hot_low still stop (`signoff sim signoff/tsumi.toml sync -j 8`). No whole run of that commit has been made. `make crossings` was not repeated with the line, so `doc/crossings.rst` holds the crossings of the receiver without it, and the key results above that synchronisation did not change come from the sign-off run of the revision before it.
+The revision with pulse synchronisation has one whole sign-off run, `.ci/run` on a clean clone of the commit that mended the model's block runs, with an empty HOME. `signoff/lna_core.toml` and `signoff/squarer.toml` ended SIGNOFF PASS (5 s and 113 s of wall time) and `signoff/tsumi.toml` SIGNOFF FAIL after 124 minutes of wall time, which other simulations on the machine lengthened (95 minutes before). Its goals and faults passed. Its spec check failed because five of the ten sync runs stopped with a time step too small, and it met every other row but three listed ones (the receive power of one sample, the sensitivity estimate over samples at the weak corners, and rx_sync's testbench). The commit after it mends the clock phase line's static current with its clock held and gives the sync decks a 1 GOhm shunt, after which 11 of 13 sync runs finish and meet their rows and both runs at ff_hot_low still stop (`signoff sim signoff/tsumi.toml sync -j 8`). No whole run of that commit has been made. `make crossings` was not repeated with the line, so `doc/crossings.rst` holds the crossings of the receiver without it, and the key results above that synchronisation did not change come from the sign-off run of the revision before it. CI's run of the commit that listed the clock phase line's step at ff_passives_high stopped at its two-hour limit inside the tsumi sign-off, so the estimate over samples at the weak corners, 48 of its runs, left the sign-off for `make extremes` (see the design failures, CI past its two-hour limit with the clock phase line).
 
-What still stands in `signoff/pending`, and why. Of the specification, every row is met, and the 2 mV stretch row of the model's sensitivity, which gates nothing, is missed and printed (3.99 mV at ss_hot in the run above). The project's own rows listed are sensitivity_estimate_mismatch_extremes, power_mismatch, rx_sync_testbench, and sync_lock and sync_decode at ff_hot_low, whose runs give no figure; with them stand two budgets of the plan and two crossings, each with its attempts or its cause recorded in `doc/failures.rst` or the datasheet under the sections named below:
-- sensitivity_estimate_mismatch_extremes: over 16 samples at each of ss_hot, ss_cold and ff_hot_low the estimate as decided reaches 4.63 mV at ss_cold, and 16 of the 48 samples exceed 4 mV (the run above); CLKS comes 0.6 to 0.75 ns late at the slow corners with the clock phase line. Attempts: "Sensitivity as decided at the weak corners" (larger cross-coupled devices, the first power cut, the raised detector level with the second power cut; the clock phase and VTH measured and not moved). The trip point at ff_hot_low spreads with a sigma of 4.2 mV against 2.2 mV rms of noise (the run above). Closing it needs an offset-cancelling comparator or a preamplifier, a change to the block diagram, or more signal at the weak corners, for which the power row leaves no current.
+What still stands in `signoff/pending`, and why. Of the specification, every row is met, and the 2 mV stretch row of the model's sensitivity, which gates nothing, is missed and printed (3.99 mV at ss_hot in the run above). The project's own rows listed are power_mismatch, rx_sync_testbench, and sync_lock and sync_decode at ff_hot_low, whose runs give no figure; with them stand the estimate over samples at the weak corners, which `make extremes` runs outside CI, two budgets of the plan and two crossings, each with its attempts or its cause recorded in `doc/failures.rst` or the datasheet under the sections named below:
+- estimate_mismatch_extremes: over 16 samples at each of ss_hot, ss_cold and ff_hot_low the estimate as decided reaches 4.63 mV at ss_cold, and 16 of the 48 samples exceed 4 mV (the run above, and the same in a clean-clone `.ci/run` of the commit that documented the 5 us ramp). It was a row of `signoff/tsumi.toml` until its 48 runs, about 15 of the 32 CPU hours that the tsumi sign-off of that run spent before it was stopped, took CI past its two-hour limit; `make extremes` now runs it, and CI does not; CLKS comes 0.6 to 0.75 ns late at the slow corners with the clock phase line. Attempts: "Sensitivity as decided at the weak corners" (larger cross-coupled devices, the first power cut, the raised detector level with the second power cut; the clock phase and VTH measured and not moved). The trip point at ff_hot_low spreads with a sigma of 4.2 mV against 2.2 mV rms of noise (the run above). Closing it needs an offset-cancelling comparator or a preamplifier, a change to the block diagram, or more signal at the weak corners, for which the power row leaves no current.
 - power_mismatch: 8.03 mW at tt sample 15 against 8 mW (decode over 16 samples through `signoff sim`); no attempt to lower the power has been made yet.
 - sync_lock and sync_decode: both sync runs at ff_hot_low stop with a time step too small; attempts in "Mixed-signal runs that stopped at a co-simulator event".
 - gain_spread_budget: the signal for a 4 mV pulse as the comparator decides it spans -7.0 dB (ff_hot_low and ss_cold) to +5.9 dB (ff_cold) around tt, against 3 dB (sensitivity_estimate in a clean-clone `.ci/run` of the commit that documented the 5 us ramp). Attempts: "Constant-gm core on short devices", "Balun on the constant-gm current", "Gain spread over the corners". Neither M1 in moderate inversion nor the weak-inversion baseband pairs keep gm times their load constant when the bias current follows the corner.
