@@ -333,4 +333,4 @@ CI past its two-hour limit with the clock phase line
 
 CI's run of the commit that listed the clock phase line's step at ff_passives_high stopped at its limit of 7200 s inside the tsumi sign-off, after lna_core and squarer had passed. Nothing but documents had changed since the last run that passed, in 6552 s. The clock phase line brought 229 of the receiver's 333 transistors, and every receiver bench evaluates them at each time point: a sensitivity run, about 26 s before the threshold searches and the line, took 15 to 21 minutes of one core (clean-clone ``.ci/run`` of the commit that documented the 5 us ramp, on 8 cores, stopped in its sync runs after 4.2 hours). In that run the estimate's 69 runs took 21.2 of the 31.7 CPU hours spent, and the 48 over samples at ss_hot, ff_hot_low and ss_cold alone 15.2. That row, missed and listed, moved to ``make extremes``, so CI no longer runs it, and the list of open items keeps its figures. Probes of the estimate deck at tt gave no cheaper run that kept its figure: a maximum time step of 25 or 50 ps in place of 10 ps read the 1 mV pulse 6% and 12% low at its edge, and KLU in place of the default solver took the same time.
 
-The clean-clone ``.ci/run`` of that change, on the same 8 cores, spent 153 minutes in the tsumi sign-off's spec check and ended it in error on time-outs, not on a row: four of the five model runs passed the bench's 20-minute time-out, and readiness_decode its 40 minutes, among seven other runs. The run was stopped in its faults. The model run at tt took 17.5 minutes beside one other run (``signoff sim signoff/tsumi.toml model --corner tt``), and readiness_decode simulates 3.3 us of the receiver at a 10 ps step. Their time-outs are now 60 and 120 minutes, which end a hung run and judge nothing. The model's rows are the lock's and already come first; readiness_decode's row and sync_drift's, the other long single run, now lead the project's own rows in signoff/tsumi.toml, because the sign-off starts runs in the order of its rows and a long run started last ends the check alone. The spec check on these 8 cores still takes about 19 CPU hours and two and a half hours of wall time, so CI's limit holds only on a faster machine, like the one that passed in 6552 s; the estimate's 49 threshold searches, nine tenths of each of its runs (a probe at tt: 15 s each against 72 s for the long transient), are where more time would come from.
+The clean-clone ``.ci/run`` of that change, on the same 8 cores, spent 153 minutes in the tsumi sign-off's spec check and ended it in error on time-outs, not on a row: four of the five model runs passed the bench's 20-minute time-out, and readiness_decode its 40 minutes, among seven other runs. The run was stopped in its faults. The model run at tt took 17.5 minutes beside one other run (``signoff sim signoff/tsumi.toml model --corner tt``), and readiness_decode, which simulates 3.3 us of the receiver at a 10 ps step, passed 40 minutes there too (``signoff sim signoff/tsumi.toml readiness_decode --corner tt``). Their time-outs are now 60 and 120 minutes, which end a hung run and judge nothing. The model's rows are the lock's and already come first; readiness_decode's row and sync_drift's, the other long single run, now lead the project's own rows in signoff/tsumi.toml, because the sign-off starts runs in the order of its rows and a long run started last ends the check alone. The spec check on these 8 cores still takes about 19 CPU hours and two and a half hours of wall time, so CI's limit holds only on a faster machine, like the one that passed in 6552 s; the estimate's 49 threshold searches, nine tenths of each of its runs (a probe at tt: 15 s each against 72 s for the long transient), are where more time would come from.
