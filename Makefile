@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 VENV := .venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all decode detector-noise model layout pex cosim logic corners crossings extremes plots datasheet test clean
+.PHONY: all decode detector-noise model layout pex cosim logic corners crossings sweeps plots datasheet test clean
 
 all: decode detector-noise
 
@@ -54,14 +54,15 @@ crossings: $(VENV)/ready pex
 	-signoff sim bench/crossings.toml decode sensitivity_estimate --corner ff_passives_high,ss_passives_low,ss_hot_lowres,ss_cold_high --samples 0 --out build/crossings_decode
 	-signoff sim bench/crossings.toml sensitivity_estimate --corner ss_cold_high --samples 16 --out build/crossings_mismatch
 
-# the estimate over 16 mismatch samples at ss_hot, ff_hot_low and ss_cold, and at those corners alone: 51 runs
-# of about 16 minutes of one core each, longer than CI allows; the figures are in build/extremes/spec/table.md,
-# and the misses, listed in signoff/pending, make the exit status unusable here, as in crossings
-extremes: $(VENV)/ready pex
-	-signoff sim signoff/tsumi.toml sensitivity_estimate --corner ss_hot,ff_hot_low,ss_cold --samples 16 --out build/extremes
+# the rows too long for ci, in bench/sweeps.toml: about 100 runs of 10 to 20 minutes of one core each and one of
+# over an hour. the figures are in each run's spec/table.md, and the misses, listed in signoff/pending, make the
+# exit status unusable here, as in crossings
+sweeps: $(VENV)/ready pex cosim
+	-signoff sim bench/sweeps.toml readiness_decode readiness_corners sync_corners --out build/sweeps
+	-signoff sim bench/sweeps.toml sensitivity_estimate --corner tt,ss_hot,ff_hot_low,ss_cold --samples 16 --out build/sweeps_estimate
 
 # RUN_FLAGS=--release makes the sign-off runs that the tables quote release runs
-datasheet: crossings extremes
+datasheet: crossings sweeps
 	for config in $(CONFIGS); do signoff run $$config $(RUN_FLAGS) || exit 1; done
 	signoff sim signoff/tsumi.toml detector_noise pulse_peak block_power --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --out build/noise
 	$(VENV)/bin/python doc/results.py build/signoff/tsumi build/noise > doc/results.rst

@@ -10,6 +10,7 @@ tsumi sensitivity estimate, decision levels of single pulses and noise at the co
 * one edge past the last pulse reads its decision
 .csparam stop_time={140n + clk_edge + 2n}
 .csparam half={vdd/2}
+.csparam vth_level={1e-3*vth_mv}
 
 * signed port amplitude of each slot: a zero in slot 2, then 1, 2, 3, 4, 6 and 8 mv, each after an empty slot
 vsym sym 0 pwl
@@ -127,10 +128,18 @@ let trip = (low + high)/2
 let offset = 1e3*trip
 echo "offset_mv = $&offset" >> sensitivity.txt
 
-* the threshold at which the comparator decides a one with each pulse present in slot 1, by bisection
-* from half to one and a half times the level read at the clock edge, so a garbled search ends on a bound
-let index = 0
-repeat 5
+* the threshold at which the comparator decides a one with a pulse present in slot 1, by bisection
+* from half to one and a half times the level read at the clock edge, so a garbled search ends on a bound.
+* the estimate interpolates only between the two amplitudes on either side of the swing at which the error
+* rate crosses 1e-3, about the trip level plus 2.9 sigma of noise, so the searches walk out from 4 mv and
+* stop once the amplitudes searched reach 20% beyond that swing both ways
+setplot const
+let crossing = vth_level - trip + 2.9*noise2.onoise_total
+let index = 3
+let lowest = 3
+let highest = 3
+let walking = 1
+while walking gt 0
   setplot const
   let amplitude = amplitudes[index]
   alter vsingle dc = $&amplitude
@@ -158,7 +167,26 @@ repeat 5
   let decided_mv = 500*(low + high)
   let edge_mv = 1e3*edges[index]
   echo "search = $&size_mv $&first_mv $&last_mv $&decided_mv $&edge_mv" >> sensitivity.txt
-  let index = index + 1
+
+  * next amplitude
+  let swing = (low + high)/2 - trip
+  if index eq lowest
+    let swing_low = swing
+  end
+  if index eq highest
+    let swing_high = swing
+  end
+  if (swing_high lt 1.2*crossing) and (highest lt 4)
+    let highest = highest + 1
+    let index = highest
+  else
+    if (swing_low ge crossing/1.2) and (lowest gt 0)
+      let lowest = lowest - 1
+      let index = lowest
+    else
+      let walking = 0
+    end
+  end
 end
 .endc
 .end

@@ -88,7 +88,9 @@ Every row of the three sign-off configurations, with the least, the typical and 
 
 .. include:: summary.rst
 
-The summary above and the result tables below come from the sign-off run of the revision before pulse synchronisation, because the one whole sign-off run of this revision failed on five sync runs (see Pulse synchronisation and the README, Sign-off state). In that run one row of the project, the sensitivity estimate over 16 samples at the weak corners, was missed at ff_hot_low (4.12 mV, 3 of 16 samples above 4 mV); ``make extremes`` now runs that estimate outside the sign-off, whose CI time it took past two hours. With the clock phase line two more rows of the project are missed: the receive power of one of the 16 samples at tt (8.04 mW) and five cases of rx_sync's testbench. Two budgets of the plan and one crossing are missed too. Each stands in the project's list of open items with its figure. No sign-off row of the specification stands on them.
+The summary above and the result tables below come from the sign-off run of the revision before pulse synchronisation, because the one whole sign-off run of this revision failed on five sync runs (see Pulse synchronisation and the README, Sign-off state). In that run one row of the project, the sensitivity estimate over 16 samples at the weak corners, was missed at ff_hot_low (4.12 mV, 3 of 16 samples above 4 mV); ``make sweeps`` now runs that estimate outside the sign-off, whose CI time it took past two hours. With the clock phase line two more rows of the project are missed: the receive power of one of the 16 samples at tt (8.04 mW) and five cases of rx_sync's testbench. Two budgets of the plan and one crossing are missed too. Each stands in the project's list of open items with its figure. No sign-off row of the specification stands on them.
+
+CI's sign-off runs every row of the specification at every corner and over its samples. Of the project's rows it leaves to ``make sweeps`` (``bench/sweeps.toml``) readiness and synchronisation at the four corners other than tt, the sensitivity estimate over 16 samples at tt and at the weak corners, and decoding right after power-up, because the whole set took some 19 CPU hours and passed CI's two hours on 8 cores. The list of open items names each with the run that last measured it.
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +188,7 @@ Sensitivity estimate
 
 The specification's sensitivity is judged on the receiver's model (below). The sensitivity_estimate bench stands beside it as an estimate on the transistors. One run sends single pulses of 1, 2, 3, 4, 6 and 8 mV, each after an empty slot, through the whole receiver with the clock running as in decode. The noise at INP-INN comes from .noise with CLK held low, and the comparator's own input noise is estimated as 4kT over the integral of its input pair's gm from the clock edge until its outputs leave reset.
 
-The signal of each pulse is taken as the comparator decides it, not as INP-INN reads at the clock edge. In the same run, a threshold search with no input finds the VTH at which the part's comparator flips (its trip point), and a search with one pulse of 1, 2, 3, 4 or 6 mV present finds the VTH at which that pulse is decided a one. Each trial runs 22 ns with a 10 ps step limit and is decided at the second clock edge, after one empty slot. Each search bisects nine times for the trip point and eight times for a pulse, between half and one and a half times the level read at the edge. The signal s(A) is the second threshold less the trip point, and T - z is VTH less the trip point. The BER is then [Q((T - z)/sigma) + Q((s(A) - T)/sigma)]/2, with s(A) interpolated in A squared, and the estimate is the A at which it equals 1e-3. A search that ends on one of its bounds gives no figure, and so does a slot of the long run whose decision lies on the wrong side of its searched level by more than 2 mV and 10%. A run whose ngspice log shows an error, an aborted run or an operating point that fell back to a transient one gives no figure either. A slot whose level at the edge and decision disagree still gives a figure. The decided signal of a 4 mV pulse is 0.87 times its level at the edge at ff_hot_low, where the filtered pulse is falling while the comparator integrates, 0.97 times at tt and 1.09 times at ss_hot, where it is still rising.
+The signal of each pulse is taken as the comparator decides it, not as INP-INN reads at the clock edge. In the same run, a threshold search with no input finds the VTH at which the part's comparator flips (its trip point), and a search with one pulse present finds the VTH at which that pulse is decided a one. The searches start at 4 mV and walk to the neighbouring amplitudes of 1, 2, 3 and 6 mV until the amplitudes searched reach 20% past the swing at which the BER crosses 1e-3 on both sides, taken in the deck as the trip level plus 2.9 times the noise from ``.noise``. The estimate interpolates between the two amplitudes on either side of the crossing alone, so it is the same as with every amplitude searched (2.4935 mV at tt both ways). Each trial runs 22 ns with a 10 ps step limit and is decided at the second clock edge, after one empty slot. Each search bisects nine times for the trip point and eight times for a pulse, between half and one and a half times the level read at the edge. The signal s(A) is the second threshold less the trip point, and T - z is VTH less the trip point. The BER is then [Q((T - z)/sigma) + Q((s(A) - T)/sigma)]/2, with s(A) interpolated in A squared, and the estimate is the A at which it equals 1e-3. A search that ends on one of its bounds gives no figure, and so does a slot of the long run whose decision lies on the wrong side of its searched level by more than 2 mV and 10%. A run whose ngspice log shows an error, an aborted run or an operating point that fell back to a transient one gives no figure either. A slot whose level at the edge and decision disagree still gives a figure. The decided signal of a 4 mV pulse is 0.87 times its level at the edge at ff_hot_low, where the filtered pulse is falling while the comparator integrates, 0.97 times at tt and 1.09 times at ss_hot, where it is still rising.
 
 ngspice's devices are silent in a transient, so the estimate rests on .noise and says nothing of noise that the clock folds. Single pulses leave out the droop of the 50 ns input coupling under a stream of ones.
 Model
@@ -593,7 +595,7 @@ The rows run each point once: two offsets at every corner and the other two at t
 Offsets and mismatch
 --------------------
 
-The comparator's trip point over 16 samples at tt spreads from -5.6 to +5.3 mV (sensitivity_estimate, offset_mv), a sigma of 2.8 mV about a mean of -0.7 mV, against 3.4 mV of noise at its input. Every sample decodes the 10 mV pattern without error and draws 7.06 to 7.83 mW (decode, power_mw), and the sensitivity estimate over the same seeds lies between 2.30 and 2.78 mV (``signoff run signoff/tsumi.toml``, as are the figures below). At ss_hot it lies between 3.29 and 3.96 mV, at ss_cold between 2.77 and 3.59 mV and at ff_hot_low between 3.26 and 4.12 mV, where 3 of the 16 samples need more than 4 mV. The sign-off no longer runs these three corners over samples; ``make extremes`` does, and its last figures stand in the list of open items. At ff_hot_low the trip point spreads with a sigma of 4.3 mV against 2.2 mV of noise, so the offset sets the worst parts there. The offset's sigma stays above the third of the noise that the plan asked for. The largest sources are the StrongARM's cross-coupled PMOS, its input pair and the baseband's first stage, through the way the baseband answers the comparator's kick (see the design failures, Comparator offset sources). The seeds are those of earlier revisions, but the power-up window and the replica's network added devices, so each seed now draws a different part.
+The comparator's trip point over 16 samples at tt spreads from -5.6 to +5.3 mV (sensitivity_estimate, offset_mv), a sigma of 2.8 mV about a mean of -0.7 mV, against 3.4 mV of noise at its input. Every sample decodes the 10 mV pattern without error and draws 7.06 to 7.83 mW (decode, power_mw), and the sensitivity estimate over the same seeds lies between 2.30 and 2.78 mV (``signoff run signoff/tsumi.toml``, as are the figures below). At ss_hot it lies between 3.29 and 3.96 mV, at ss_cold between 2.77 and 3.59 mV and at ff_hot_low between 3.26 and 4.12 mV, where 3 of the 16 samples need more than 4 mV. The sign-off no longer runs the estimate over samples at any corner; ``make sweeps`` does, and its last figures stand in the list of open items. At ff_hot_low the trip point spreads with a sigma of 4.3 mV against 2.2 mV of noise, so the offset sets the worst parts there. The offset's sigma stays above the third of the noise that the plan asked for. The largest sources are the StrongARM's cross-coupled PMOS, its input pair and the baseband's first stage, through the way the baseband answers the comparator's kick (see the design failures, Comparator offset sources). The seeds are those of earlier revisions, but the power-up window and the replica's network added devices, so each seed now draws a different part.
 
 Crossings
 ---------

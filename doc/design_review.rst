@@ -112,7 +112,7 @@ The first transistor-level receiver was reviewed by simulation at the sign-off c
      - tt: the trip point of 16 samples spreads -5.1 to +6.0 mV, so a part at -3 sigma of offset sees false alarms near 1e-2 at any input.
      - Serious
      - VTH raised to 18 mV, where every sample clears its zeros by at least 4.2 sigma at tt and 3.6 sigma at ss_hot. The offset budget (sigma at most a third of the noise) is still missed, see the failures.
-     - Row sensitivity_estimate_mismatch (tt), 16 samples; ``make extremes`` (ss_hot, ff_hot_low, ss_cold, 16 samples each), outside CI, listed open
+     - ``make sweeps``, row sensitivity_estimate_mismatch at tt, ss_hot, ff_hot_low and ss_cold, 16 samples each, outside CI, listed open
    * - R17
      - tt and ss_cold: with the PTAT start-up removed, startup still prints 1.10 us while the squarer's loop is dead.
      - Serious
@@ -193,7 +193,7 @@ The bias and threshold changes were given, with the specification alone, to a re
      - tt, VTH 15 mV: the sample with +6.27 mV of offset clears its zeros by 2.75 sigma, so its BER floor is 1.5e-3 at any input; two of 16 samples at ss_hot give no estimate.
      - Serious
      - VTH 18 mV, and the 16 samples also run at ss_hot and ff_hot_low. No VTH fits a part at 3 sigma of offset, see the failures.
-     - Row sensitivity_estimate_mismatch; ``make extremes``, outside CI, listed open
+     - ``make sweeps``, row sensitivity_estimate_mismatch, outside CI, listed open
    * - R30
      - Single pulses leave out the droop of the 50 ns input coupling under a stream, which lowers the ones by 10 to 31% of their peak.
      - Moderate
@@ -253,7 +253,7 @@ The receiver with its core drawn was measured against its margins by simulation 
      - One 4 mV pulse at ff_hot_low reads 31.6 mV above its zero level at the clock edge, but the comparator decides on 26.8 mV. The estimate read at the edge flatters the fast corners, and a sample whose slot 2.2 mV above its trip level at the edge was decided a zero gave no figure.
      - Serious
      - The estimate finds the threshold at which the comparator decides a one with each pulse present, against the same search on an empty slot, and a sample whose edge read and decision disagree gives a figure. The model's comparator decides on its input an aperture delay after the edge, fitted at each corner to such a search with a 4 mV pulse. The worst sample at ff_hot_low is 4.13 mV as decided (``signoff run signoff/tsumi.toml``), and that row is listed open (see the design failures, Sensitivity as decided at the weak corners).
-     - tests/test_sensitivity.py and tests/test_model.py; rows sensitivity_estimate, sensitivity_estimate_mismatch, sensitivity and model_match; ``make extremes``, outside CI
+     - tests/test_sensitivity.py and tests/test_model.py; rows sensitivity_estimate, sensitivity and model_match; ``make sweeps`` (sensitivity_estimate_mismatch), outside CI
    * - R39
      - Ripple on the VDD pin behind its 1 nH wire reached INP-INN at 13.1 V/V at 10 MHz and 20.8 V/V at its peak near 476 MHz at tt (supply_rejection on the extracted receiver before the change), because the signal pair's gates follow SQP and SQN while the replica's sat on a VSS-referred filter.
      - Serious
@@ -263,7 +263,7 @@ The receiver with its core drawn was measured against its margins by simulation 
      - The estimate over samples ran at ss_hot and ff_hot_low, while the noise at the comparator is highest at ss_cold (3.5 mV rms) and at the crossing ss_cold_high.
      - Moderate
      - ss_cold joins the corners of the extremes row, and ``make crossings`` runs the estimate at ss_cold_high over 16 samples. The samples give 2.69 to 3.60 mV at ss_cold (``signoff run signoff/tsumi.toml``) and 1.87 to 2.42 mV at ss_cold_high (``make crossings``).
-     - ``make extremes``, outside CI, listed open; ``make crossings``, recorded in the crossings of the datasheet
+     - ``make sweeps``, outside CI, listed open; ``make crossings``, recorded in the crossings of the datasheet
    * - R41
      - Receive power passed on the nominal draw only: 7.73 mW nominal, 7.44 to 8.14 mW over the 16 decode samples at tt.
      - Moderate
@@ -273,7 +273,7 @@ The receiver with its core drawn was measured against its margins by simulation 
      - INP-INN came within 1 mV of its settled value 3.99 us after a 1 us supply ramp at tt (readiness on the extracted receiver before the change).
      - Serious
      - A power-up window from the bias block closes switches across the balun's tail filter and the squarer's filter and gate resistors until about 1 us after the ramp at tt, later where the poly is high, and the replica's gate network, copied from the signal pair's, makes the filter's charge common to both pairs. The figures are in the datasheet, Power-up; the attempts are in the design failures, Readiness after power-up.
-     - Rows readiness and readiness_decode
+     - Row readiness (tt in CI, the other corners in ``make sweeps``); ``make sweeps``, row readiness_decode, outside CI
 
 Review of the plan for margins, burst mode and synchronisation
 --------------------------------------------------------------
@@ -298,7 +298,7 @@ The plan's own review of its revision after the drawn receiver (the plan's desig
      - A code's delay spans 1.7 times over the corners (clkphase_sweep, 10.3 to 17.8 ns of range), so no table from code to capture edge holds at every corner.
      - Serious
      - rx_sync registers DOUT on the falling edge of CLKS, which lies half a period inside DOUT's valid window at every corner, into a four-entry buffer whose write pointer advances on the rising edge of CLKS. At LOCK the CLK domain takes the write pointer through two flip-flops and reads each entry 1.5 to 2.5 periods after its write, so RXD carries each bit three CLK cycles after the cycle of its CLKS edge. The testbench's cases at 0.16, 0.25 and 0.35 ns a code and the sync rows decode without error (``sh bench/rx_sync_tb.sh``; sync at the five corners, ``signoff sim signoff/tsumi.toml sync sync_long clkphase_sweep clkphase_steps`` at the five corners).
-     - Rows rx_sync_testbench, sync_decode, sync_decode_tt, sync_decode_5mv and sync_drift
+     - Rows rx_sync_testbench, sync_decode (tt), sync_decode_tt, sync_decode_5mv and sync_drift; ``make sweeps``, row sync_decode_corners, outside CI
    * - R52
      - Taps longer than CLK's low time can be high while CLK is low, so a code changed while CLK is low can send a runt to the comparator.
      - Serious
@@ -323,7 +323,7 @@ The change that built R39 and R42 adds the power-up window to the block diagram:
      - The window is timed from the supply's start, blind to the references: on a 3 us or 10 us ramp it would end before VDD is up, and a dip that stops the references would not re-arm it.
      - Serious
      - The window's node is held at VSS while the start-up node of either bias loop is high. Ramps of 3 and 10 us give 0.67 to 2.08 us and 0.38 to 2.10 us over the five corners (readiness probe decks with those ramps, ``signoff sim``), against 0.92 to 1.71 us for 1 us. A 5 us ramp is not covered: at ss_cold the start-up nodes cannot hold the node near 1.2 V of supply, so the window closes before the loops run and readiness takes 3.45 us (probe deck). A dip that leaves both loops running does not re-arm the window.
-     - Row readiness; the ramp checks are recorded here and not run in CI
+     - Row readiness (tt in CI, the other corners in ``make sweeps``); the ramp checks are recorded here and not run in CI
    * - C2
      - With REF's capacitor larger than DET's, a step common to both, such as burst mode's wake, would become signal at the comparator.
      - Serious
@@ -338,7 +338,7 @@ The change that built R39 and R42 adds the power-up window to the block diagram:
      - The low-Vt switch across the tail filter has 67 to 350 kOhm at ss_cold with its source at 0.85 to 0.90 V, no faster than the resistor.
      - Moderate
      - The switch is 4 um wide, with a 2 um dummy. Readiness at ss_cold is 1.71 us.
-     - Row readiness
+     - Row readiness (tt in CI, the other corners in ``make sweeps``)
    * - C5
      - The window ignores EN, so a part powered up asleep would recharge its filters at the first wake.
      - Moderate
@@ -353,4 +353,4 @@ The change that built R39 and R42 adds the power-up window to the block diagram:
      - The tail switch leaves charge on the tail filter with no counterpart on the replica's side.
      - Minor
      - A dummy half the switch's width on the opposite edge, and sharp window edges. The readiness bench runs at least 3 us past the window's end.
-     - Row readiness
+     - Row readiness (tt in CI, the other corners in ``make sweeps``)

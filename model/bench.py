@@ -33,6 +33,7 @@ PULSE_CENTRE = 5e-9
 # where the line is slower, the aperture fitted from the decided level takes in the rest of the delay
 EDGE_AFTER_CENTRE = 1.1e-9
 APERTURE_AMPLITUDE = 4.0
+BASEBAND = ("level", "tail", "supply", "digital", "threshold")
 SCALARS = ("trip_mv", "cmp_noise_mv", "search_first_mv", "search_last_mv", "search_decided_mv")
 WRAPPERS = ("coil.spice", "lna.spice", "tsumi_rx.spice")
 DATA = ("lna_ac.dat", "bb_ac.dat", "det_noise.dat", "bb_noise.dat", "lna_noise.dat", "bb_dc.dat", "chain.dat",
@@ -52,17 +53,23 @@ def wrappers():
     return "\n".join(text) + "\n"
 
 
+def run_deck(folder, name, deck):
+    (folder / f"{name}.sp").write_text(deck)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0 or run_failed((folder / f"{name}.log").read_text(errors="replace")):
+        raise BenchError(f"the block runs failed, see {folder / f'{name}.log'}")
+
+
 def run_blocks(folder, header, netlist):
     (folder / "wrappers.spice").write_text(wrappers())
-    deck = (ROOT / "model" / "blocks.spice").read_text().format(header=header, netlist=netlist,
-                                                                 wrappers=folder / "wrappers.spice")
-    (folder / "blocks.sp").write_text(deck)
-    for name in DATA:
+    for name in (*DATA, "baseband.txt"):
         (folder / name).unlink(missing_ok=True)
-    with open(folder / "blocks.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "blocks.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0 or run_failed((folder / "blocks.log").read_text(errors="replace")):
-        raise BenchError(f"the block runs failed, see {folder / 'blocks.log'}")
+    run_deck(folder, "blocks", (ROOT / "model" / "blocks.spice").read_text().format(
+        header=header, netlist=netlist, wrappers=folder / "wrappers.spice"))
+    bias = read_scalars(folder / "baseband.txt", BASEBAND)
+    run_deck(folder, "baseband", (ROOT / "model" / "baseband.spice").read_text().format(
+        header=header, netlist=netlist, **{name: f"{value:.9e}" for name, value in bias.items()}))
     missing = [name for name in DATA if not (folder / name).exists()]
     if missing:
         raise BenchError(f"the block runs wrote no {', '.join(missing)}")

@@ -67,6 +67,17 @@ alter vdet2 dc = $&level
 alter vref2 dc = $&level
 alter ibb2 dc = $&tail
 
+* the baseband's operating point for its compression in baseband.spice, which sweeps it alone because a sweep
+* here solves the whole receiver again at every step
+let supply = v(vdd)
+let digital = v(vddd)
+let threshold = v(vth)
+echo "level = $&level" > baseband.txt
+echo "tail = $&tail" >> baseband.txt
+echo "supply = $&supply" >> baseband.txt
+echo "digital = $&digital" >> baseband.txt
+echo "threshold = $&threshold" >> baseband.txt
+
 ac lin 241 1g 7g
 let lna_re = real(v(xdut.sqp) - v(xdut.sqn))
 let lna_im = imag(v(xdut.sqp) - v(xdut.sqn))
@@ -90,11 +101,6 @@ echo "cmp_noise_mv = $&cmp_noise_mv" > scalars.txt
 noise v(xdut.sqp,xdut.sqn) vnoise lin 21 3.5g 4.5g
 setplot previous
 wrdata lna_noise.dat onoise_spectrum
-
-* compression of the baseband, differential about the detector level
-dc vd -0.3 0.3 2m
-let out = v(bbp2) - v(bbn2)
-wrdata bb_dc.dat out
 
 * single pulses through the chain, clock held low
 save v(xdut.sqp) v(xdut.sqn) v(xdut.det) v(xdut.ref) v(xdut.xcmp.inp) v(xdut.xcmp.inn)

@@ -329,3 +329,21 @@ def test_a_run_whose_log_shows_a_fallback_an_error_or_nothing_fails(tmp_path, lo
         (tmp_path / "run.log").write_text(log)
     assert run_main(tmp_path) == 1
     assert "sensitivity_mv" not in capsys.readouterr().out
+
+
+def test_the_searches_either_side_of_the_crossing_give_the_figure_of_all_five():
+    # the deck searches 4 mV first and walks down to the first amplitude well below the crossing, here 3 then 2
+    levels, amplitudes = pattern()
+    data = waves(levels, amplitudes)
+    scalars = {"noise_mv": 2.0, "offset_mv": -0.5}
+    every = sensitivity.figures(data, scalars, searches(), FIRST, 6, SUPPLY, 27)
+    walked = sensitivity.figures(data, scalars, searches(amplitudes=[4, 3, 2]), FIRST, 6, SUPPLY, 27)
+    answers = [sensitivity.sensitivity_mv(searched, swung, values["zero_margin_mv"], values["sigma_mv"])
+               for values, searched, swung in (every, walked)]
+    assert 2 < answers[0] < 3
+    assert answers[1] == pytest.approx(answers[0], rel=1e-9)
+    assert walked[0]["decided_4mv_mv"] == pytest.approx(every[0]["decided_4mv_mv"])
+    # a walk that stopped short of the crossing gives no figure
+    short = sensitivity.figures(data, scalars, searches(amplitudes=[4, 6]), FIRST, 6, SUPPLY, 27)
+    with pytest.raises(sensitivity.MeasureError, match="smallest amplitude"):
+        sensitivity.sensitivity_mv(short[1], short[2], short[0]["zero_margin_mv"], short[0]["sigma_mv"])

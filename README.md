@@ -45,8 +45,8 @@ The LNA core and the squarer are drawn (`layout/core.py`), and every figure belo
 | Baseband step overshoot | every corner | at most 20% | 6.8% | ss_cold |
 | Baseband step overshoot, 16 mismatch samples | | at most 20% | 3.4% | tt |
 | Bias start-up settling, both loops | 1 us ramp, and from zero current | at most 2 us | 1.44 us | ss_cold |
-| Ready after power-up (project) | 1 us ramp of both supplies, INP-INN within 1 mV | at most 2 us | 1.71 us | ss_cold |
-| Bit errors, first pulse 2 us after a 1 us supply ramp (project) | 10 mV peak | 0 | 0 | tt |
+| Ready after power-up (project; tt in CI, the other corners `make sweeps`) | 1 us ramp of both supplies, INP-INN within 1 mV | at most 2 us | 1.71 us | ss_cold |
+| Bit errors, first pulse 2 us after a 1 us supply ramp (project, `make sweeps`, not in CI) | 10 mV peak | 0 | 0 | tt |
 | Supply rejection, VDD pin to INP-INN (project) | behind 1 nH, peak from 1 MHz to 1 GHz | at most 1 V/V | 0.66 V/V | ss_cold |
 | Supply rejection, 16 mismatch samples (project) | | at most 1 V/V | 0.54 V/V | tt |
 | Bit errors with supply ripple (project) | 10 mV peak, 3 mV of 13 MHz on VDD | 0 | 0 | tt |
@@ -55,16 +55,16 @@ The LNA core and the squarer are drawn (`layout/core.py`), and every figure belo
 | Clock phase line step between codes (project) | monotonic | at most 0.35 ns | 0.306 ns, least 0.150 ns | ss_cold |
 | Clock phase line power (project) | 100 MHz, code 63 | at most 0.3 mW | 0.163 mW | tt |
 | Runts and added or lost CLKS edges (project) | code moved as rx_sync moves it, every code | 0 | 0 | all |
-| Slots from the first preamble pulse to LOCK (project) | 10 mV, see the datasheet for the points run | at most 64 | 55 | tt, 0.7 ns |
-| Bit errors of RXD after LOCK (project) | 10 mV, the same points | 0 | 0 | all run |
+| Slots from the first preamble pulse to LOCK (project; tt in CI, the other corners `make sweeps`) | 10 mV, see the datasheet for the points run | at most 64 | 55 | tt, 0.7 ns |
+| Bit errors of RXD after LOCK (project; tt in CI, the other corners `make sweeps`) | 10 mV, the same points | 0 | 0 | all run |
 | Bit errors of RXD after LOCK (project) | 5 mV, pulses 5.9 ns after CLK | 0 | 0 | tt |
 | Eye at the comparator after LOCK (project) | 10 mV, window from code 0 | at least 15 mV | 34.9 mV | tt |
 | rx_sync testbench (project) | 28 cases | 0 failures | 5 failures, listed | |
 | rx_sync slack after the flow (project) | each Liberty corner alone | at least 0 ns | 0.078 ns setup | slow |
 | rx_sync DRC violations after routing (project) | | 0 | 0 | |
 | Sensitivity estimate, BER 1e-3 (project) | transistors, as the comparator decides, noise from .noise, the clock phase line at code 0 | at most 4 mV | 3.81 mV | ss_cold |
-| Sensitivity estimate, 16 mismatch samples (project) | | at most 4 mV | 2.78 mV | tt |
-| Sensitivity estimate, 16 samples at ss_hot, ff_hot_low and ss_cold (project, `make extremes`, not in CI) | | at most 4 mV | 4.12 mV, missed and listed | ff_hot_low |
+| Sensitivity estimate, 16 mismatch samples (project, `make sweeps`, not in CI) | | at most 4 mV | 2.78 mV | tt |
+| Sensitivity estimate, 16 samples at ss_hot, ff_hot_low and ss_cold (project, `make sweeps`, not in CI) | | at most 4 mV | 4.12 mV, missed and listed | ff_hot_low |
 | Sensitivity, BER 1e-3 (model) | worst corner | at most 4 mV | 3.74 mV | ss_hot and ff_hot_low |
 | Model against transistors | filtered detector peak, 4 and 10 mV | within 1.5 dB | +1.10 dB | ss_cold |
 
@@ -96,16 +96,17 @@ make        # the decode bench at tt (10 mV and 5 mV), then the detector noise e
 make test   # the unit tests, then signoff run on every configuration in signoff/
 ```
 
-`signoff` is the project's sign-off command, and only a run whose last line reads SIGNOFF PASS is signed off. Other targets are `make layout` (the GDS of the drawn core), `make cosim` (rx_sync and the clock phase line's stepper built for the mixed-signal benches), `make logic` (rx_sync through the OpenROAD flow on sky130hd, its GDS in `build/logic`), `make corners` (every small-signal, start-up and noise bench at the five corners), `make crossings` (the shortest benches, the decode and the estimate at the four crossings in `bench/crossings.toml`, and the estimate over 16 samples at ss_cold_high), `make extremes` (the estimate over 16 samples at each of ss_hot, ff_hot_low and ss_cold, which CI does not run), `make model` (the model bench at tt), `make datasheet`, which runs those, a whole sign-off of every configuration and the noise, pulse and block power benches, and writes the datasheet's tables, and `make plots`, which runs the small-signal benches and the model at the five corners and the decode and block power benches at tt, and redraws the PNG plots in `doc/` (about 15 minutes, most of it the model's bit error rate curves in Icarus).
+`signoff` is the project's sign-off command, and only a run whose last line reads SIGNOFF PASS is signed off. Other targets are `make layout` (the GDS of the drawn core), `make cosim` (rx_sync and the clock phase line's stepper built for the mixed-signal benches), `make logic` (rx_sync through the OpenROAD flow on sky130hd, its GDS in `build/logic`), `make corners` (every small-signal, start-up and noise bench at the five corners), `make crossings` (the shortest benches, the decode and the estimate at the four crossings in `bench/crossings.toml`, and the estimate over 16 samples at ss_cold_high), `make sweeps` (the rows of `bench/sweeps.toml`, which CI does not run: the estimate over 16 samples at tt, ss_hot, ff_hot_low and ss_cold, readiness and synchronisation at the four corners other than tt, and decoding right after power-up; some 100 runs, about three hours on 8 cores), `make model` (the model bench at tt), `make datasheet`, which runs those, a whole sign-off of every configuration and the noise, pulse and block power benches, and writes the datasheet's tables, and `make plots`, which runs the small-signal benches and the model at the five corners and the decode and block power benches at tt, and redraws the PNG plots in `doc/` (about 15 minutes, most of it the model's bit error rate curves in Icarus).
 
 ### Sign-off state
 
-The revision with pulse synchronisation has one whole sign-off run, `.ci/run` on a clean clone of the commit that mended the model's block runs, with an empty HOME. `signoff/lna_core.toml` and `signoff/squarer.toml` ended SIGNOFF PASS (5 s and 113 s of wall time) and `signoff/tsumi.toml` SIGNOFF FAIL after 124 minutes of wall time, which other simulations on the machine lengthened (95 minutes before). Its goals and faults passed. Its spec check failed because five of the ten sync runs stopped with a time step too small, and it met every other row but three listed ones (the receive power of one sample, the sensitivity estimate over samples at the weak corners, and rx_sync's testbench). The commit after it mends the clock phase line's static current with its clock held and gives the sync decks a 1 GOhm shunt, after which 11 of 13 sync runs finish and meet their rows and both runs at ff_hot_low still stop (`signoff sim signoff/tsumi.toml sync -j 8`). No whole run of that commit has been made. `make crossings` was not repeated with the line, so `doc/crossings.rst` holds the crossings of the receiver without it, and the key results above that synchronisation did not change come from the sign-off run of the revision before it. CI's run of the commit that listed the clock phase line's step at ff_passives_high stopped at its two-hour limit inside the tsumi sign-off, so the estimate over samples at the weak corners, 48 of its runs, left the sign-off for `make extremes`. The clean-clone `.ci/run` of that change on 8 cores here then spent 153 minutes in the tsumi spec check and ended it in error on time-outs of the model and readiness_decode runs, not on a row; those time-outs are now longer and those runs start first, and no whole run of that last change has been made (see the design failures, CI past its two-hour limit with the clock phase line).
+The revision with pulse synchronisation has one whole sign-off run, `.ci/run` on a clean clone of the commit that mended the model's block runs, with an empty HOME. `signoff/lna_core.toml` and `signoff/squarer.toml` ended SIGNOFF PASS (5 s and 113 s of wall time) and `signoff/tsumi.toml` SIGNOFF FAIL after 124 minutes of wall time, which other simulations on the machine lengthened (95 minutes before). Its goals and faults passed. Its spec check failed because five of the ten sync runs stopped with a time step too small, and it met every other row but three listed ones (the receive power of one sample, the sensitivity estimate over samples at the weak corners, and rx_sync's testbench). The commit after it mends the clock phase line's static current with its clock held and gives the sync decks a 1 GOhm shunt, after which 11 of 13 sync runs finish and meet their rows and both runs at ff_hot_low still stop (`signoff sim signoff/tsumi.toml sync -j 8`). No whole run of that commit has been made. `make crossings` was not repeated with the line, so `doc/crossings.rst` holds the crossings of the receiver without it, and the key results above that synchronisation did not change come from the sign-off run of the revision before it. CI's run of the commit that listed the clock phase line's step at ff_passives_high stopped at its two-hour limit inside the tsumi sign-off, and so did the two runs after it, on 8 cores. The tsumi sign-off needed about 19 CPU hours, because every receiver run evaluates the clock phase line's 229 transistors with the receiver's 104 at a 10 ps step. CI now runs every row of the specification at every corner and over its samples, and the project's rows at every corner, except those listed in `signoff/pending` under keys beginning with sweeps_: readiness and synchronisation at the four corners other than tt, the estimate over 16 samples at tt, and decoding right after power-up. `make sweeps` runs those from `bench/sweeps.toml`. The estimate's searches now walk out from 4 mV and stop once the amplitudes on both sides of the crossing are searched, which gives the same figure from 33 of the 49 transients at tt (2.4935 mV, as before), and the model sweeps the baseband's compression alone (see the design failures, CI past its two-hour limit with the clock phase line).
 
-What still stands in `signoff/pending`, and why. Of the specification, every row is met, and the 2 mV stretch row of the model's sensitivity, which gates nothing, is missed and printed (3.99 mV at ss_hot in the run above). The project's own rows listed are power_mismatch, rx_sync_testbench, and sync_lock and sync_decode at ff_hot_low, whose runs give no figure; with them stand the estimate over samples at the weak corners, which `make extremes` runs outside CI, two budgets of the plan and two crossings, each with its attempts or its cause recorded in `doc/failures.rst` or the datasheet under the sections named below:
-- estimate_mismatch_extremes: over 16 samples at each of ss_hot, ss_cold and ff_hot_low the estimate as decided reaches 4.63 mV at ss_cold, and 16 of the 48 samples exceed 4 mV (the run above, and the same in a clean-clone `.ci/run` of the commit that documented the 5 us ramp). It was a row of `signoff/tsumi.toml` until its 48 runs, about 15 of the 32 CPU hours that the tsumi sign-off of that run spent before it was stopped, took CI past its two-hour limit; `make extremes` now runs it, and CI does not; CLKS comes 0.6 to 0.75 ns late at the slow corners with the clock phase line. Attempts: "Sensitivity as decided at the weak corners" (larger cross-coupled devices, the first power cut, the raised detector level with the second power cut; the clock phase and VTH measured and not moved). The trip point at ff_hot_low spreads with a sigma of 4.2 mV against 2.2 mV rms of noise (the run above). Closing it needs an offset-cancelling comparator or a preamplifier, a change to the block diagram, or more signal at the weak corners, for which the power row leaves no current.
+What still stands in `signoff/pending`, and why. Of the specification, every row is met, and the 2 mV stretch row of the model's sensitivity, which gates nothing, is missed and printed (3.99 mV at ss_hot in the run above). The project's own rows listed are power_mismatch and rx_sync_testbench. With them stand the rows that `make sweeps` runs outside CI, among them the estimate over samples at the weak corners and synchronisation at ff_hot_low, both missed, two budgets of the plan and two crossings, each with its attempts or its cause recorded in `doc/failures.rst` or the datasheet under the sections named below:
+- estimate_mismatch_extremes: over 16 samples at each of ss_hot, ss_cold and ff_hot_low the estimate as decided reaches 4.63 mV at ss_cold, and 16 of the 48 samples exceed 4 mV (the run above, and the same in a clean-clone `.ci/run` of the commit that documented the 5 us ramp). It was a row of `signoff/tsumi.toml` until its 48 runs, about 15 of the 32 CPU hours that the tsumi sign-off of that run spent before it was stopped, took CI past its two-hour limit; `make sweeps` now runs it, and CI does not; CLKS comes 0.6 to 0.75 ns late at the slow corners with the clock phase line. Attempts: "Sensitivity as decided at the weak corners" (larger cross-coupled devices, the first power cut, the raised detector level with the second power cut; the clock phase and VTH measured and not moved). The trip point at ff_hot_low spreads with a sigma of 4.2 mV against 2.2 mV rms of noise (the run above). Closing it needs an offset-cancelling comparator or a preamplifier, a change to the block diagram, or more signal at the weak corners, for which the power row leaves no current.
 - power_mismatch: 8.03 mW at tt sample 15 against 8 mW (decode over 16 samples through `signoff sim`); no attempt to lower the power has been made yet.
-- sync_lock and sync_decode: both sync runs at ff_hot_low stop with a time step too small; attempts in "Mixed-signal runs that stopped at a co-simulator event".
+- sweeps_sync_corners: both sync runs at ff_hot_low stop with a time step too small; attempts in "Mixed-signal runs that stopped at a co-simulator event". ss_hot, ss_cold and ff_cold lock in 22 to 37 slots with no bit error (the clean-clone `.ci/run` of the commit that moved the weak corners' estimate out of CI, when these were rows of the tsumi sign-off).
+- sweeps_readiness_corners, sweeps_estimate_mismatch_tt and sweeps_readiness_decode: met when last run (readiness 0.91 to 1.68 us at the other four corners and the estimate 2.24 to 2.97 mV over 16 samples at tt, both in that run; no bit error after power-up in the earlier whole run above), and no longer run by CI.
 - gain_spread_budget: the signal for a 4 mV pulse as the comparator decides it spans -7.0 dB (ff_hot_low and ss_cold) to +5.9 dB (ff_cold) around tt, against 3 dB (sensitivity_estimate in a clean-clone `.ci/run` of the commit that documented the 5 us ramp). Attempts: "Constant-gm core on short devices", "Balun on the constant-gm current", "Gain spread over the corners". Neither M1 in moderate inversion nor the weak-inversion baseband pairs keep gm times their load constant when the bias current follows the corner.
 - offset_budget: the comparator's trip point over 16 samples at tt has a sigma of 2.9 mV about a mean of -0.7 mV (sensitivity_estimate, offset_mv, the same run), against a third of the 3.4 mV of noise at its input. Attempts: "Comparator offset", "Comparator kick", "Comparator offset against the noise", "Comparator offset sources" (the cross-coupled PMOS, the largest source, doubled; larger devices miss the 1 ns delay row).
 - crossing_estimate_mismatch_ss_cold_high: at the crossing ss_cold_high, where the noise is highest (4.4 mV rms), 1 of 16 samples gives no estimate, because its trip point lies at +5.8 mV and its zeros alone exceed a BER of 1e-3; the other 15 give 1.91 to 2.40 mV (`make crossings`, datasheet, Crossings). It is the hazard of the offset budget above, met by a new draw: the power-up window and the replica's network added devices, so each seed draws a different part.
