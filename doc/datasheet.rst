@@ -188,7 +188,7 @@ Sensitivity estimate
 
 The specification's sensitivity is judged on the receiver's model (below). The sensitivity_estimate bench stands beside it as an estimate on the transistors. One run sends single pulses of 1, 2, 3, 4, 6 and 8 mV, each after an empty slot, through the whole receiver with the clock running as in decode. The noise at INP-INN comes from .noise with CLK held low, and the comparator's own input noise is estimated as 4kT over the integral of its input pair's gm from the clock edge until its outputs leave reset.
 
-The signal of each pulse is taken as the comparator decides it, not as INP-INN reads at the clock edge. In the same run, a threshold search with no input finds the VTH at which the part's comparator flips (its trip point), and a search with one pulse present finds the VTH at which that pulse is decided a one. The searches start at 4 mV and walk to the neighbouring amplitudes of 1, 2, 3 and 6 mV until the amplitudes searched reach 20% past the swing at which the BER crosses 1e-3 on both sides, taken in the deck as the trip level plus 2.9 times the noise from ``.noise``. The estimate interpolates between the two amplitudes on either side of the crossing alone, so it is the same as with every amplitude searched (2.4935 mV at tt both ways). Each trial runs 22 ns with a 10 ps step limit and is decided at the second clock edge, after one empty slot. Each search bisects nine times for the trip point and eight times for a pulse, between half and one and a half times the level read at the edge. The signal s(A) is the second threshold less the trip point, and T - z is VTH less the trip point. The BER is then [Q((T - z)/sigma) + Q((s(A) - T)/sigma)]/2, with s(A) interpolated in A squared, and the estimate is the A at which it equals 1e-3. A search that ends on one of its bounds gives no figure, and so does a slot of the long run whose decision lies on the wrong side of its searched level by more than 2 mV and 10%. A run whose ngspice log shows an error, an aborted run or an operating point that fell back to a transient one gives no figure either. A slot whose level at the edge and decision disagree still gives a figure. The decided signal of a 4 mV pulse is 0.87 times its level at the edge at ff_hot_low, where the filtered pulse is falling while the comparator integrates, 0.97 times at tt and 1.09 times at ss_hot, where it is still rising.
+The signal of each pulse is taken as the comparator decides it, not as INP-INN reads at the clock edge. In the same run, a threshold search with no input finds the VTH at which the part's comparator flips (its trip point), and a search with one pulse present finds the VTH at which that pulse is decided a one. The searches start at 4 mV and walk to the neighbouring amplitudes of 1, 2, 3 and 6 mV until the amplitudes searched reach 20% past the swing at which the BER crosses 1e-3 on both sides, taken in the deck as the trip level plus 2.9 times the noise from ``.noise``. The estimate interpolates between the two amplitudes on either side of the crossing alone, so it is the same as with every amplitude searched (2.4935 mV at tt both ways, in the clean-clone ``.ci/run`` of the commit that moved the weak corners' estimate out of CI and in ``signoff sim signoff/tsumi.toml sensitivity_estimate --corner tt`` with the walk). Each trial runs 22 ns with a 10 ps step limit and is decided at the second clock edge, after one empty slot. Each search bisects nine times for the trip point and eight times for a pulse, between half and one and a half times the level read at the edge. The signal s(A) is the second threshold less the trip point, and T - z is VTH less the trip point. The BER is then [Q((T - z)/sigma) + Q((s(A) - T)/sigma)]/2, with s(A) interpolated in A squared, and the estimate is the A at which it equals 1e-3. A search that ends on one of its bounds gives no figure, and so does a slot of the long run whose decision lies on the wrong side of its searched level by more than 2 mV and 10%. A run whose ngspice log shows an error, an aborted run or an operating point that fell back to a transient one gives no figure either. A slot whose level at the edge and decision disagree still gives a figure. The decided signal of a 4 mV pulse is 0.87 times its level at the edge at ff_hot_low, where the filtered pulse is falling while the comparator integrates, 0.97 times at tt and 1.09 times at ss_hot, where it is still rising.
 
 ngspice's devices are silent in a transient, so the estimate rests on .noise and says nothing of noise that the clock folds. Single pulses leave out the droop of the 50 ns input coupling under a stream of ones.
 Model
