@@ -335,4 +335,6 @@ CI's run of the commit that listed the clock phase line's step at ff_passives_hi
 
 The clean-clone ``.ci/run`` of that change, on the same 8 cores, spent 153 minutes in the tsumi sign-off's spec check and ended it in error on time-outs, not on a row: four of the five model runs passed the bench's 20-minute time-out, and readiness_decode its 40 minutes, among seven other runs. The run was stopped in its faults. The model run at tt took 17.5 minutes beside one other run (``signoff sim signoff/tsumi.toml model --corner tt``), and readiness_decode, which simulates 3.3 us of the receiver at a 10 ps step, passed 40 minutes there too (``signoff sim signoff/tsumi.toml readiness_decode --corner tt``). Their time-outs are now 60 and 120 minutes, which end a hung run and judge nothing. The model's rows are the lock's and already come first; readiness_decode's row and sync_drift's, the other long single run, now lead the project's own rows in signoff/tsumi.toml, because the sign-off starts runs in the order of its rows and a long run started last ends the check alone. The spec check on these 8 cores still takes about 19 CPU hours and two and a half hours of wall time, so CI's limit holds only on a faster machine, like the one that passed in 6552 s; the estimate's 49 threshold searches, nine tenths of each of its runs (a probe at tt: 15 s each against 72 s for the long transient), are where more time would come from.
 
-CI's runs of the time-out change and of the commit after it stopped at the limit too. CI runs on the 8 cores of the machine that made the change, so the sign-off has to fit there. Three changes followed. The estimate's searches now start at 4 mV and walk to the neighbouring amplitudes only until both sides of the swing at which the BER crosses 1e-3 are searched, since the estimate interpolates between those two alone: at tt 33 of the 49 transients gave the same 2.4935 mV in 10 minutes beside four other runs (``signoff sim signoff/tsumi.toml sensitivity_estimate --corner tt``). The model bench sweeps the baseband's compression in a deck of its own at the receiver's operating point. Inside the whole receiver the 301-point sweep took 230 s and read 2% low at a 30 mV input (0.604 V against 0.616 V, which an operating point at that input and a sweep in 30 mV steps in the same deck both gave); alone it takes 1 s and reads 0.616 V. The fitted limit and the model's figures at tt are unchanged (2.70365 mV and 0.751 dB, ``signoff sim signoff/tsumi.toml model --corner tt``, 12 minutes alone). Readiness and synchronisation at the four corners other than tt, the estimate over samples at tt, and decoding right after power-up moved to ``make sweeps``, and each stands in the list of open items with its last figures, because the faults check adds a serial tail: it runs each planted fault's rows one run at a time, and lna_bias_mirror_half left the model at 3.99 mV at tt, within the row, so it is caught only by the second model run, at ss_hot (``signoff run signoff/tsumi.toml --only faults`` on a built clone of the time-out change).
+CI's runs of the time-out change and of the commit after it stopped at the limit too. CI runs on the 8 cores of the machine that made the change, so the sign-off has to fit there. Three changes followed. The estimate's searches now start at 4 mV and walk to the neighbouring amplitudes only until both sides of the swing at which the BER crosses 1e-3 are searched, since the estimate interpolates between those two alone: at tt 33 of the 49 transients gave the same 2.4935 mV in 10 minutes beside four other runs (``signoff sim signoff/tsumi.toml sensitivity_estimate --corner tt``). The model bench sweeps the baseband's compression in a deck of its own at the receiver's operating point. Inside the whole receiver the 301-point sweep took 230 s and read 2% low at a 30 mV input (0.604 V against 0.616 V, which an operating point at that input and a sweep in 30 mV steps in the same deck both gave); alone it takes 1 s and reads 0.616 V. The fitted limit and the model's figures at tt are unchanged (2.70365 mV and 0.751 dB, ``signoff sim signoff/tsumi.toml model --corner tt``, 12 minutes alone). Readiness and synchronisation at the four corners other than tt, the estimate over samples at tt, and decoding right after power-up moved to ``make sweeps``, and each stands in the list of open items with its last figures.
+
+The clean-clone ``.ci/run`` of those changes here ended the tsumi spec check OPEN after 70 minutes, with only the listed rows missed and the estimate unchanged at every corner (1.69 to 3.81 mV). Its faults check then ran the five model runs of lna_bias_mirror_half one after another, 12 to 14 minutes each, because it runs a fault's rows one run at a time and every corner of a row even after one has failed it. The fault gave 3.99 mV at tt, within the row, and 6.29 mV at ss_hot, and the run was stopped in its third model run, 108 minutes after it began. The fault now fails a row of the project's own, sensitivity_ss_hot, the model's sensitivity at ss_hot alone, which the locked row also judges there. The readiness row and the sync rows now follow sync_drift at the head of the project's rows, because the sync runs had started last and ended the spec check alone.
