@@ -54,7 +54,7 @@ crossings: $(VENV)/ready pex
 	-signoff sim bench/crossings.toml decode sensitivity_estimate --corner ff_passives_high,ss_passives_low,ss_hot_lowres,ss_cold_high --samples 0 --out build/crossings_decode
 	-signoff sim bench/crossings.toml sensitivity_estimate --corner ss_cold_high --samples 16 --out build/crossings_mismatch
 
-# the rows too long for ci, in bench/sweeps.toml: about 100 runs of 10 to 20 minutes of one core each and one of
+# the rows too long for ci, in bench/sweeps.toml: about 80 runs of 10 to 20 minutes of one core each and one of
 # over an hour. the figures are in each run's spec/table.md, and the misses, listed in signoff/pending, make the
 # exit status unusable here, as in crossings
 sweeps: $(VENV)/ready pex cosim

@@ -590,7 +590,7 @@ The sync bench runs the receiver with the extracted core beside rx_sync from its
      - 66
      - 23.3
 
-The rows run each point once: two offsets at every corner and the other two at tt, 5 mV at 5.9 ns, and the 100 ppm burst at 3.2 ns, at tt. The table holds the points that the ``signoff sim`` run had finished when this revision was written; the others (5.9 ns at 10 mV at tt, ss_cold, ff_cold and ff_hot_low, 0.7 ns at ff_hot_low, and the 100 ppm burst) were still running. The run also took 3.2 and 8.4 ns at the other corners, 5 mV at the other corners and 2.8 ns, which no row asks for now. Where CLKS rises in the cycle after the pulse's own (8.4 ns at ss_cold and ss_hot), RXD comes four cycles after the pulse's cycle and three after that of its CLKS edge, and no whole sign-off run of this revision has been made (see the README, Sign-off state). sync_eye holds the lock's margin at the comparator at 0.7 ns, where the window of good codes starts at code 0 at tt, so that the search has to go on past a run that starts at code 0. A lock on the first code of its run still decodes there, but INP-INN at its edges falls to about zero (the planted fault rx_sync_first_code, -2.5 mV, from a probe run of the patched RTL).
+The rows run each point once: four offsets at tt, 5 mV at 5.9 ns, and the 100 ppm burst at 3.2 ns, at tt, in CI, and two offsets (0.7 and 5.9 ns) at each of the other four corners in ``make sweeps``. The table holds the points that the ``signoff sim`` run had finished when this revision was written; the others (5.9 ns at 10 mV at tt, ss_cold, ff_cold and ff_hot_low, 0.7 ns at ff_hot_low, and the 100 ppm burst) were still running. The run also took 3.2 and 8.4 ns at the other corners, 5 mV at the other corners and 2.8 ns, which no row asks for now. Where CLKS rises in the cycle after the pulse's own (8.4 ns at ss_cold and ss_hot), RXD comes four cycles after the pulse's cycle and three after that of its CLKS edge, and no whole sign-off run of this revision has been made (see the README, Sign-off state). sync_eye holds the lock's margin at the comparator at 0.7 ns, where the window of good codes starts at code 0 at tt, so that the search has to go on past a run that starts at code 0. A lock on the first code of its run still decodes there, but INP-INN at its edges falls to about zero (the planted fault rx_sync_first_code, -2.5 mV, from a probe run of the patched RTL).
 
 Offsets and mismatch
 --------------------

@@ -162,7 +162,7 @@ The first transistor-level receiver was reviewed by simulation at the sign-off c
      - A model fault judged on model_match cannot be caught, because the model is fitted again from the faulted circuit.
      - Moderate
      - The model fault will be judged on the sensitivity row.
-     - Fault lna_bias_mirror_half (the LNA bias mirror with half its fingers) on row sensitivity
+     - Fault lna_bias_mirror_half (the LNA bias mirror with half its fingers) on row sensitivity_ss_hot, the model's sensitivity at ss_hot
    * - R27
      - Benches share no results, so the model cannot read the estimate, and the CPU table had grown.
      - Moderate
@@ -198,7 +198,7 @@ The bias and threshold changes were given, with the specification alone, to a re
      - Single pulses leave out the droop of the 50 ns input coupling under a stream, which lowers the ones by 10 to 31% of their peak.
      - Moderate
      - Not fixed in the estimate. The model carries the coupling and runs the bit stream, and a goal will bound it against the estimate within 1 dB.
-     - Fault lna_bias_mirror_half (the LNA bias mirror with half its fingers) on row sensitivity
+     - Fault lna_bias_mirror_half (the LNA bias mirror with half its fingers) on row sensitivity_ss_hot, the model's sensitivity at ss_hot
    * - R31
      - The baseband gain spreads 8.6 to 24.4 over the corners, and at 85 C and 1.62 V the second pair is near triode.
      - Moderate

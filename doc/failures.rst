@@ -338,3 +338,8 @@ The clean-clone ``.ci/run`` of that change, on the same 8 cores, spent 153 minut
 CI's runs of the time-out change and of the commit after it stopped at the limit too. CI runs on the 8 cores of the machine that made the change, so the sign-off has to fit there. Three changes followed. The estimate's searches now start at 4 mV and walk to the neighbouring amplitudes only until both sides of the swing at which the BER crosses 1e-3 are searched, since the estimate interpolates between those two alone: at tt 33 of the 49 transients gave the same 2.4935 mV in 10 minutes beside four other runs (``signoff sim signoff/tsumi.toml sensitivity_estimate --corner tt``). The model bench sweeps the baseband's compression in a deck of its own at the receiver's operating point. Inside the whole receiver the 301-point sweep took 230 s and read 2% low at a 30 mV input (0.604 V against 0.616 V, which an operating point at that input and a sweep in 30 mV steps in the same deck both gave); alone it takes 1 s and reads 0.616 V. The fitted limit and the model's figures at tt are unchanged (2.70365 mV and 0.751 dB, ``signoff sim signoff/tsumi.toml model --corner tt``, 12 minutes alone). Readiness and synchronisation at the four corners other than tt, the estimate over samples at tt, and decoding right after power-up moved to ``make sweeps``, and each stands in the list of open items with its last figures.
 
 The clean-clone ``.ci/run`` of those changes here ended the tsumi spec check OPEN after 70 minutes, with only the listed rows missed and the estimate unchanged at every corner (1.69 to 3.81 mV). Its faults check then ran the five model runs of lna_bias_mirror_half one after another, 12 to 14 minutes each, because it runs a fault's rows one run at a time and every corner of a row even after one has failed it. The fault gave 3.99 mV at tt, within the row, and 6.29 mV at ss_hot, and the run was stopped in its third model run, 108 minutes after it began. The fault now fails a row of the project's own, sensitivity_ss_hot, the model's sensitivity at ss_hot alone, which the locked row also judges there. The readiness row and the sync rows now follow sync_drift at the head of the project's rows, because the sync runs had started last and ended the spec check alone.
+
+Start-up fault patches stale after a comment edit
+-------------------------------------------------
+
+The commit that documented the 5 us ramp rewrote the power-up window's comment and the hold transistor's comment in the bias block, and the two start-up fault patches, which remove the hold with each start-up branch, no longer applied (``patch`` rejected one hunk of each). The faults check then failed with an error on both. No CI run reached the faults check between that commit and the clean-clone ``.ci/run`` of the change that moved the LNA bias fault to sensitivity_ss_hot, which showed it. Both patches were made again from the bias block as it stands, and each patched copy gives no start-up figure at any corner (``signoff sim signoff/tsumi.toml startup`` on a patched copy), as before.

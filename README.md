@@ -96,7 +96,7 @@ make        # the decode bench at tt (10 mV and 5 mV), then the detector noise e
 make test   # the unit tests, then signoff run on every configuration in signoff/
 ```
 
-`signoff` is the project's sign-off command, and only a run whose last line reads SIGNOFF PASS is signed off. Other targets are `make layout` (the GDS of the drawn core), `make cosim` (rx_sync and the clock phase line's stepper built for the mixed-signal benches), `make logic` (rx_sync through the OpenROAD flow on sky130hd, its GDS in `build/logic`), `make corners` (every small-signal, start-up and noise bench at the five corners), `make crossings` (the shortest benches, the decode and the estimate at the four crossings in `bench/crossings.toml`, and the estimate over 16 samples at ss_cold_high), `make sweeps` (the rows of `bench/sweeps.toml`, which CI does not run: the estimate over 16 samples at tt, ss_hot, ff_hot_low and ss_cold, readiness and synchronisation at the four corners other than tt, and decoding right after power-up; some 100 runs, about three hours on 8 cores), `make model` (the model bench at tt), `make datasheet`, which runs those, a whole sign-off of every configuration and the noise, pulse and block power benches, and writes the datasheet's tables, and `make plots`, which runs the small-signal benches and the model at the five corners and the decode and block power benches at tt, and redraws the PNG plots in `doc/` (about 15 minutes, most of it the model's bit error rate curves in Icarus).
+`signoff` is the project's sign-off command, and only a run whose last line reads SIGNOFF PASS is signed off. Other targets are `make layout` (the GDS of the drawn core), `make cosim` (rx_sync and the clock phase line's stepper built for the mixed-signal benches), `make logic` (rx_sync through the OpenROAD flow on sky130hd, its GDS in `build/logic`), `make corners` (every small-signal, start-up and noise bench at the five corners), `make crossings` (the shortest benches, the decode and the estimate at the four crossings in `bench/crossings.toml`, and the estimate over 16 samples at ss_cold_high), `make sweeps` (the rows of `bench/sweeps.toml`, which CI does not run: the estimate over 16 samples at tt, ss_hot, ff_hot_low and ss_cold, readiness and synchronisation at the four corners other than tt, and decoding right after power-up; some 80 runs, about two hours on 8 cores), `make model` (the model bench at tt), `make datasheet`, which runs those, a whole sign-off of every configuration and the noise, pulse and block power benches, and writes the datasheet's tables, and `make plots`, which runs the small-signal benches and the model at the five corners and the decode and block power benches at tt, and redraws the PNG plots in `doc/` (about 15 minutes, most of it the model's bit error rate curves in Icarus).
 
 ### Sign-off state
 
@@ -123,7 +123,7 @@ Magic extracts every finger of a drawn transistor as its own device, which made 
 | `spice/` | One subcircuit a file: the leaves `lna_core`, `squarer`, `bbamp`, `comparator`, `bias` and `clkphase`, the coils and `lna`, and the top `tsumi_rx` |
 | `rtl/` | `rx_sync`, the synthesisable SystemVerilog of the phase search and the hand-over to CLK |
 | `logic/` | The OpenROAD flow of `rx_sync` on sky130hd: its configuration, constraints, timing script and plot |
-| `bench/` | Plain ngspice decks, one a measurement, the crossing corners, and rx_sync's testbench and co-simulation wrappers |
+| `bench/` | Plain ngspice decks, one a measurement, the crossing corners, the rows too long for CI (`sweeps.toml`), and rx_sync's testbench and co-simulation wrappers |
 | `layout/` | The klayout.db script that draws `lna_core` and `squarer`, and the folding of Magic's extraction |
 | `measure/` | Python that turns the decode, sensitivity and readiness waveforms into figures |
 | `signoff/` | The sign-off configuration, the copy of the locked limits and the list of open items |
