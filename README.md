@@ -100,7 +100,7 @@ make test   # the unit tests, then signoff run on every configuration in signoff
 
 ### Sign-off state
 
-The revision with pulse synchronisation has one whole sign-off run, `.ci/run` on a clean clone of the commit that mended the model's block runs, with an empty HOME. `signoff/lna_core.toml` and `signoff/squarer.toml` ended SIGNOFF PASS (5 s and 113 s of wall time) and `signoff/tsumi.toml` SIGNOFF FAIL after 124 minutes of wall time, which other simulations on the machine lengthened (95 minutes before). Its goals and faults passed. Its spec check failed because five of the ten sync runs stopped with a time step too small, and it met every other row but three listed ones (the receive power of one sample, the sensitivity estimate over samples at the weak corners, and rx_sync's testbench). The commit after it mends the clock phase line's static current with its clock held and gives the sync decks a 1 GOhm shunt, after which 11 of 13 sync runs finish and meet their rows and both runs at ff_hot_low still stop (`signoff sim signoff/tsumi.toml sync -j 8`). No whole run of that commit has been made. `make crossings` was not repeated with the line, so `doc/crossings.rst` holds the crossings of the receiver without it, and the key results above that synchronisation did not change come from the sign-off run of the revision before it. CI's run of the commit that listed the clock phase line's step at ff_passives_high stopped at its two-hour limit inside the tsumi sign-off, and so did the two runs after it, on 8 cores. The tsumi sign-off needed about 19 CPU hours, because every receiver run evaluates the clock phase line's 229 transistors with the receiver's 104 at a 10 ps step. CI now runs every row of the specification at every corner and over its samples, and the project's rows at every corner, except those listed in `signoff/pending` under keys beginning with sweeps_: readiness and synchronisation at the four corners other than tt, the estimate over 16 samples at tt, and decoding right after power-up. `make sweeps` runs those from `bench/sweeps.toml`. The estimate's searches now walk out from 4 mV and stop once the amplitudes on both sides of the crossing are searched, which gives the same figure from 33 of the 49 transients at tt (2.4935 mV, as before), and the model sweeps the baseband's compression alone. A clean-clone `.ci/run` of those changes passed lna_core and squarer and ended the tsumi spec check OPEN after 70 minutes, on the listed rows alone, and its faults check ran the planted LNA bias fault's five model runs one after another, so that fault now fails the project's row sensitivity_ss_hot, the model's sensitivity at ss_hot alone (see the design failures, CI past its two-hour limit with the clock phase line).
+The revision with pulse synchronisation has one whole sign-off run, `.ci/run` on a clean clone of the commit that mended the model's block runs, with an empty HOME. `signoff/lna_core.toml` and `signoff/squarer.toml` ended SIGNOFF PASS (5 s and 113 s of wall time) and `signoff/tsumi.toml` SIGNOFF FAIL after 124 minutes of wall time, which other simulations on the machine lengthened (95 minutes before). Its goals and faults passed. Its spec check failed because five of the ten sync runs stopped with a time step too small, and it met every other row but three listed ones (the receive power of one sample, the sensitivity estimate over samples at the weak corners, and rx_sync's testbench). The commit after it mends the clock phase line's static current with its clock held and gives the sync decks a 1 GOhm shunt, after which 11 of 13 sync runs finish and meet their rows and both runs at ff_hot_low still stop (`signoff sim signoff/tsumi.toml sync -j 8`). No whole run of that commit has been made. `make crossings` was not repeated with the line, so `doc/crossings.rst` holds the crossings of the receiver without it, and the key results above that synchronisation did not change come from the sign-off run of the revision before it. CI's run of the commit that listed the clock phase line's step at ff_passives_high stopped at its two-hour limit inside the tsumi sign-off, and so did the two runs after it, on 8 cores. The tsumi sign-off needed about 19 CPU hours, because every receiver run evaluates the clock phase line's 229 transistors with the receiver's 104 at a 10 ps step. CI now runs every row of the specification at every corner and over its samples, and the project's rows at every corner, except those listed in `signoff/pending` under keys beginning with sweeps_: readiness and synchronisation at the four corners other than tt, the estimate over 16 samples at tt, and decoding right after power-up. `make sweeps` runs those from `bench/sweeps.toml`. The estimate's searches now walk out from 4 mV and stop once the amplitudes on both sides of the crossing are searched, which gives the same figure from 33 of the 49 transients at tt (2.4935 mV, as before; `signoff sim signoff/tsumi.toml sensitivity_estimate --corner tt`) and the same at every corner (1.69 to 3.81 mV, the clean-clone `.ci/run` of that change), and the model sweeps the baseband's compression alone. A clean-clone `.ci/run` of those changes passed lna_core and squarer and ended the tsumi spec check OPEN after 70 minutes, on the listed rows alone, and its faults check ran the planted LNA bias fault's five model runs one after another, so that fault now fails the project's row sensitivity_ss_hot, the model's sensitivity at ss_hot alone (see the design failures, CI past its two-hour limit with the clock phase line).
 
 What still stands in `signoff/pending`, and why. Of the specification, every row is met, and the 2 mV stretch row of the model's sensitivity, which gates nothing, is missed and printed (3.99 mV at ss_hot in the run above). The project's own rows listed are power_mismatch and rx_sync_testbench. With them stand the rows that `make sweeps` runs outside CI, among them the estimate over samples at the weak corners and synchronisation at ff_hot_low, both missed, two budgets of the plan and two crossings, each with its attempts or its cause recorded in `doc/failures.rst` or the datasheet under the sections named below:
 - estimate_mismatch_extremes: over 16 samples at each of ss_hot, ss_cold and ff_hot_low the estimate as decided reaches 4.63 mV at ss_cold, and 16 of the 48 samples exceed 4 mV (the run above, and the same in a clean-clone `.ci/run` of the commit that documented the 5 us ramp). It was a row of `signoff/tsumi.toml` until its 48 runs, about 15 of the 32 CPU hours that the tsumi sign-off of that run spent before it was stopped, took CI past its two-hour limit; `make sweeps` now runs it, and CI does not; CLKS comes 0.6 to 0.75 ns late at the slow corners with the clock phase line. Attempts: "Sensitivity as decided at the weak corners" (larger cross-coupled devices, the first power cut, the raised detector level with the second power cut; the clock phase and VTH measured and not moved). The trip point at ff_hot_low spreads with a sigma of 4.2 mV against 2.2 mV rms of noise (the run above). Closing it needs an offset-cancelling comparator or a preamplifier, a change to the block diagram, or more signal at the weak corners, for which the power row leaves no current.
