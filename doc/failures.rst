@@ -344,4 +344,7 @@ Start-up fault patches stale after a comment edit
 
 The commit that documented the 5 us ramp rewrote the power-up window's comment and the hold transistor's comment in the bias block, and the two start-up fault patches, which remove the hold with each start-up branch, no longer applied (``patch`` rejected one hunk of each). The faults check then failed with an error on both. No CI run reached the faults check between that commit and the clean-clone ``.ci/run`` of the change that moved the LNA bias fault to sensitivity_ss_hot, which showed it. Both patches were made again from the bias block as it stands, and each patched copy misses the start-up row (``signoff sim signoff/tsumi.toml startup`` on a patched copy): without the constant-gm loop's start-up no figure comes at four corners and 4.63 us at ff_hot_low, against 2 us, and without the PTAT loop's no figure comes at any corner.
 
+Statements without their runs in the CI-time change
+---------------------------------------------------
+
 Reading the change again showed two statements that named no run or claimed one that was not made: the README gave the walked estimate's figure without its run, and the open item of the estimate over samples at tt spoke of 16 walked runs, which have not been made. Both now say what was run.
